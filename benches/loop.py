@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+# ============================================================================
+# loop.py  --  whole-core lock, bit errors, offset and power
+# ============================================================================
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ilot import band, offset, prbs, spice, stimulus, tester, waves  # noqa: E402
+
+TARGET = band.TARGET_HZ
+BAL_CODE = 16
+FREQUENCY_TOLERANCE = 0.25e6
+MAX_PRESETS = 6
+STARTUP = 4e-9
+IDLE_STOP = 26e-9
+DATA_TIME = 600e-9
+ABOVE = ("ilot_pd", "ilot_vco", "ilot_core")
+
+CLOCK = ("v(xcore.xpd.ckl_p)", "v(xcore.xpd.ckl_n)")
+DATA = ("v(xcore.xpd.dbuf_p)", "v(xcore.xpd.dbuf_n)")
+OUTPUTS = ("v(rdata_p)", "v(rdata_n)", "v(rclk_p)", "v(rclk_n)")
+FILTER = ("v(vctrl)", "v(xcore.xlf.nz)")
+
+
+def differential(wave, pair):
+    return wave[pair[0]] - wave[pair[1]]
+
+
+def idle_run(header, netlist, includes, folder, vdd, code, preset, index):
+    """Core with idle data from a preset, one data edge at the end for the input delay."""
+    edge_time = IDLE_STOP - 2e-9
+    data = stimulus.data_pwl(vdd, edge_time, [1])
+    name = f"idle{index}"
+    deck = stimulus.core_deck(header, netlist, includes, vdd, code, BAL_CODE, stop=IDLE_STOP, preset=preset,
+                              data=data, saves=CLOCK + DATA + OUTPUTS + FILTER + ("v(din_p)", "v(din_n)"),
+                              output=f"{name}.txt")
+    spice.run(deck, folder, name)
+    wave = waves.read_wrdata(folder / f"{name}.txt")
+    time = wave["time"]
+    freq = waves.frequency(time, differential(wave, OUTPUTS[2:]), STARTUP + 4e-9, edge_time - 1e-9,
+                            hysteresis=stimulus.HYSTERESIS)
+    clock_edges = waves.crossings(time, differential(wave, CLOCK), 0.0, "rise", stimulus.HYSTERESIS)
+    pin = waves.crossings(time, wave["v(din_p)"] - wave["v(din_n)"], 0.0, "rise", stimulus.HYSTERESIS)
+    latch = waves.crossings(time, differential(wave, DATA), 0.0, "rise", stimulus.HYSTERESIS)
+    pin = pin[pin > edge_time - 0.5e-9]
+    latch = latch[latch > edge_time - 0.5e-9]
+    if pin.size != 1 or latch.size != 1:
+        raise spice.SpiceError(f"{name}: the single data edge was not seen once at the pin and the latch")
+    delay = latch[0] - pin[0]
+    drift = waves.sample(time, wave["v(vctrl)"], [edge_time - 1e-9])[0] - waves.sample(time, wave["v(vctrl)"], [STARTUP + 4e-9])[0]
+    spice.note(f"preset {preset:.6f} V: RCLK {freq / 1e9:.6f} GHz, input delay {delay * 1e12:.1f} ps, "
+               f"VCTRL drift {drift * 1e3:.3f} mV")
+    return freq, clock_edges[clock_edges < edge_time - 1e-9], delay
+
+
+def bracket_preset(header, netlist, includes, folder, vdd, code, guess):
+    points = []
+    preset = guess
+    for index in range(MAX_PRESETS):
+        freq, clock_edges, delay = idle_run(header, netlist, includes, folder, vdd, code, preset, index)
+        points.append((preset, freq))
+        if abs(freq - TARGET) < FREQUENCY_TOLERANCE:
+            return preset, clock_edges, delay, index + 1
+        if len(points) == 1:
+            step = 0.02 if freq < TARGET else -0.02
+            preset = preset + step
+        else:
+            preset = band.secant_preset(points)
+        preset = float(np.clip(preset, 0.3, 0.8))
+    raise spice.SpiceError(f"RCLK not within {FREQUENCY_TOLERANCE / 1e6} MHz of 1.25 GHz after {MAX_PRESETS} presets")
+
+
+def data_start(clock_edges, delay, not_before, lock_phase=0.0):
+    """Start time that puts data crossings at the latch half a UI from the sampling edge."""
+    period = np.mean(np.diff(clock_edges[-8:]))
+    last = clock_edges[-1]
+    count = int(np.ceil((not_before - last) / period)) + 1
+    sample = last + count * period
+    return sample - (0.5 + lock_phase) * stimulus.UI - delay
+
+
+def main():
+    header, netlist, folder = spice.environment()
+    includes = spice.levels_above(*ABOVE)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    max_step = float(os.environ.get("LOOP_MAX_STEP", "5e-12"))
+    preset_shift = float(os.environ.get("LOOP_PRESET_SHIFT", "0"))
+    cpu_start = spice.cpu_seconds()
+
+    code, frequencies = tester.band_search(header, netlist, includes, folder)
+    guess = tester.SEARCH_VCTRL + (TARGET - frequencies[code]) / 1.6e9
+    preset, clock_edges, delay, presets = bracket_preset(header, netlist, includes, folder, vdd, code, guess)
+    preset += preset_shift
+
+    start = data_start(clock_edges, delay, STARTUP + 8e-9)
+    count = int(DATA_TIME / stimulus.UI)
+    bits = prbs.prbs7(count)
+    stop = start + DATA_TIME
+    data = stimulus.data_pwl(vdd, start, bits)
+    deck = stimulus.core_deck(header, netlist, includes, vdd, code, BAL_CODE, stop=stop, preset=preset, data=data,
+                              max_step=max_step, saves=CLOCK + DATA + OUTPUTS + FILTER + ("i(vsup)",),
+                              output="lock.txt", title="ilot-clock lock to PRBS7")
+    spice.run(deck, folder, "lock", timeout=3 * 3600)
+    wave = waves.read_wrdata(folder / "lock.txt")
+    time = wave["time"]
+
+    # sampling edges and eye crossings at the retiming latch
+    clock_edges = waves.crossings(time, differential(wave, CLOCK), 0.0, "rise", stimulus.HYSTERESIS)
+    data_edges = waves.crossings(time, differential(wave, DATA), 0.0, "both", stimulus.HYSTERESIS)
+    clock_edges = clock_edges[(clock_edges > data_edges[0]) & (clock_edges < data_edges[-1])]
+
+    # retimed bits, sampled mid-way between sampling edges
+    rdata = wave["v(rdata_p)"] - wave["v(rdata_n)"]
+    middles = 0.5 * (clock_edges[1:] + clock_edges[:-1])
+    received = (waves.sample(time, rdata, middles) > 0).astype(np.int8)
+    errors = prbs.bit_errors(received[:-2])
+
+    # last two PRBS7 periods, corrected by the net pump charge
+    last = clock_edges[-3]
+    windows = [(last - 2 * prbs.PERIOD * stimulus.UI, last - prbs.PERIOD * stimulus.UI),
+               (last - prbs.PERIOD * stimulus.UI, last)]
+    results = []
+    for window_start, window_stop in windows:
+        v1 = waves.sample(time, wave["v(xcore.xlf.nz)"], [window_start, window_stop])
+        v2 = waves.sample(time, wave["v(vctrl)"], [window_start, window_stop])
+        charge = stimulus.C1 * (v1[1] - v1[0]) + stimulus.C2 * (v2[1] - v2[0])
+        results.append(offset.corrected_offset(clock_edges, data_edges, stimulus.UI, window_start, window_stop,
+                                               charge, stimulus.PUMP_CURRENT))
+    supply = waves.window_mean(time, -wave["i(vsup)"], *windows[1])
+    cpu = spice.cpu_seconds() - cpu_start
+
+    print(f"band_code = {code}")
+    print(f"preset_v = {preset:.6f}")
+    print(f"presets_run = {presets}")
+    print(f"input_delay_ps = {delay * 1e12:.2f}")
+    print(f"prbs_errors = {errors}")
+    print(f"power_mw = {vdd * supply * 1e3:.4f}")
+    print(f"spo_raw_ui = {results[1][1]:.5f}")
+    print(f"spo_previous_ui = {results[0][0]:.5f}")
+    print(f"spo_ui = {results[1][0]:.5f}")
+    print(f"spo_window_gap_ui = {abs(results[1][0] - results[0][0]):.5f}")
+    print(f"vctrl_lock_v = {waves.window_mean(time, wave['v(vctrl)'], *windows[1]):.5f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, waves.WaveError, offset.OffsetError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

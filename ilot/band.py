@@ -1,0 +1,45 @@
+# ============================================================================
+# band.py  --  band code search and tuning margin
+# ============================================================================
+import math
+
+TARGET_HZ = 1.25e9
+
+
+def choose_band(frequencies, target=TARGET_HZ):
+    """Band code whose frequency at the search VCTRL is nearest the target.
+
+    frequencies maps code to Hz. A tie goes to the lower code.
+    """
+    if not frequencies:
+        raise ValueError("no band frequencies")
+    for code, value in frequencies.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ValueError(f"band {code}: frequency {value!r}")
+    return min(sorted(frequencies), key=lambda code: abs(frequencies[code] - target))
+
+
+def margin_pct(f_low, f_high, target=TARGET_HZ):
+    """Room in percent of the target on the tighter side of the tuning range.
+
+    f_low and f_high are the ring frequencies at the ends of the control range.
+    The target must lie inside, so a range that misses it gives a negative
+    figure.
+    """
+    for name, value in (("f_low", f_low), ("f_high", f_high)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ValueError(f"{name}: {value!r}")
+    if f_high <= f_low:
+        raise ValueError("frequency does not rise with the control voltage")
+    return 100.0 * min(f_high / target - 1.0, 1.0 - f_low / target)
+
+
+def secant_preset(points, target=TARGET_HZ):
+    """Next VCTRL guess from (vctrl, frequency) pairs, by the two nearest the target."""
+    if len(points) < 2:
+        raise ValueError("two points are needed")
+    nearest = sorted(points, key=lambda p: abs(p[1] - target))[:2]
+    (v0, f0), (v1, f1) = nearest
+    if f1 == f0:
+        raise ValueError("flat tuning curve")
+    return v0 + (target - f0) * (v1 - v0) / (f1 - f0)

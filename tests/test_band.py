@@ -1,0 +1,51 @@
+# ============================================================================
+# test_band.py  --  band choice, tuning margin and preset search
+# ============================================================================
+import math
+
+import pytest
+
+from ilot import band
+
+
+def test_nearest_band_in_both_orders():
+    up = {0: 1.00e9, 1: 1.10e9, 2: 1.24e9, 3: 1.27e9}
+    down = dict(reversed(list(up.items())))
+    assert band.choose_band(up) == 2
+    assert band.choose_band(down) == 2
+
+
+def test_nearest_band_above_target():
+    assert band.choose_band({5: 1.30e9, 4: 1.255e9, 3: 1.23e9}) == 4
+
+
+@pytest.mark.parametrize("bad", [{}, {0: math.nan}, {0: -1.0}, {0: "1e9"}])
+def test_bad_band_table_fails(bad):
+    with pytest.raises(ValueError):
+        band.choose_band(bad)
+
+
+def test_margin_takes_the_tighter_side_either_way():
+    # 10 % of room below and 20 % above
+    assert band.margin_pct(1.125e9, 1.5e9) == pytest.approx(10.0)
+    # 20 % below and 10 % above
+    assert band.margin_pct(1.0e9, 1.375e9) == pytest.approx(10.0)
+
+
+def test_margin_is_negative_when_the_target_is_outside():
+    assert band.margin_pct(1.3e9, 1.5e9) == pytest.approx(-4.0)
+
+
+@pytest.mark.parametrize("low, high", [(1.5e9, 1.0e9), (math.inf, 2e9), (None, 2e9)])
+def test_bad_margin_inputs_fail(low, high):
+    with pytest.raises((ValueError, TypeError)):
+        band.margin_pct(low, high)
+
+
+def test_secant_preset_on_a_line():
+    # 1.6 GHz/V through 1.25 GHz at 0.55 V
+    line = lambda v: 1.25e9 + 1.6e9 * (v - 0.55)
+    points = [(0.50, line(0.50)), (0.60, line(0.60)), (0.3, line(0.3))]
+    assert band.secant_preset(points) == pytest.approx(0.55, abs=1e-9)
+    with pytest.raises(ValueError):
+        band.secant_preset(points[:1])
