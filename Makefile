@@ -47,10 +47,10 @@ pump-charge:
 	signoff sim $(RECORDS) cp_charge --corner tt
 
 preset-check:
-	LOOP_PRESET_SHIFT=0.002 signoff sim $(CONFIG) loop --corner tt
+	LOOP_PRESET_SHIFT=0.002 signoff sim $(CONFIG) loop --corner tt --out build/signoff/preset_check
 
 step-check:
-	LOOP_MAX_STEP=2e-12 signoff sim $(CONFIG) loop --corner tt
+	LOOP_MAX_STEP=2e-12 signoff sim $(CONFIG) loop --corner tt --out build/signoff/step_check
 
 clean:
 	rm -rf build

@@ -81,7 +81,7 @@ cdnn  dn_n  0 5f
 .save v(ck_p) v(nbias) v(vdd)
 
 * phase sweep, one file a phase for pd_phase.py
-* Keep the phase list equal to PHASES in pd_phase.py, which labels the files by index.
+* pd_phase.py reads the phase list from this foreach line and takes the files in its order.
 .control
 set num_threads=1
 set wr_singlescale

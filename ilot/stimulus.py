@@ -8,7 +8,6 @@ from . import prbs, waves
 UI = 800e-12
 DATA_SWING = 0.3
 DATA_EDGE = 40e-12
-SUPPLY_RAMP = 1e-9
 
 # Filter values of ilot_lf, for the window charge
 C1 = 150e-12
@@ -127,7 +126,11 @@ wrdata {output} {save}
 
 
 def vco_deck(header, netlist, includes, vdd, band_code, vctrl, stop, output="vco.txt", title="ilot-clock ring"):
-    """Deck of the ring with its bias and its clock-buffer load, VCTRL forced by a tester line."""
+    """Deck of the ring with its bias and its clock-buffer load, VCTRL forced by a tester line.
+
+    As in core_deck, the operating point holds the ring's output apart, so the
+    ring runs from the start.
+    """
     pins = []
     for name, bit in zip(("band2", "band1", "band0"), bits_of(band_code, 3)):
         pins.append(f"r{name} {name} {'vdd' if bit else '0'} 1k")
@@ -136,8 +139,8 @@ def vco_deck(header, netlist, includes, vdd, band_code, vctrl, stop, output="vco
 .include {netlist}
 {includes}
 
-* supply ramp through the package
-vsup  vsupply 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd})
+* supply through the package
+vsup  vsupply 0 {vdd}
 rsup  vsupply vdd 0.5
 
 * bias, ring and the clock buffer that loads it
@@ -156,6 +159,7 @@ xlbd  lbias lbias 0 0 sg13_lv_nmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.5
 {chr(10).join(pins)}
 vforce force 0 {vctrl:.6f}
 rforce force vctrl 20
+.ic v(vck_p)={vdd:.4f} v(vck_n)={vdd - 0.2:.4f}
 
 .option method=gear
 .control
@@ -164,7 +168,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(vck_p) v(vck_n)
-tran 1p {stop:.6e} 0 5e-12 uic
+tran 1p {stop:.6e} 0 5e-12
 wrdata {output} v(vck_p) v(vck_n)
 .endc
 .end

@@ -4,8 +4,8 @@
 from . import band, spice, stimulus, waves
 
 SEARCH_VCTRL = 0.55
-SEARCH_STOP = 24e-9
-SETTLE = 10e-9
+SEARCH_STOP = 20e-9
+SETTLE = 5e-9
 
 
 def at_trim_condition(header):

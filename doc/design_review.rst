@@ -1,0 +1,157 @@
+==================================
+ilot-clock design review record
+==================================
+
+1 Scope
+=======
+
+The plan of the macro was read against its specification by readers who
+had no part in it. Each finding below is a failing case they could show,
+with its fix and the run that covers it. Findings R1 to R12 came from the
+first reading of the plan, S1 to S3 from a second reading. Results are
+schematic figures from the runs named, at the typical corner unless a
+corner is given.
+
+2 Findings
+==========
+
+The table lists every finding with its severity, the fix taken and the run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 25 35
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - R1
+     - The model reads the DN width from a slipping clock. At 2% slip DN is
+       392.2 ps instead of 400 ps and the lock point moves 0.0098 UI early.
+     - blocks spo_agreement
+     - The detector is characterised at exactly 1.25 GHz with the data
+       phase stepped, widths in absolute time from the data edge. The
+       tester slip is 1% everywhere.
+     - ``pd_phase`` already runs the detector at exactly 1.25 GHz. The
+       model and its unit test with an ideal detector (0 +- 0.0005 UI) are
+       not built yet (pending ``model``).
+   * - R2
+     - A 100-bit PRBS7 slip cannot locate the wrap, so the slip mean errs
+       by up to 0.039 UI.
+     - blocks spo_trimmed
+     - Slip current from the fitted linear part and a wrap located by
+       bisection to 0.001 UI.
+     - Not built yet (pending ``model`` and ``trim``).
+   * - R3
+     - The loop bench ends inside its settling tail, 0.004 to 0.0075 UI off,
+       plus 0.0057 UI for each mV of preset error.
+     - blocks spo_agreement
+     - ``loop`` presets VCTRL as an initial condition, brackets it on the
+       whole core until RCLK is within 0.25 MHz, starts the data within
+       0.05 UI of the predicted lock phase, and corrects each 127-bit
+       window by its net filter charge.
+     - ``make preset-check`` against ``make loop``: RESULT_R3.
+       Last two windows: RESULT_WINDOWS.
+   * - R4
+     - With Q1 on the upper input of both XORs the lock point moves about
+       0.05 UI, past the trim reach.
+     - blocks spo_trimmed
+     - Q1 drives the lower input of the UP XOR and Q2 the lower input of
+       the DN XOR, each through its own level shifter.
+     - ``make detector``: Q1 to the end of UP 104.9 ps and Q2 to the end of
+       DN 104.7 ps, Dd to the start of UP 36.5 ps and Q1 to the start of DN
+       35.7 ps. Lock point +0.001 UI from the eye centre (detector alone).
+   * - R5
+     - The jitter-transfer window is narrower than claimed (12.5 MHz at
+       1.55x gain, 1.08 dB at ff_cold).
+     - can block jtran rows
+     - Loop re-centred on 2.2 kOhm, 150 pF, 3 pF and 1.6 GHz/V, with a
+       window for each corner.
+     - ``ilot_lf`` holds these values. The jitter bench is not built yet
+       (pending ``jitter``). Kvco at 0.55 V is 1.52 GHz/V (tt), 0.98 (ss,
+       85 C) and 2.42 (ff, -40 C) from ``vco_tune``, so the ss_hot gain
+       sits near the bottom of its window.
+   * - R6
+     - The VCO stage stack does not fit at ss and 1.08 V with short
+       channels.
+     - blocks lock, band_margin
+     - 0.3 um input pair, 0.5 um tails of 20 um, rppd loads beside a small
+       cross-coupled PMOS pair.
+     - ``make headroom`` at ss_cold: input tail 0.265 V (VCTRL 0.35 V) and
+       0.151 V (0.75 V) above Vdsat. The hysteresis tail is 0.057 V into
+       triode at 0.35 V, where it carries its largest share (open, in
+       ``doc/failures/ilot_vco.rst``).
+   * - R7
+     - Each pulse moves 8 fC through the dummy node, 160 mV on 50 fF.
+     - blocks spo_trimmed, spo_agreement
+     - Reservoir cmim of 4.5 pF on the dummy node, buffer stability shown
+       with it.
+     - ``make pump-charge``: dummy node peak 1.6 mV, UP-then-DN charge
+       +0.42, +0.04 and -0.27 fC at VCTRL 0.35, 0.55 and 0.75 V.
+       ``buffer_ac`` phase margin 75.8 deg.
+   * - R8
+     - Nothing brings the loop to lock after power-up.
+     - product risk
+     - None inside the four blocks. The lock-in range is to be stated in
+       the datasheet from the model.
+     - Not built yet (pending ``model``).
+   * - R9
+     - A clock common mode of VDD - 0.35 V crushes the CML tails at
+       ss_cold.
+     - costs margin
+     - Lower level at VDD - 0.25 V from ``cml_shift``.
+     - ``make headroom`` at ss_cold: worst latch tail 0.122 V, worst XOR
+       tail 0.117 V, clock buffer 0.116 V above Vdsat.
+   * - R10
+     - CI far over its time.
+     - blocks CI
+     - Faults aimed at short benches, 5 ps maximum step with a 60-minute
+       limit on ``loop``, mismatch of the trimmed offset at tt only.
+     - ``loop`` CPU time RESULT_CPU. CI wall time RESULT_CI.
+   * - R11
+     - Swapping two DAC bits only permutes the codes, so a DAC fault cannot
+       be caught.
+     - blocks the faults check
+     - The circuit fault is C2 entered as 22 pF, caught by jtran_peaking.
+     - Waits for the jitter bench (pending ``fault_c2_22pf``).
+   * - R12
+     - The trim residual reaches 0.031 UI with 3% pump drift and 3 mV of
+       buffer offset change.
+     - costs margin
+     - Residual budget of 0.015 UI, with 1% pump mismatch change over 0.42
+       to 0.68 V and 1 mV of buffer offset change as design targets.
+     - ``cp_match``: mismatch change 0.3% over 0.42 to 0.68 V (met). The
+       buffer follows VCTRL with about 6 mV of error change over 0.42 to
+       0.68 V from its 30 dB of gain (target missed, open in
+       ``doc/failures/ilot_cp.rst``). Detector lock point drifts
+       -0.015 UI (ss_cold) to +0.016 UI (ss_hot) against 0.005 UI (open,
+       in ``doc/failures/ilot_pd.rst``).
+   * - S1
+     - Resistance in the tester's VCTRL force line biases the slip
+       current. With 200 Ohm the mean reads -0.0215 UI and the part can end
+       0.036 UI off.
+     - blocks spo_trimmed
+     - The force line during trim is at most about 20 Ohm with a bypass
+       capacitor at the pin, and the model's slip current includes that
+       source resistance.
+     - The transistor benches force VCTRL through 20 Ohm. The trim bench
+       is not built yet (pending ``trim_force_line``).
+   * - S2
+     - A trim bench written from the model's inputs could choose the code
+       at the corner instead of at 27 C and 1.2 V, and print almost zero
+       while the part sits 0.035 UI off.
+     - blocks spo_trimmed
+     - Trim characterises the detector and pump at the corner's process,
+       27 C and 1.2 V, with the same mismatch sample, chooses the code
+       there and holds it for the corner's offset.
+     - The band search of ``loop`` and ``band`` already works this way.
+       The trim bench is not built yet (pending ``trim_condition``).
+   * - S3
+     - Pad, package and trace capacitance on VCTRL adds to C2. With 7 pF
+       the ripple pole falls to 7.7 MHz and peaking reaches 1.26 dB.
+     - can block jtran rows
+     - A maximum VCTRL pin load is specified, C2 reduced to allow for it,
+       and the jitter and loop benches run at the minimum and maximum load.
+     - Not built yet (pending ``vctrl_pin_load``).
