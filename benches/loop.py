@@ -75,15 +75,6 @@ def bracket_preset(header, netlist, includes, folder, vdd, code, guess):
     raise spice.SpiceError(f"RCLK not within {FREQUENCY_TOLERANCE / 1e6} MHz of 1.25 GHz after {MAX_PRESETS} presets")
 
 
-def data_start(clock_edges, delay, not_before, lock_phase=0.0):
-    """Start time that puts data crossings at the latch half a UI from the sampling edge."""
-    period = np.mean(np.diff(clock_edges[-8:]))
-    last = clock_edges[-1]
-    count = int(np.ceil((not_before - last) / period)) + 1
-    sample = last + count * period
-    return sample - (0.5 + lock_phase) * stimulus.UI - delay
-
-
 def main():
     header, netlist, folder = spice.environment()
     includes = spice.levels_above(*ABOVE)
@@ -97,7 +88,7 @@ def main():
     preset, clock_edges, delay, presets = bracket_preset(header, netlist, includes, folder, vdd, code, guess)
     preset += preset_shift
 
-    start = data_start(clock_edges, delay, STARTUP + 8e-9)
+    start = stimulus.data_start(clock_edges, delay, STARTUP + 8e-9)
     count = int(DATA_TIME / stimulus.UI)
     bits = prbs.prbs7(count)
     stop = start + DATA_TIME

@@ -12,11 +12,12 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Lines of an ngspice log that void a run. A failed operating point that
 # ngspice turns into a transient start is also fatal, because it leaves the
-# latches metastable.
+# latches metastable. A singular matrix that gmin stepping then resolves is
+# only a warning.
 FATAL = re.compile(
-    r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|singular matrix"
+    r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small"
     r"|could not find|unknown subckt|unable to find definition|no such vector"
-    r"|measure .* failed|transient op failed|gmin stepping failed and source stepping failed",
+    r"|measure .* failed|transient op failed|source stepping failed|iteration limit reached",
     re.IGNORECASE | re.MULTILINE,
 )
 

@@ -44,6 +44,15 @@ def data_pwl(vdd, start=None, bits=None, stop=None):
     return points_p, points_n
 
 
+def data_start(clock_edges, delay, not_before, lock_phase=0.0):
+    """Start time that puts data crossings at the latch half a UI from the sampling edge."""
+    period = np.mean(np.diff(clock_edges[-8:]))
+    last = clock_edges[-1]
+    count = int(np.ceil((not_before - last) / period)) + 1
+    sample = last + count * period
+    return sample - (0.5 + lock_phase) * UI - delay
+
+
 def pwl_text(points):
     return " ".join(f"{t:.6e} {v:.6f}" for t, v in points)
 
