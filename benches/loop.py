@@ -19,6 +19,7 @@ MAX_PRESETS = 6
 STARTUP = 4e-9
 IDLE_STOP = 26e-9
 DATA_TIME = 600e-9
+WINDOWS = 8
 ABOVE = ("ilot_pd", "ilot_vco", "ilot_core")
 
 CLOCK = ("v(xcore.xpd.ckl_p)", "v(xcore.xpd.ckl_n)")
@@ -75,6 +76,51 @@ def bracket_preset(header, netlist, includes, folder, vdd, code, guess):
     raise spice.SpiceError(f"RCLK not within {FREQUENCY_TOLERANCE / 1e6} MHz of 1.25 GHz after {MAX_PRESETS} presets")
 
 
+def analyse(wave, vdd):
+    """Bit errors, power and phase offset of a locked run."""
+    time = wave["time"]
+
+    # sampling edges and eye crossings at the retiming latch
+    clock_edges = waves.crossings(time, differential(wave, CLOCK), 0.0, "rise", stimulus.HYSTERESIS)
+    data_edges = waves.crossings(time, differential(wave, DATA), 0.0, "both", stimulus.HYSTERESIS)
+    clock_edges = clock_edges[(clock_edges > data_edges[0]) & (clock_edges < data_edges[-1])]
+
+    # retimed bits, sampled mid-way between sampling edges
+    rdata = wave["v(rdata_p)"] - wave["v(rdata_n)"]
+    middles = 0.5 * (clock_edges[1:] + clock_edges[:-1])
+    received = (waves.sample(time, rdata, middles) > 0).astype(np.int8)
+    errors = prbs.bit_errors(received[:-2])
+
+    # PRBS7 periods along the end of the run, a quarter period apart
+    period = prbs.PERIOD * stimulus.UI
+    stops = clock_edges[-3] - np.arange(WINDOWS) * period / 4
+    raw, nominal = [], []
+    for window_stop in stops:
+        window_start = window_stop - period
+        v1 = waves.sample(time, wave["v(xcore.xlf.nz)"], [window_start, window_stop])
+        v2 = waves.sample(time, wave["v(vctrl)"], [window_start, window_stop])
+        charge = stimulus.C1 * (v1[1] - v1[0]) + stimulus.C2 * (v2[1] - v2[0])
+        transitions = int(np.count_nonzero((data_edges >= window_start) & (data_edges < window_stop)))
+        raw.append(offset.window_offset(clock_edges, data_edges, stimulus.UI, window_start, window_stop))
+        nominal.append(offset.pump_correction(charge, transitions, stimulus.PUMP_CURRENT, stimulus.UI))
+    lock, gain = offset.settled_offset(raw, nominal)
+    last, previous = (raw[index] - gain * nominal[index] for index in (0, 4))
+    supply = waves.window_mean(time, -wave["i(vsup)"], stops[0] - period, stops[0])
+    control = waves.window_mean(time, wave["v(vctrl)"], stops[0] - period, stops[0])
+
+    return {
+        "prbs_errors": errors,
+        "power_mw": f"{vdd * supply * 1e3:.4f}",
+        "spo_raw_ui": f"{raw[0]:.5f}",
+        "spo_last_ui": f"{last:.5f}",
+        "spo_previous_ui": f"{previous:.5f}",
+        "spo_window_gap_ui": f"{abs(last - previous):.5f}",
+        "spo_ui": f"{lock:.5f}",
+        "pd_gain_ratio": f"{gain:.3f}",
+        "vctrl_lock_v": f"{control:.5f}",
+    }
+
+
 def main():
     header, netlist, folder = spice.environment()
     includes = spice.levels_above(*ABOVE)
@@ -97,45 +143,15 @@ def main():
                               max_step=max_step, saves=CLOCK + DATA + OUTPUTS + FILTER + ("i(vsup)",),
                               output="lock.txt", title="ilot-clock lock to PRBS7")
     spice.run(deck, folder, "lock", timeout=3 * 3600)
-    wave = waves.read_wrdata(folder / "lock.txt")
-    time = wave["time"]
-
-    # sampling edges and eye crossings at the retiming latch
-    clock_edges = waves.crossings(time, differential(wave, CLOCK), 0.0, "rise", stimulus.HYSTERESIS)
-    data_edges = waves.crossings(time, differential(wave, DATA), 0.0, "both", stimulus.HYSTERESIS)
-    clock_edges = clock_edges[(clock_edges > data_edges[0]) & (clock_edges < data_edges[-1])]
-
-    # retimed bits, sampled mid-way between sampling edges
-    rdata = wave["v(rdata_p)"] - wave["v(rdata_n)"]
-    middles = 0.5 * (clock_edges[1:] + clock_edges[:-1])
-    received = (waves.sample(time, rdata, middles) > 0).astype(np.int8)
-    errors = prbs.bit_errors(received[:-2])
-
-    # last two PRBS7 periods, corrected by the net pump charge
-    last = clock_edges[-3]
-    windows = [(last - 2 * prbs.PERIOD * stimulus.UI, last - prbs.PERIOD * stimulus.UI),
-               (last - prbs.PERIOD * stimulus.UI, last)]
-    results = []
-    for window_start, window_stop in windows:
-        v1 = waves.sample(time, wave["v(xcore.xlf.nz)"], [window_start, window_stop])
-        v2 = waves.sample(time, wave["v(vctrl)"], [window_start, window_stop])
-        charge = stimulus.C1 * (v1[1] - v1[0]) + stimulus.C2 * (v2[1] - v2[0])
-        results.append(offset.corrected_offset(clock_edges, data_edges, stimulus.UI, window_start, window_stop,
-                                               charge, stimulus.PUMP_CURRENT))
-    supply = waves.window_mean(time, -wave["i(vsup)"], *windows[1])
+    figures = analyse(waves.read_wrdata(folder / "lock.txt"), vdd)
     cpu = spice.cpu_seconds() - cpu_start
 
     print(f"band_code = {code}")
     print(f"preset_v = {preset:.6f}")
     print(f"presets_run = {presets}")
     print(f"input_delay_ps = {delay * 1e12:.2f}")
-    print(f"prbs_errors = {errors}")
-    print(f"power_mw = {vdd * supply * 1e3:.4f}")
-    print(f"spo_raw_ui = {results[1][1]:.5f}")
-    print(f"spo_previous_ui = {results[0][0]:.5f}")
-    print(f"spo_ui = {results[1][0]:.5f}")
-    print(f"spo_window_gap_ui = {abs(results[1][0] - results[0][0]):.5f}")
-    print(f"vctrl_lock_v = {waves.window_mean(time, wave['v(vctrl)'], *windows[1]):.5f}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     print(f"cpu_s = {cpu:.1f}")
 
 

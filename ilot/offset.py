@@ -54,9 +54,27 @@ def pump_correction(charge, transitions, pump_current, ui):
     return charge / (transitions * pump_current * ui)
 
 
-def corrected_offset(clock_edges, data_edges, ui, start, stop, charge, pump_current):
-    """Window offset less the phase that its net pump charge stands for."""
-    data_edges = np.asarray(data_edges, dtype=float)
-    transitions = int(np.count_nonzero((data_edges >= start) & (data_edges < stop)))
-    raw = window_offset(clock_edges, data_edges, ui, start, stop)
-    return raw - pump_correction(charge, transitions, pump_current, ui), raw
+def settled_offset(raw, nominal, min_spread=0.003):
+    """Lock point from windows taken along the end of the settling tail.
+
+    Each window's raw offset is the lock point plus g times its nominal
+    pump correction. The loop's own detector gain differs from the nominal
+    one, so g is fitted by least squares where the corrections spread by at
+    least min_spread UI. A settled run leaves them too close to define g, and
+    then g is 1, which errs by less than the small corrections themselves.
+    Returns (lock, g).
+    """
+    raw = np.asarray(raw, dtype=float)
+    nominal = np.asarray(nominal, dtype=float)
+    if raw.shape != nominal.shape or raw.ndim != 1 or raw.size < 3:
+        raise OffsetError("three windows or more, each with a raw offset and a correction, are needed")
+    if not (np.all(np.isfinite(raw)) and np.all(np.isfinite(nominal))):
+        raise OffsetError("a window offset is not finite")
+    gain = 1.0
+    if np.ptp(nominal) >= min_spread:
+        design = np.vstack([np.ones(raw.size), nominal]).T
+        (_, gain), *_ = np.linalg.lstsq(design, raw, rcond=None)
+        if gain <= 0:
+            raise OffsetError(f"fitted detector gain ratio {gain:.3f} is not positive")
+    lock = float(np.mean(raw - gain * nominal))
+    return lock, float(gain)

@@ -55,18 +55,6 @@ def test_pump_correction_known_answer_and_sign():
     assert offset.pump_correction(-charge, 64, 20e-6, UI) == pytest.approx(-0.01)
 
 
-def test_corrected_offset_removes_the_charge_phase():
-    bits = prbs.prbs7(400)
-    data = pattern_edges(bits)
-    clk = clock(400, 0.03)
-    start, stop = 1e-9 + 100 * UI, 1e-9 + 227 * UI
-    transitions = np.count_nonzero((data >= start) & (data < stop))
-    charge = transitions * 20e-6 * 0.02 * UI
-    corrected, raw = offset.corrected_offset(clk, data, UI, start, stop, charge, 20e-6)
-    assert raw == pytest.approx(0.03, abs=1e-9)
-    assert corrected == pytest.approx(0.01, abs=1e-9)
-
-
 def test_bad_inputs_fail():
     with pytest.raises(offset.OffsetError):
         offset.pump_correction(1e-15, 0, 20e-6, UI)
@@ -74,3 +62,36 @@ def test_bad_inputs_fail():
         offset.window_offset([1e-9], [0.0, 2e-9], UI, 5e-9, 6e-9)
     with pytest.raises(offset.OffsetError):
         offset.edge_offsets([1e-9], [0.5e-9], UI)
+
+
+def test_settled_offset_fits_the_gain_in_a_tail():
+    nominal = np.array([-0.031, -0.026, -0.022, -0.019, -0.017])
+    raw = 0.0167 + 0.35 * nominal
+    lock, gain = offset.settled_offset(raw, nominal)
+    assert lock == pytest.approx(0.0167, abs=1e-9)
+    assert gain == pytest.approx(0.35, abs=1e-9)
+    lock, gain = offset.settled_offset(raw[::-1], nominal[::-1])
+    assert lock == pytest.approx(0.0167, abs=1e-9)
+
+
+def test_settled_offset_keeps_the_nominal_gain_when_settled():
+    nominal = np.array([-0.0015, -0.0012, -0.0009])
+    raw = np.array([0.0160, 0.0162, 0.0161])
+    lock, gain = offset.settled_offset(raw, nominal)
+    assert gain == 1.0
+    assert lock == pytest.approx(np.mean(raw - nominal))
+
+
+def test_settled_offset_sign():
+    # a loop still pumping down with its clock early
+    nominal = np.array([-0.02, -0.01, -0.005])
+    lock, _ = offset.settled_offset(-0.01 + 0.5 * nominal, nominal)
+    assert lock == pytest.approx(-0.01)
+
+
+@pytest.mark.parametrize("raw, nominal", [([0.1, 0.2], [0.0, 0.1]), ([0.1, 0.2, 0.3], [0.0, 0.1]),
+                                          ([0.1, np.nan, 0.3], [0.0, 0.1, 0.2]),
+                                          ([0.03, 0.02, 0.01], [-0.03, -0.02, -0.01])])
+def test_settled_offset_bad_inputs_fail(raw, nominal):
+    with pytest.raises(offset.OffsetError):
+        offset.settled_offset(raw, nominal)

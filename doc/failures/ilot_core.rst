@@ -1,0 +1,65 @@
+=============================
+ilot_core integration notes
+=============================
+
+The failures below were met while the blocks were joined in ``ilot_core``
+and the whole-core testbenches ``loop`` and ``band`` were brought up. Each
+note gives what failed, the cause and the fix.
+
+1 Bias too slow to start from a supply ramp
+===========================================
+
+With the supply ramped from zero and VCTRL preset on the filter, the
+detector's tails were still off 30 ns after the ramp, and the first idle run
+measured no clock. The PMOS distribution in ``ilot_bias`` was drawn with
+2 um channels, so its 20 uA took over 10 ns to pull the shared gate down. The
+detector's ``nbias`` line then charges about 4 pF of tail gates and its own
+filter capacitor from 20 uA, which takes close to 100 ns. The bias devices
+now use 1 um channels and start in about 4 ns. The whole-core benches start
+from the operating point with VCTRL held at the preset and the ring's output
+held 0.2 V apart, so every bias is settled at time zero and the ring runs at
+once. Power-up of the detector bias line itself is still about 100 ns, which
+matters only for start-up time, not for lock.
+
+2 Ring not started inside the band-search window
+================================================
+
+The band search first ran the ring from a supply ramp and measured it after
+10 ns. At tt, 85 C and 1.08 V the symmetric ring had not started by then
+(``vco_start`` gives 28 ns at ss_hot), and the run found no crossing. The
+ring deck now starts from the operating point with the output held apart,
+like the core deck, and the frequency is measured from 5 ns. The start-up
+from a ramp is still shown by ``vco_start``.
+
+3 Recovered operating points voided runs
+========================================
+
+A preset 2 mV away from the nominal one, and one idle run at ss_hot, printed
+``Warning: singular matrix`` at the first operating-point iteration, which
+dynamic gmin stepping then resolved. The log screen of the benches took the
+warning as fatal and voided good runs. Only a failed source stepping, a
+failed transient operating point or an iteration limit now voids a run.
+
+4 Lock point 0.118 UI late at ss_hot
+====================================
+
+At ss_hot the loop locks with no bit error, but the sampling edge sits
+0.118 UI late of the eye centre at balance code 16, against +0.016 UI for the
+detector alone at exactly 1.25 GHz (``pd_phase``) and a pump that delivers
++0.18 fC for an UP-then-DN pair at 0.55 V (``cp_charge``). Neither block alone
+accounts for it, so the offset comes from their joining, most likely the
+transfer of the slow XOR pulses at ss_hot through the pump's CML-to-switch
+converters, which ``cp_charge`` drives with ideal 400 ps pulses. The cause
+is not traced yet. It must be before the trim rows can be met, because the
+balance DAC reaches about 0.04 UI.
+
+5 Offset depends on the maximum time step
+=========================================
+
+The loop bench at tt gave +0.0175 UI at a 5 ps maximum step and +0.0214 UI
+at 2 ps, with the same bit errors and power, and its last two windows
+differed by 0.0002 UI and 0.0015 UI. The difference of 0.004 UI is
+numerical, so the transistor offset carries that much uncertainty at the
+default tolerances. It is well inside the 0.01 UI agreement limit, but it
+takes a large share of it. Tighter tolerances are to be tried against the
+run time once the model exists.

@@ -44,7 +44,34 @@ These currents come from the block testbenches at tt on the schematic.
 
 The table gives every row of the specification with its present figure. Each figure names the run that made it and whether it comes from the schematic, an extracted layout or the model. Rows without a figure stand in `signoff/pending`.
 
-RESULTS_TABLE
+All figures below come from the schematic (no layout is drawn yet) and from `signoff sim signoff/ilot_clock.toml BENCH --corner CORNER` runs of the bench named, on the first-cut cells of this revision. Mismatch rows ran 10 fixed-seed samples.
+
+| Row | Limit | Figure | Bench, corners | Source |
+|---|---|---|---|---|
+| lock_typical | 0 bit errors at tt | 0 | `loop`, tt | schematic |
+| lock | 0 bit errors | 0 at tt, ss_cold, ss_hot and ff_cold | `loop` | schematic |
+| power | at most 12 mW at tt | 7.61 mW | `loop`, tt | schematic |
+| cp_mismatch_span | at most 3% | 0.70% (tt), 0.42% (ss_cold), 1.37% (ss_hot), 0.75% (ff_cold), worst sample | `cp_match` | schematic, not extracted |
+| band_margin | at least 8% | 15.0% (tt), 9.6% (ss_cold), 17.4% (ff_cold), worst supply and temperature | `band` | schematic |
+| buffer_stability | at least 45 deg | 75.8 (tt), 77.4 (ss_cold), 78.9 (ss_hot), 73.1 (ff_cold) | `buffer_ac` | schematic |
+| vco_startup | at most 50 ns | 15.4 (tt), 17.1 (ss_cold), 27.8 (ss_hot), 9.6 (ff_cold), worst VCTRL | `vco_start` | schematic |
+| spo_trimmed, spo_trimmed_mismatch | within 0.03 UI | pending | `trim` not built | model |
+| spo_untrimmed | printed | pending | `trim` not built | model |
+| spo_agreement | at most 0.01 UI | pending | `loop` waits for the model | model and schematic |
+| jtran_peaking, jtran_bandwidth | at most 1 dB, 4 to 12 MHz | pending | `jitter` not built | model |
+| jitter_generation (stretch) | at most 10 mUI | pending | `jitter` not built | model |
+| cfg_bench, cfg_reset, cfg_route, cfg_setup_slack, cfg_hold_slack | 0 failures, 0 unknowns, 0 violations, slack at least 0 | pending | `ilot_cfg` not built | logic |
+
+The `loop` bench also prints the static phase offset of the locked transistors at balance code 16, before any trim, measured from the eye centre at the retiming latch and corrected by the net pump charge of its 127-bit window. The table gives it for each corner.
+
+| Corner | Band code | Lock VCTRL | Offset at code 16 | Last two windows differ by | Power | CPU time |
+|---|---|---|---|---|---|---|
+| tt | 5 | 0.540 V | +0.0175 UI | 0.0002 UI | 7.61 mW | 776 s |
+| ss_cold | 7 | 0.589 V | -0.0090 UI | 0.0005 UI | 5.79 mW | 820 s |
+| ss_hot | 7 | 0.607 V | +0.1179 UI | 0.0001 UI | 5.83 mW | 734 s |
+| ff_cold | 2 | 0.557 V | -0.0342 UI | 0.0000 UI | 9.90 mW | 781 s |
+
+The offset at ss_hot lies outside the reach of the balance DAC (about 0.04 UI). Its cause is not traced yet, and it is recorded in `doc/failures/ilot_core.rst`.
 
 ## 3 Ports
 
