@@ -2,7 +2,7 @@ pd_phase Hogge detector widths against data phase
 * ============================================================================
 * pd_phase.sp  --  UP and DN widths with the data phase stepped
 * ============================================================================
-.include ../cells/ilot_pd.spice
+.include cells/ilot_pd.spice
 
 .param dphase = 0
 .param dhi    = {vdd}

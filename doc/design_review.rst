@@ -50,10 +50,15 @@ that covers it.
      - blocks spo_agreement
      - ``loop`` presets VCTRL as an initial condition, brackets it on the
        whole core until RCLK is within 0.25 MHz, starts the data within
-       0.05 UI of the predicted lock phase, and corrects each 127-bit
-       window by its net filter charge.
-     - ``make preset-check`` against ``make loop``: RESULT_R3.
-       Last two windows: RESULT_WINDOWS.
+       0.05 UI of the predicted lock phase (the eye centre until the model
+       exists), and fits the lock point over eight 127-bit windows from
+       their offsets and net filter charges. A correction with the nominal
+       detector gain alone over-shot by a factor of three (note 5 of
+       ``doc/failures/ilot_core.rst``).
+     - ``make preset-check`` against ``make loop`` at tt: +0.0160 and
+       +0.0177 UI, 0.0017 UI apart (met, limit 0.002 UI). Last two windows
+       0.0001 and 0.0002 UI apart. ``make step-check`` (2 ps against 5 ps):
+       RESULT_STEP.
    * - R4
      - With Q1 on the upper input of both XORs the lock point moves about
        0.05 UI, past the trim reach.

@@ -53,6 +53,24 @@ def data_start(clock_edges, delay, not_before, lock_phase=0.0):
     return sample - (0.5 + lock_phase) * UI - delay
 
 
+def static_pins(names, code):
+    """Static CMOS pins driven high or low through 1 kOhm, first name the MSB."""
+    return "\n".join(f"r{name} {name} {'vdd' if bit else '0'} 1k"
+                     for name, bit in zip(names, bits_of(code, len(names))))
+
+
+def preamble(title, header, netlist, includes, vdd):
+    return f"""{title}
+{header}
+.include {netlist}
+{includes}
+
+* supply through the package
+vsup  vsupply 0 {vdd}
+rsup  vsupply vdd 0.5
+"""
+
+
 def pwl_text(points):
     return " ".join(f"{t:.6e} {v:.6f}" for t, v in points)
 
@@ -67,11 +85,8 @@ def core_deck(header, netlist, includes, vdd, band_code, bal_code, stop, preset=
     output apart by 0.2 V, so the ring starts at once when it is released.
     """
     din_p, din_n = data if data is not None else data_pwl(vdd)
-    pins = []
-    for name, bit in zip(("bal4", "bal3", "bal2", "bal1", "bal0"), bits_of(bal_code, 5)):
-        pins.append(f"r{name} {name} {'vdd' if bit else '0'} 1k")
-    for name, bit in zip(("band2", "band1", "band0"), bits_of(band_code, 3)):
-        pins.append(f"r{name} {name} {'vdd' if bit else '0'} 1k")
+    pins = (static_pins(("bal4", "bal3", "bal2", "bal1", "bal0"), bal_code) + "\n"
+            + static_pins(("band2", "band1", "band0"), band_code))
     kick = f"v(xcore.vck_p)={vdd:.4f} v(xcore.vck_n)={vdd - 0.2:.4f}"
     if force_vctrl is not None:
         control = f"vforce force 0 {force_vctrl:.6f}\nrforce force vctrl 20"
@@ -80,15 +95,7 @@ def core_deck(header, netlist, includes, vdd, band_code, bal_code, stop, preset=
         control = ""
         initial = f".ic v(vctrl)={preset:.6f} v(xcore.xlf.nz)={preset:.6f} {kick}"
     save = " ".join(saves)
-    return f"""{title}
-{header}
-.include {netlist}
-{includes}
-
-* supply through the package
-vsup  vsupply 0 {vdd}
-rsup  vsupply vdd 0.5
-vdrv  vdrive 0 {vdd}
+    return preamble(title, header, netlist, includes, vdd) + f"""vdrv  vdrive 0 {vdd}
 
 * core
 xcore vdd 0 din_p din_n rdata_p rdata_n rclk_p rclk_n iref vctrl
@@ -98,7 +105,7 @@ xcore vdd 0 din_p din_n rdata_p rdata_n rclk_p rclk_n iref vctrl
 iref  vdrive iref dc 20u
 
 * static pins
-{chr(10).join(pins)}
+{pins}
 
 * data source, 50 Ohm per side, pad and wire
 vdinp sdp 0 pwl({pwl_text(din_p)})
@@ -140,18 +147,7 @@ def vco_deck(header, netlist, includes, vdd, band_code, vctrl, stop, output="vco
     As in core_deck, the operating point holds the ring's output apart, so the
     ring runs from the start.
     """
-    pins = []
-    for name, bit in zip(("band2", "band1", "band0"), bits_of(band_code, 3)):
-        pins.append(f"r{name} {name} {'vdd' if bit else '0'} 1k")
-    return f"""{title}
-{header}
-.include {netlist}
-{includes}
-
-* supply through the package
-vsup  vsupply 0 {vdd}
-rsup  vsupply vdd 0.5
-
+    return preamble(title, header, netlist, includes, vdd) + f"""
 * bias, ring and the clock buffer that loads it
 iref  vdd iref dc 20u
 xbias vdd 0 iref ib_pd ib_cp ib_vco ilot_bias
@@ -165,7 +161,7 @@ ilb   vdd lbias dc 20u
 xlbd  lbias lbias 0 0 sg13_lv_nmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 
 * static pins and the forced control voltage
-{chr(10).join(pins)}
+{static_pins(("band2", "band1", "band0"), band_code)}
 vforce force 0 {vctrl:.6f}
 rforce force vctrl 20
 .ic v(vck_p)={vdd:.4f} v(vck_n)={vdd - 0.2:.4f}

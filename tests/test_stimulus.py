@@ -53,3 +53,9 @@ def test_bits_of_code_msb_first():
         stimulus.bits_of(8, 3)
     with pytest.raises(ValueError):
         stimulus.bits_of(-1, 3)
+
+
+def test_static_pins_follow_the_code():
+    assert stimulus.static_pins(("band2", "band1", "band0"), 4) == (
+        "rband2 band2 vdd 1k\nrband1 band1 0 1k\nrband0 band0 0 1k")
+    assert stimulus.static_pins(("band2", "band1", "band0"), 1).endswith("rband0 band0 vdd 1k")

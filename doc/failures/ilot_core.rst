@@ -53,13 +53,20 @@ converters, which ``cp_charge`` drives with ideal 400 ps pulses. The cause
 is not traced yet. It must be before the trim rows can be met, because the
 balance DAC reaches about 0.04 UI.
 
-5 Offset depends on the maximum time step
-=========================================
+5 Window correction assumed the nominal detector gain
+=====================================================
 
-The loop bench at tt gave +0.0175 UI at a 5 ps maximum step and +0.0214 UI
-at 2 ps, with the same bit errors and power, and its last two windows
-differed by 0.0002 UI and 0.0015 UI. The difference of 0.004 UI is
-numerical, so the transistor offset carries that much uncertainty at the
-default tolerances. It is well inside the 0.01 UI agreement limit, but it
-takes a large share of it. Tighter tolerances are to be tried against the
-run time once the model exists.
+Each 127-bit window of the loop bench was first corrected by its net filter
+charge divided by the nominal detector gain (transition count times 20 uA
+times one UI). Two tt runs with presets 2 mV apart then gave +0.0175 and
++0.0278 UI, and a run at a 2 ps maximum step gave +0.0214 UI, although all
+three locked the same circuit. Along the settling tail the raw offset moved
+only about a third as far as that correction predicted, so the loop's own
+detector gain is about three times the nominal one and the correction
+over-shot. The bench now takes eight windows a quarter period apart and fits
+the lock point and the gain ratio together by least squares, and keeps the
+nominal gain only where the corrections spread by less than 0.003 UI (a
+settled run, where the correction is small). The same three stored runs give
++0.0177, +0.0160 and +0.0173 UI with this fit. Where the gain comes from is
+not traced yet. The loop model must reproduce it, because the jitter transfer
+depends on it.

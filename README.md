@@ -73,7 +73,35 @@ The `loop` bench also prints the static phase offset of the locked transistors a
 
 The offset at ss_hot lies outside the reach of the balance DAC (about 0.04 UI). Its cause is not traced yet, and it is recorded in `doc/failures/ilot_core.rst`.
 
-## 3 Ports
+## 3 Verification
+
+Each row of the locked limits is measured by one bench. Benches hold the blocks as transistors with junction areas and estimated wire loads, feed signals through a real source impedance with real edges, and load each block with its next stage. The outputs RDATA and RCLK are each loaded by a CML input and 50 fF.
+
+| Bench | Kind | Holds | Rows |
+|---|---|---|---|
+| `loop` | command, `benches/loop.py` | whole core | lock_typical, lock, power, spo_agreement |
+| `cp_match` | DC deck | `ilot_cp` | cp_mismatch_span |
+| `band` | command, `benches/band.py` | bias, ring, clock buffer | band_margin |
+| `buffer_ac` | AC deck, loop broken at the buffer's output | `ilot_cp_amp` with its reservoir and switch nodes | buffer_stability |
+| `vco_start` | transient deck from a supply ramp | `ilot_vco` | vco_startup |
+
+The `loop` bench follows the tester. It searches the band at 27 C and 1.2 V with VCTRL forced to 0.55 V through 20 Ohm and keeps the code nearest 1.25 GHz. It then runs the whole core with idle data from an operating point in which VCTRL is preset on the filter, and brackets the preset until RCLK is within 0.25 MHz of 1.25 GHz. While the data is idle the pump is idle and VCTRL holds. A single data edge at the end of each idle run gives the input delay, so the PRBS7 data can start with its crossings at the retiming latch half a UI from the sampling edge. The locked run lasts 600 ns at a 5 ps maximum step. The retimed data is sampled between sampling edges and its last 127 bits are aligned to PRBS7 and counted. The static phase offset is the rising clock crossing at FF1 minus the midpoint of the data crossings around it. It is taken over eight 127-bit windows a quarter period apart, and the lock point is fitted from their offsets and net filter charges. Power is read from the core's own supply over the last window.
+
+The `band` bench repeats the band search and then reads the ring at VCTRL 0.35 and 0.75 V at the row's supply and temperature with the code held. Its margin is the room left on the tighter side, in percent of 1.25 GHz.
+
+The design-review runs are make targets outside sign-off, recorded in `doc/design_review.rst`.
+
+| Target | Run |
+|---|---|
+| `make headroom` | `.op` of the CML latch, XOR, buffer, shifter and ring stage at ss_cold, printing each tail's Vds - Vdsat |
+| `make detector` | detector alone at exactly 1.25 GHz with the data phase stepped, printing UP and DN widths and the delays that show both XOR pulses shift together |
+| `make pump-charge` | pump driven by UP-then-DN sequences at VCTRL 0.35, 0.55 and 0.75 V, printing the dummy node's excursion and the charge per transition |
+| `make preset-check` | `loop` at tt with the preset 2 mV off its bracketed value |
+| `make step-check` | `loop` at tt at a 2 ps maximum step |
+
+`make preset-check` and `make step-check` end with exit status 1 while spo_gap_ui is pending, because `signoff sim` reports that row as not measured.
+
+## 4 Ports
 
 The macro has the following ports. BAL and BAND are static pins of `ilot_core`, driven by the benches through 1 kOhm.
 
@@ -87,7 +115,7 @@ The macro has the following ports. BAL and BAND are static pins of `ilot_core`, 
 | VCTRL | analog | 0.35 to 0.75 V | Filter node, forced and measured by the tester |
 | BAL[4:0], BAND[2:0] | core input | CMOS, static | Balance code (16 is nominal) and band code |
 
-## 4 Use
+## 5 Use
 
 The project needs the machine's sign-off command `signoff`, ngspice 45 and the IHP SG13G2 kit in `$PDK_ROOT`. `signoff` judges every row of the specification from the project's benches. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
@@ -98,7 +126,7 @@ make          # the main job: lock to PRBS7 at the typical corner (loop bench)
 make test     # unit tests of the measurement code, then signoff run on each configuration
 ```
 
-`.ci/run` installs the packages it uses (`make` from Debian, `numpy` and `pytest` from PyPI), prints `signoff/pending` and calls `make test`. The design-review runs are make targets: `make headroom`, `make detector`, `make pump-charge`, `make preset-check` and `make step-check`.
+`.ci/run` installs the packages it uses (`make` from Debian, `numpy` and `pytest` from PyPI), prints `signoff/pending` and calls `make test`.
 
 | Folder | Contents |
 |---|---|
@@ -109,6 +137,6 @@ make test     # unit tests of the measurement code, then signoff run on each con
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review record and the design failures met |
 
-## 5 Pending
+## 6 Pending
 
 `signoff/pending` lists every row not met with its figure and reason, and every part of the specification that is not built yet: the loop model with the `trim` and `jitter` benches, `ilot_cfg`, the drawn charge pump and the four planted faults.
