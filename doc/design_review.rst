@@ -58,7 +58,8 @@ that covers it.
      - ``make preset-check`` against ``make loop`` at tt: +0.0160 and
        +0.0177 UI, 0.0017 UI apart (met, limit 0.002 UI). Last two windows
        0.0001 and 0.0002 UI apart. ``make step-check`` (2 ps against 5 ps):
-       RESULT_STEP.
+       +0.0173 against +0.0177 UI, 0.0004 UI apart, same bit errors and
+       power, at 1696 s of CPU time against 776 s.
    * - R4
      - With Q1 on the upper input of both XORs the lock point moves about
        0.05 UI, past the trim reach.
