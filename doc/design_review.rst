@@ -115,7 +115,9 @@ that covers it.
      - blocks CI
      - Faults aimed at short benches, 5 ps maximum step with a 60-minute
        limit on ``loop``, mismatch of the trimmed offset at tt only.
-     - ``loop`` CPU time RESULT_CPU. CI wall time RESULT_CI.
+     - ``loop`` prints its own CPU time, 806 to 842 s a corner. The first
+       whole ``.ci/run`` on a clean clone took 872 s of wall time on 8
+       cores, against the 30-minute aim.
    * - R11
      - Swapping two DAC bits only permutes the codes, so a DAC fault cannot
        be caught.

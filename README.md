@@ -44,7 +44,7 @@ These currents come from the block testbenches at tt on the schematic.
 
 The table gives every row of the specification with its present figure. Each figure names the run that made it and whether it comes from the schematic, an extracted layout or the model. Rows without a figure stand in `signoff/pending`.
 
-All figures below come from the schematic (no layout is drawn yet) and from `signoff sim signoff/ilot_clock.toml BENCH --corner CORNER` runs of the bench named, on the first-cut cells of this revision. Mismatch rows ran 10 fixed-seed samples.
+All figures below come from the schematic, since no layout is drawn yet. They were made by `signoff run signoff/ilot_clock.toml` in `.ci/run` on a clean clone, with the benches named, on the first-cut cells of this revision, and ended in SIGNOFF OPEN. Mismatch rows ran 10 fixed-seed samples.
 
 | Row | Limit | Figure | Bench, corners | Source |
 |---|---|---|---|---|
@@ -62,14 +62,14 @@ All figures below come from the schematic (no layout is drawn yet) and from `sig
 | jitter_generation (stretch) | at most 10 mUI | pending | `jitter` not built | model |
 | cfg_bench, cfg_reset, cfg_route, cfg_setup_slack, cfg_hold_slack | 0 failures, 0 unknowns, 0 violations, slack at least 0 | pending | `ilot_cfg` not built | logic |
 
-The `loop` bench also prints the static phase offset of the locked transistors at balance code 16, before any trim, measured from the eye centre at the retiming latch and corrected by the net pump charge of its 127-bit window. The table gives it for each corner.
+The `loop` bench also prints the static phase offset of the locked transistors at balance code 16, before any trim, measured from the eye centre at the retiming latch and fitted over its last eight 127-bit windows with their net pump charge. The table gives it for each corner, from the same run.
 
 | Corner | Band code | Lock VCTRL | Offset at code 16 | Last two windows differ by | Power | CPU time |
 |---|---|---|---|---|---|---|
-| tt | 5 | 0.540 V | +0.0175 UI | 0.0002 UI | 7.61 mW | 776 s |
-| ss_cold | 7 | 0.589 V | -0.0090 UI | 0.0005 UI | 5.79 mW | 820 s |
-| ss_hot | 7 | 0.607 V | +0.1179 UI | 0.0001 UI | 5.83 mW | 734 s |
-| ff_cold | 2 | 0.557 V | -0.0342 UI | 0.0000 UI | 9.90 mW | 781 s |
+| tt | 5 | 0.540 V | +0.0177 UI | 0.0002 UI | 7.61 mW | 826 s |
+| ss_cold | 7 | 0.589 V | -0.0085 UI | 0.0005 UI | 5.79 mW | 842 s |
+| ss_hot | 7 | 0.607 V | +0.1180 UI | 0.0001 UI | 5.83 mW | 811 s |
+| ff_cold | 2 | 0.557 V | -0.0342 UI | 0.0000 UI | 9.90 mW | 806 s |
 
 The offset at ss_hot lies outside the reach of the balance DAC (about 0.04 UI). Its cause is not traced yet, and it is recorded in `doc/failures/ilot_core.rst`.
 
