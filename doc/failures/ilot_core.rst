@@ -4,7 +4,8 @@ ilot_core integration notes
 
 The failures below were met while the blocks were joined in ``ilot_core``
 and the whole-core testbenches ``loop`` and ``band`` were brought up. Each
-note gives what failed, the cause and the fix.
+note gives what failed, the cause and the fix. Every figure is from the
+schematic, in the testbench named with it.
 
 1 Bias too slow to start from a supply ramp
 ===========================================

@@ -4,7 +4,9 @@ Charge pump ``ilot_cp``: design notes
 
 The failures below were met while the first schematic of the pump and its
 buffer ``ilot_cp_amp`` was brought up at the typical corner. Each note gives
-what failed, the cause and the fix.
+what failed, the cause and the fix. Every figure is from the schematic, in
+the testbenches ``cp_match``, ``buffer_ac`` and ``cp_charge`` or in
+exploration decks of the same circuits, which are not kept.
 
 1. Long channels alone do not hold the DN current
 =================================================

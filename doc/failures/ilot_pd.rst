@@ -4,7 +4,7 @@ ilot_pd design failures
 
 The detector and its CML leaf cells met the failures below on the way to the
 first working cut. Each was found with the testbenches ``pd_headroom`` and
-``pd_phase``.
+``pd_phase``, and every figure is from the schematic in those testbenches.
 
 1 Latch and XOR tails short of headroom at ss_cold
 ==================================================

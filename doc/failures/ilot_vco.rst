@@ -5,7 +5,9 @@ Ring VCO ``ilot_vco``: design notes
 The failures below were met while the first schematic of the ring, its
 delay stage ``vco_stage`` and the V-to-I converter ``ilot_vi`` was brought
 up at the typical corner. Each note gives what failed, the cause and the
-fix.
+fix. Every figure is from the schematic, in the testbenches ``vco_tune``,
+``vco_start`` and ``vco_headroom`` or in exploration decks with an ideal tail
+current, which are not kept.
 
 1. The tail current did not tune the ring
 =========================================
