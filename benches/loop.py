@@ -110,14 +110,14 @@ def analyse(wave, vdd):
 
     return {
         "prbs_errors": errors,
-        "power_mw": f"{vdd * supply * 1e3:.4f}",
-        "spo_raw_ui": f"{raw[0]:.5f}",
-        "spo_last_ui": f"{last:.5f}",
-        "spo_previous_ui": f"{previous:.5f}",
-        "spo_window_gap_ui": f"{abs(last - previous):.5f}",
-        "spo_ui": f"{lock:.5f}",
-        "pd_gain_ratio": f"{gain:.3f}",
-        "vctrl_lock_v": f"{control:.5f}",
+        "power_mw": vdd * supply * 1e3,
+        "spo_raw_ui": raw[0],
+        "spo_last_ui": last,
+        "spo_previous_ui": previous,
+        "spo_window_gap_ui": abs(last - previous),
+        "spo_ui": lock,
+        "pd_gain_ratio": gain,
+        "vctrl_lock_v": control,
     }
 
 
@@ -151,7 +151,7 @@ def main():
     print(f"presets_run = {presets}")
     print(f"input_delay_ps = {delay * 1e12:.2f}")
     for name, value in figures.items():
-        print(f"{name} = {value}")
+        print(f"{name} = {value:.6g}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -9,8 +9,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ilot import detector, waves  # noqa: E402
+from ilot.stimulus import UI  # noqa: E402
 
-UI = 800e-12
 START = 4e-9
 
 # Waves are read at bare zero crossings, as the XOR gates see them. Far from
