@@ -35,7 +35,9 @@ rtl2  vtl 0 20k
 set num_threads=1
 tran 2p 30n
 let vd = v(out_p)-v(out_n)
-meas tran amp max vd from=25n to=30n
+meas tran vmax max vd from=25n to=30n
+meas tran vmin min vd from=25n to=30n
+let amp = (vmax - vmin) / 2
 set ampval = $&amp
 linearize vd
 let amp = $ampval
@@ -44,6 +46,8 @@ let n = length(t)
 let lim = 0.9*amp
 let tstart = 999
 let tlow = 0
+let state = 0
+let crossings = 0
 let i = 1
 while i < n-1
   if vd[i] > vd[i-1]
@@ -58,13 +62,34 @@ while i < n-1
       end
     end
   end
+  if t[i] >= 25n
+    if vd[i] > 0.05
+      if state < 0
+        let crossings = crossings + 1
+      end
+      let state = 1
+    end
+    if vd[i] < -0.05
+      if state > 0
+        let crossings = crossings + 1
+      end
+      let state = -1
+    end
+  end
   let i = i + 1
 end
+
+* A latched ring holds a large static difference, so a start also needs
+* at least three whole periods in the last 5 ns.
 if amp < 0.1
+  let tstart = 999
+end
+if crossings < 6
   let tstart = 999
 end
 let start_ns = (tstart-0.1n)*1e9
 echo "amp_v = $&amp"
+echo "tail_crossings = $&crossings"
 echo "start_ns = $&start_ns"
 .endc
 .end

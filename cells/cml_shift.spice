@@ -4,9 +4,8 @@
 .subckt cml_shift vdd vss in_p in_n out_p out_n nbias
 
 * loads
-xrc   vdd   top   vss rppd w=2u l=2.9u  ; 0.42 kOhm: 0.1 V common drop at 240 uA
-xrp   top   out_p vss rppd w=1u l=4.5u  ; 1.25 kOhm: 0.3 V swing at 240 uA
-xrn   top   out_n vss rppd w=1u l=4.5u  ; 1.25 kOhm: 0.3 V swing at 240 uA
+xrp   vdd   out_p vss rppd w=1u l=7.8u  ; 2.1 kOhm: 0.5 V swing at 240 uA, common mode VDD - 0.25 V
+xrn   vdd   out_n vss rppd w=1u l=7.8u  ; 2.1 kOhm: 0.5 V swing at 240 uA, common mode VDD - 0.25 V
 
 * input pair
 xm1   out_n in_p  tail  vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u  ; upper-level input leaves headroom, so minimum L
@@ -16,6 +15,5 @@ xm2   out_p in_n  tail  vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=1.74p as=1.74p pd=
 xm3   tail  nbias vss   vss sg13_lv_nmos w=4u l=0.5u ng=1 m=12 ad=1.16p as=1.16p pd=8.58u ps=8.58u  ; 12 bias units, 240 uA
 
 * wire loads
-c1    top   vss 2f
 c2    tail  vss 1f
 .ends cml_shift

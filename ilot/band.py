@@ -19,6 +19,39 @@ def choose_band(frequencies, target=TARGET_HZ):
     return min(sorted(frequencies), key=lambda code: abs(frequencies[code] - target))
 
 
+def search_band(measure, codes=8, target=TARGET_HZ):
+    """Band code nearest the target, measuring only the codes a bisection needs.
+
+    measure(code) returns the frequency in Hz. The frequency must rise with
+    the code; the codes measured are checked for that. Returns the code and
+    a dict of the frequencies measured.
+    """
+    frequencies = {}
+
+    def at(code):
+        if code not in frequencies:
+            frequencies[code] = measure(code)
+            choose_band({code: frequencies[code]}, target)
+        return frequencies[code]
+
+    # first code at or above the target, or codes when none is
+    low, high = 0, codes
+    while low < high:
+        middle = (low + high) // 2
+        if at(middle) < target:
+            low = middle + 1
+        else:
+            high = middle
+    for code in (low - 1, low):
+        if 0 <= code < codes:
+            at(code)
+
+    measured = [frequencies[code] for code in sorted(frequencies)]
+    if any(later <= earlier for earlier, later in zip(measured, measured[1:])):
+        raise ValueError(f"band frequencies do not rise with the code: {frequencies}")
+    return choose_band(frequencies, target), frequencies
+
+
 def margin_pct(f_low, f_high, target=TARGET_HZ):
     """Room in percent of the target on the tighter side of the tuning range.
 

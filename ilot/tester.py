@@ -22,9 +22,10 @@ def ring_frequency(header, netlist, includes, folder, vdd, code, vctrl, name):
 
 def band_search(header, netlist, includes, folder):
     """Code nearest 1.25 GHz with VCTRL forced to 0.55 V, at 27 C and 1.2 V."""
-    frequencies = {}
-    for code in range(8):
-        frequencies[code] = ring_frequency(at_trim_condition(header), netlist, includes, folder, 1.2, code,
-                                           SEARCH_VCTRL, f"search{code}")
-        spice.note(f"band {code}: {frequencies[code] / 1e9:.4f} GHz")
-    return band.choose_band(frequencies), frequencies
+    def measure(code):
+        frequency = ring_frequency(at_trim_condition(header), netlist, includes, folder, 1.2, code,
+                                   SEARCH_VCTRL, f"search{code}")
+        spice.note(f"band {code}: {frequency / 1e9:.4f} GHz")
+        return frequency
+
+    return band.search_band(measure)

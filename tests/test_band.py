@@ -49,3 +49,42 @@ def test_secant_preset_on_a_line():
     assert band.secant_preset(points) == pytest.approx(0.55, abs=1e-9)
     with pytest.raises(ValueError):
         band.secant_preset(points[:1])
+
+
+def counted(table):
+    calls = []
+
+    def measure(code):
+        calls.append(code)
+        return table[code]
+    return measure, calls
+
+
+@pytest.mark.parametrize("target", [0.9e9, 1.04e9, 1.25e9, 1.26e9, 1.61e9, 2.0e9])
+def test_search_matches_the_full_table(target):
+    table = {code: 1.0e9 + 0.08e9 * code for code in range(8)}
+    measure, calls = counted(table)
+    code, measured = band.search_band(measure, target=target)
+    assert code == band.choose_band(table, target)
+    assert len(calls) <= 4 and len(set(calls)) == len(calls)
+    assert all(measured[c] == table[c] for c in calls)
+
+
+def test_search_takes_the_nearer_neighbour_either_side():
+    # target just above code 3, and just below code 4
+    table = {code: 1.0e9 + 0.1e9 * code for code in range(8)}
+    assert band.search_band(counted(table)[0], target=1.31e9)[0] == 3
+    assert band.search_band(counted(table)[0], target=1.39e9)[0] == 4
+
+
+def test_search_refuses_a_falling_curve():
+    table = {code: 2.0e9 - 0.1e9 * code for code in range(8)}
+    with pytest.raises(ValueError):
+        band.search_band(counted(table)[0], target=1.25e9)
+
+
+def test_search_refuses_a_garbled_frequency():
+    table = {code: 1.0e9 + 0.08e9 * code for code in range(8)}
+    table[4] = math.nan
+    with pytest.raises(ValueError):
+        band.search_band(counted(table)[0])

@@ -73,7 +73,20 @@ The step is now 2.7 uA (about 5% of frequency). To keep code 4 at
 1.25 GHz the control input was made narrower and shorter (3u/0.5u), which
 moves its turn-on up by about 80 mV.
 
-7. Open items
+7. A latched ring passed the start-up check
+===========================================
+
+The start-up deck ``vco_start`` took the first cycle peak above 90% of the
+largest difference in its last 5 ns as the start. A ring whose hysteresis
+pairs were drawn as wide as the input pairs (24u/0.3u) latched at VCTRL
+0.35 V, and the deck read its static difference as a full swing and
+printed a start of 11.6 ns at tt, so the row was met. The
+amplitude is now half the peak-to-peak difference over the last 5 ns, and
+the deck also counts zero crossings there (0.05 V hysteresis). Fewer than
+six crossings count as no start. The latched ring now gives no start, and
+the clean ring still starts in 15.4 ns (tt, schematic).
+
+8. Open items
 =============
 
 The following are not fixed in this cut.
@@ -88,3 +101,10 @@ The following are not fixed in this cut.
   0.35 V, where it carries its largest share.
 - The band mirrors are scaled by width from a 4u diode, so their steps
   carry the narrow-width error of the sg13_lv devices.
+- At ss, 1.08 V and 85 C with the passives at bcs (``make crossed``,
+  schematic) the ring does not start from the supply ramp at VCTRL
+  0.35 V. It rests at its balanced point with under 1 nV of difference,
+  while it starts in 20.5 ns at 0.75 V. The rppd loads are lowest there
+  and the tail current is smallest, so the small-signal gain round the
+  ring falls below what four stages need. The locked ss corners use wcs
+  passives and start in 17 to 28 ns.
