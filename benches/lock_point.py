@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+# ============================================================================
+# lock_point.py  --  lock point of the detector driving the pump
+# ============================================================================
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ilot import band, lockpoint, spice, tester, waves  # noqa: E402
+
+BAL_CODE = 16
+ABOVE = ("ilot_pd", "ilot_vco")
+
+
+def main():
+    header, netlist, folder = spice.environment()
+    includes = spice.levels_above(*ABOVE)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    cpu_start = spice.cpu_seconds()
+
+    # band, lock voltage and slip run at the trim condition
+    code, frequencies = tester.band_search(header, netlist, includes, folder)
+    guess = tester.SEARCH_VCTRL + (band.TARGET_HZ - frequencies[code]) / 1.6e9
+    trim_header = tester.at_trim_condition(header)
+    vctrl_trim, _, _ = lockpoint.ring_vctrl(trim_header, netlist, includes, folder, 1.2, code, guess, "ring_trim")
+    trim = lockpoint.characterise(trim_header, netlist, includes, folder, 1.2, BAL_CODE, vctrl_trim, "slip_trim")
+
+    # A corner at 27 C and 1.2 V is the trim condition itself, so its runs are not repeated.
+    if temp == 27 and vdd == 1.2:
+        vctrl, corner = vctrl_trim, trim
+    else:
+        vctrl, _, _ = lockpoint.ring_vctrl(header, netlist, includes, folder, vdd, code, vctrl_trim, "ring_corner")
+        corner = lockpoint.characterise(header, netlist, includes, folder, vdd, BAL_CODE, vctrl, "slip_corner")
+    cpu = spice.cpu_seconds() - cpu_start
+
+    print(f"band_code = {code}")
+    print(f"vctrl_v = {vctrl:.5f}")
+    print(f"vctrl_trim_v = {vctrl_trim:.5f}")
+    print(f"lock_ui = {corner['lock_ui']:.5f}")
+    print(f"gain_ratio = {corner['gain_ratio']:.4f}")
+    print(f"lock_trim_ui = {trim['lock_ui']:.5f}")
+    print(f"gain_ratio_trim = {trim['gain_ratio']:.4f}")
+    print(f"drift_ui = {corner['lock_ui'] - trim['lock_ui']:.5f}")
+    for name, figures in (("", corner), ("_trim", trim)):
+        print(f"lock{name}_error_ui = {figures['lock_error_ui']:.5f}")
+        print(f"wrap{name}_ui = {figures['wrap_ui']:.4f}")
+        print(f"transitions{name} = {figures['transitions']}")
+        print(f"idle{name}_na = {figures['idle_na']:.3f}")
+        print(f"up_lead{name}_ps = {figures['up_lead_ps']:.1f}")
+        print(f"dn_lag{name}_ps = {figures['dn_lag_ps']:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, waves.WaveError, lockpoint.LockPointError, ValueError, KeyError) as error:
+        print(f"lock_point bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

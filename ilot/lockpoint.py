@@ -1,0 +1,413 @@
+# ============================================================================
+# lockpoint.py  --  lock point of the detector driving the pump
+# ============================================================================
+import math
+
+import numpy as np
+
+from . import band, prbs, spice, stimulus, tester, waves
+
+UI = stimulus.UI
+PUMP_CURRENT = stimulus.PUMP_CURRENT
+SLIP = 0.01
+SLIPS = 1.25
+LEAD_IN = 3e-9
+FREQUENCY_TOLERANCE = 0.5e6
+MAX_RUNS = 6
+FIT_HALF_WIDTH = 0.2
+
+# CML clock source like the ring's output
+CLOCK_DROP = 0.2
+CLOCK_SWING = 0.3
+CLOCK_EDGE = 80e-12
+CLOCK_SOURCE = 400
+
+# Waves read back from a slip run. The forcing source's current is positive
+# while the pump drives charge into VCTRL.
+CLOCK = ("v(xpd.ckl_p)", "v(xpd.ckl_n)")
+DATA = ("v(xpd.dbuf_p)", "v(xpd.dbuf_n)")
+FORCE = "i(vforce)"
+
+
+class LockPointError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Testbench decks
+# ----------------------------------------------------------------------------
+
+def pump_deck(header, netlist, includes, vdd, bal_code, vctrl, bits, data_start, period, stop,
+              max_step=5e-12, output="slip.txt", title="ilot-clock detector driving the pump"):
+    """Deck of ilot_pd driving ilot_cp with VCTRL forced through 20 Ohm.
+
+    The clock comes from a CML source through the detector's own clock
+    buffer, and the data is PRBS from 50 Ohm. The bias is ilot_bias fed with
+    20 uA, its ring output loaded by the ring's input diode.
+    """
+    din_p, din_n = stimulus.data_pwl(vdd, data_start, bits)
+    high = vdd - CLOCK_DROP + CLOCK_SWING / 2
+    low = vdd - CLOCK_DROP - CLOCK_SWING / 2
+    width = period / 2 - CLOCK_EDGE
+    pins = stimulus.static_pins(("bal4", "bal3", "bal2", "bal1", "bal0"), bal_code)
+    saves = " ".join(CLOCK + DATA + (FORCE,))
+    return stimulus.preamble(title, header, netlist, includes, vdd) + f"""vdrv  vdrive 0 {vdd}
+
+* bias, its ring copy into the ring's input diode
+iref  vdrive iref dc 20u
+xbias vdd 0 iref ib_pd ib_cp ib_vco ilot_bias
+xlvco ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+
+* detector and pump
+xpd   vdd 0 din_p din_n vck_p vck_n q1_p q1_n ck_p ck_n up_p up_n dn_p dn_n nbias ib_pd ilot_pd
+xcp   vdd 0 up_p up_n dn_p dn_n bal4 bal3 bal2 bal1 bal0 vctrl ib_cp ilot_cp
+
+* RDATA and RCLK buffers, each loaded by a CML input and 50 fF
+xrdat vdd 0 q1_p q1_n rdata_p rdata_n nbias cml_buf
+xrclk vdd 0 ck_p ck_n rclk_p rclk_n nbias cml_buf
+xlrd  vdrive 0 rdata_p rdata_n lrd_p lrd_n lbias cml_buf
+xlrc  vdrive 0 rclk_p rclk_n lrc_p lrc_n lbias cml_buf
+clrd1 rdata_p 0 50f
+clrd2 rdata_n 0 50f
+clrc1 rclk_p 0 50f
+clrc2 rclk_n 0 50f
+ilb   vdrive lbias dc 20u
+xlbd  lbias lbias 0 0 sg13_lv_nmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+
+* wire loads of ilot_core
+cw_vck_p  vck_p  0 8f
+cw_vck_n  vck_n  0 8f
+cw_up_p   up_p   0 10f
+cw_up_n   up_n   0 10f
+cw_dn_p   dn_p   0 10f
+cw_dn_n   dn_n   0 10f
+cw_q1_p   q1_p   0 6f
+cw_q1_n   q1_n   0 6f
+cw_ck_p   ck_p   0 6f
+cw_ck_n   ck_n   0 6f
+cw_vctrl  vctrl  0 15f
+cw_nbias  nbias  0 10f
+
+* static pins
+{pins}
+
+* data source, 50 Ohm per side, pad and wire
+vdinp sdp 0 pwl({stimulus.pwl_text(din_p)})
+vdinn sdn 0 pwl({stimulus.pwl_text(din_n)})
+rdinp sdp din_p 50
+rdinn sdn din_n 50
+cdinp din_p 0 50f
+cdinn din_n 0 50f
+
+* clock source at the ring's levels, 400 Ohm per side
+vckp  sckp 0 pulse({low:.4f} {high:.4f} 0.1n {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.6e} {period:.6e})
+vckn  sckn 0 pulse({high:.4f} {low:.4f} 0.1n {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.6e} {period:.6e})
+rckp  sckp vck_p {CLOCK_SOURCE}
+rckn  sckn vck_n {CLOCK_SOURCE}
+
+* VCTRL forced by the tester line
+vforce force 0 {vctrl:.6f}
+rforce force vctrl 20
+
+.option method=gear
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save {saves}
+tran 1p {stop:.6e} 0 {max_step:.3e}
+wrdata {output} {saves}
+.endc
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+# Lock voltage of the ring
+# ----------------------------------------------------------------------------
+
+def ring_vctrl(header, netlist, includes, folder, vdd, code, guess, name, target=band.TARGET_HZ):
+    """VCTRL at which the ring alone runs at the target, by a secant search.
+
+    Returns (vctrl, frequency, runs).
+    """
+    points = []
+    vctrl = guess
+    for index in range(MAX_RUNS):
+        frequency = tester.ring_frequency(header, netlist, includes, folder, vdd, code, vctrl, f"{name}{index}")
+        points.append((vctrl, frequency))
+        spice.note(f"{name}: VCTRL {vctrl:.5f} V gives {frequency / 1e9:.6f} GHz")
+        if abs(frequency - target) < FREQUENCY_TOLERANCE:
+            return vctrl, frequency, index + 1
+        if len(points) == 1:
+            vctrl += 0.02 if frequency < target else -0.02
+        else:
+            vctrl = band.secant_preset(points, target)
+        vctrl = float(np.clip(vctrl, 0.3, 0.8))
+    raise spice.SpiceError(f"{name}: ring not within {FREQUENCY_TOLERANCE / 1e6} MHz of the target "
+                           f"after {MAX_RUNS} runs")
+
+
+# ----------------------------------------------------------------------------
+# Slip run
+# ----------------------------------------------------------------------------
+
+def slip_run(header, netlist, includes, folder, vdd, bal_code, vctrl, name, slips=SLIPS, slip=SLIP):
+    """Detector and pump with the clock fast by slip; returns the waves and the clock period."""
+    period = UI / (1 + slip)
+    count = int(math.ceil(slips / slip))
+    bits = prbs.prbs7(count)
+    stop = LEAD_IN + (count + 2) * UI
+    deck = pump_deck(header, netlist, includes, vdd, bal_code, vctrl, bits, LEAD_IN, period, stop,
+                     output=f"{name}.txt", title=f"ilot-clock detector driving the pump, {name}")
+    spice.run(deck, folder, name, timeout=3 * 3600)
+    return waves.read_wrdata(folder / f"{name}.txt"), period
+
+
+def characterise(header, netlist, includes, folder, vdd, bal_code, vctrl, name, slips=SLIPS):
+    """Lock point and slope of q(theta) from one slip run."""
+    wave, period = slip_run(header, netlist, includes, folder, vdd, bal_code, vctrl, name, slips)
+    for column in CLOCK + DATA + (FORCE,):
+        if column not in wave:
+            raise waves.WaveError(f"{name}: no column {column}")
+    time = wave["time"]
+    clock = wave[CLOCK[0]] - wave[CLOCK[1]]
+    data = wave[DATA[0]] - wave[DATA[1]]
+    samples = transition_charges(time, data, clock, wave[FORCE], period, start=LEAD_IN)
+    charge = samples["charge"] + dn_correction(period)
+    lock, slope, wrap = lock_point(samples["theta"], charge)
+    return {
+        "lock_ui": lock,
+        "lock_error_ui": lock_error(samples["theta"], charge, lock, slope, wrap),
+        "gain_ratio": slope / (PUMP_CURRENT * UI),
+        "wrap_ui": wrap,
+        "transitions": samples["theta"].size,
+        "idle_na": samples["idle"] * 1e9,
+        "up_lead_ps": samples["lead"] * 1e12,
+        "dn_lag_ps": samples["lag"] * 1e12,
+        "theta": samples["theta"],
+        "charge": charge,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Charge per transition
+# ----------------------------------------------------------------------------
+
+def dn_correction(period, ui=UI, current=PUMP_CURRENT):
+    """Charge to add to every sample so that q is as at exactly one UI.
+
+    DN lasts half a clock period, so a clock faster than the data shortens
+    it and leaves each sample too high by the DN charge it lacks.
+    """
+    if not 0 < period <= ui:
+        raise LockPointError(f"clock period {period:g} s is not within one UI")
+    return -current * (ui - period) / 2
+
+
+def transition_charges(time, data, clock, current, period, start=0.0, ui=UI, pump=PUMP_CURRENT,
+                       hysteresis=stimulus.HYSTERESIS, guard=0.25):
+    """Net charge into VCTRL and clock phase of every data transition.
+
+    time, data and clock are the waves at the retiming latch (differential),
+    current the current into VCTRL. theta is the delay from the data crossing
+    to the next rising clock crossing, in UI. A transition's window opens
+    guard UI before its UP current starts and closes guard UI after the DN
+    current after it ends, so it holds the switching glitches of both.
+
+    Windows that would overlap (a transition one UI after another, with the
+    DN of the first still on when the UP of the second starts) are merged
+    into one window for the run of transitions. Its charge is shared out
+    equally, less the nominal slope times each transition's phase from the
+    run's mean, since theta moves by only the slip per UI inside a run. The
+    idle current, taken where no window is open, is subtracted.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if current.shape != time.shape or not np.all(np.isfinite(current)):
+        raise LockPointError("the current must be a finite wave on the same time points")
+    if not 0 < period <= ui:
+        raise LockPointError(f"clock period {period:g} s is not within one UI")
+    data_edges = waves.crossings(time, data, 0.0, "both", hysteresis)
+    rises = waves.crossings(time, clock, 0.0, "rise", hysteresis)
+    falls = waves.crossings(time, clock, 0.0, "fall", hysteresis)
+    data_edges = data_edges[data_edges > start]
+    if data_edges.size < 8:
+        raise LockPointError(f"{data_edges.size} data transitions, too few for q(theta)")
+
+    # sampling edge and the falling edge that ends DN, for each transition
+    after = np.searchsorted(rises, data_edges, side="right")
+    whole = after < rises.size
+    sample = rises[np.minimum(after, rises.size - 1)]
+    after_fall = np.searchsorted(falls, sample, side="right")
+    whole &= after_fall < falls.size
+    fall = falls[np.minimum(after_fall, falls.size - 1)]
+    theta = (sample - data_edges) / ui
+
+    # UP onset after isolated data edges, DN end after the falling clock edge
+    gaps_before = np.diff(data_edges, prepend=-np.inf)
+    gaps_after = np.diff(data_edges, append=np.inf)
+    leads, lags = [], []
+    for edge, before, behind, falling, phase, ok in zip(data_edges, gaps_before, gaps_after, fall, theta, whole):
+        if ok and before > 1.9 * ui and 0.3 < phase < 0.9:
+            onset = _first_crossing(time, current, edge, edge + 1.5 * ui, pump / 2)
+            if onset is not None:
+                leads.append(onset - edge)
+        if ok and behind > 1.9 * ui and 0.1 < phase < 0.7:
+            end = _last_crossing(time, current, falling, edge + behind, -pump / 2)
+            if end is not None:
+                lags.append(end - falling)
+    if len(leads) < 3 or len(lags) < 3:
+        raise LockPointError(f"UP onset seen {len(leads)} times and DN end {len(lags)} times, "
+                             "too few to place the windows")
+    lead = float(np.median(leads))
+    lag = float(np.median(lags))
+
+    # windows, merged where they would overlap
+    keep = whole & (fall + lag + guard * ui < time[-1])
+    opens = data_edges + lead - guard * ui
+    closes = fall + lag + guard * ui
+    runs = [[0]]
+    for index in range(1, data_edges.size):
+        if closes[runs[-1][-1]] > opens[index]:
+            runs[-1].append(index)
+        else:
+            runs.append([index])
+
+    # idle current between the windows
+    spans = [(start, opens[0])] + [(closes[run[-1]], opens[following[0]])
+                                   for run, following in zip(runs[:-1], runs[1:])]
+    spans = [(a, b) for a, b in spans if b > a]
+    idle_time = sum(b - a for a, b in spans)
+    if idle_time < 2 * ui:
+        raise LockPointError("too little idle time to take the idle current from")
+    idle = sum(waves.window_mean(time, current, a, b) * (b - a) for a, b in spans) / idle_time
+    net = current - idle
+
+    charges = np.full(data_edges.size, np.nan)
+    for run in runs:
+        if not keep[run].all():
+            continue
+        a, b = opens[run[0]], closes[run[-1]]
+        total = waves.window_mean(time, net, a, b) * (b - a)
+        charges[run] = total / len(run) + pump * ui * (theta[run] - theta[run].mean())
+    keep &= np.isfinite(charges)
+    return {
+        "theta": theta[keep],
+        "charge": charges[keep],
+        "edges": data_edges[keep],
+        "runs": np.array([len(run) for run in runs if keep[run].all()]),
+        "idle": idle,
+        "lead": lead,
+        "lag": lag,
+    }
+
+
+def _first_crossing(time, value, start, stop, level):
+    inside = (time >= start) & (time <= min(stop, time[-1]))
+    if np.count_nonzero(inside) < 2:
+        return None
+    found = waves.crossings(time[inside], value[inside], level, "rise")
+    return found[0] if found.size else None
+
+
+def _last_crossing(time, value, start, stop, level):
+    inside = (time >= start) & (time <= min(stop, time[-1]))
+    if np.count_nonzero(inside) < 2:
+        return None
+
+    # DN ends where the current rises back through level, half the DN current
+    found = waves.crossings(time[inside], value[inside], level, "rise")
+    return found[-1] if found.size else None
+
+
+# ----------------------------------------------------------------------------
+# Lock point and slope
+# ----------------------------------------------------------------------------
+
+def lock_point(theta, charge, half_width=FIT_HALF_WIDTH, minimum=4):
+    """Zero crossing and slope of q(theta), and where q wraps.
+
+    theta is in UI (any real, taken modulo 1) and charge in coulombs. q is a
+    sawtooth that rises through zero at the lock point and falls by about
+    one UI of pump charge at the wrap, which lies at the retiming latch's
+    decision point near 0 or 1 UI. The wrap is the largest fall between
+    neighbours in phase, taken round the circle. A line through the middle
+    of the ramp (0.2 to 0.8 UI from the wrap) gives a first zero crossing,
+    which pattern-dependent scatter could not shift much. A line is then
+    fitted to the samples within half_width UI of it, twice, and its slope
+    is the slope at the lock point.
+
+    Returns (lock, slope, wrap): lock is the zero crossing less 0.5, the
+    offset of the sampling edge from the eye centre in UI (positive late),
+    slope is in coulombs per UI and wrap in UI within [0, 1).
+    """
+    theta = np.asarray(theta, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    if theta.ndim != 1 or theta.shape != charge.shape:
+        raise LockPointError("theta and charge must be flat lists of equal length")
+    if theta.size < 2 * minimum:
+        raise LockPointError(f"{theta.size} samples, too few for a lock point")
+    if not (np.all(np.isfinite(theta)) and np.all(np.isfinite(charge))):
+        raise LockPointError("a sample of q(theta) is not finite")
+
+    # wrap: largest fall between neighbours, round the circle
+    phase = np.mod(theta, 1.0)
+    order = np.argsort(phase, kind="stable")
+    phase, charge = phase[order], charge[order]
+    falls = charge - np.roll(charge, -1)
+    index = int(np.argmax(falls))
+    following = (index + 1) % phase.size
+    gap = phase[following] - phase[index]
+    if gap < 0:
+        gap += 1.0
+    wrap = float(np.mod(phase[index] + gap / 2, 1.0))
+    if falls[index] <= 0:
+        raise LockPointError("q(theta) has no wrap")
+
+    # phase measured from the wrap, so q rises across (0, 1)
+    rotated = np.mod(phase - wrap, 1.0)
+    order = np.argsort(rotated, kind="stable")
+    rotated, charge = rotated[order], charge[order]
+    middle = (rotated > 0.2) & (rotated < 0.8)
+    if np.count_nonzero(middle) < minimum:
+        raise LockPointError(f"{np.count_nonzero(middle)} samples on the middle of the ramp")
+    slope, offset = np.polyfit(rotated[middle], charge[middle], 1)
+    if slope <= 0:
+        raise LockPointError(f"q(theta) does not rise along its ramp (slope {slope:.3g} C/UI)")
+    zero = -offset / slope
+
+    for _ in range(2):
+        near = np.abs(rotated - zero) <= half_width
+        if np.count_nonzero(near) < minimum:
+            raise LockPointError(f"{np.count_nonzero(near)} samples within {half_width} UI of the zero crossing")
+        slope, offset = np.polyfit(rotated[near], charge[near], 1)
+        if slope <= 0:
+            raise LockPointError(f"q(theta) falls through its zero crossing (slope {slope:.3g} C/UI)")
+        zero = -offset / slope
+
+    crossing = np.mod(zero + wrap, 1.0)
+    lock = float(np.mod(crossing - 0.5 + 0.5, 1.0) - 0.5)
+    return lock, float(slope), wrap
+
+
+def lock_error(theta, charge, lock, slope, wrap, half_width=FIT_HALF_WIDTH):
+    """Standard error in UI of the zero crossing of the line that lock_point fits.
+
+    The scatter about the line is mostly the pump's pattern dependence, so
+    this says how far another PRBS phase could move the lock point.
+    """
+    theta = np.asarray(theta, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    rotated = np.mod(theta - wrap, 1.0)
+    zero = np.mod(lock + 0.5 - wrap, 1.0)
+    near = np.abs(rotated - zero) <= half_width
+    count = np.count_nonzero(near)
+    if count < 3 or slope <= 0:
+        raise LockPointError("too few samples near the lock point for its error")
+    residual = charge[near] - slope * (rotated[near] - zero)
+    spread = np.sqrt(np.sum(residual ** 2) / (count - 2))
+    centre = rotated[near].mean()
+    leverage = 1 / count + (zero - centre) ** 2 / np.sum((rotated[near] - centre) ** 2)
+    return float(spread / slope * np.sqrt(leverage))
