@@ -52,7 +52,7 @@ echo "ipump_ua = $&ipump_ua"
 let vdum_off_mv = (v(xcp.vdum) - v(vctrl)) * 1000
 echo "vdum_offset_mv = $&vdum_off_mv"
 print v(xcp.vcp) v(xcp.vcn) v(xcp.pbias) v(ibias) v(xcp.np) v(xcp.ns) v(xcp.yref) v(xcp.zref) v(xcp.vdum)
-print v(xcp.oua) v(xcp.oub) v(xcp.oda) v(xcp.odb) v(xcp.gupo) v(xcp.gupd) v(xcp.gdno) v(xcp.gdnd)
+print v(xcp.gupo) v(xcp.gupd) v(xcp.gdno) v(xcp.gdnd)
 
 * codes 0, 16, 31: UP sweep then DN sweep each
 foreach code 0 16 31

@@ -8,8 +8,8 @@
 * Reference and cascode levels
 * ----------------------------------------------------------------------------
 
-* reference diode, four units of 5u/4u like the DN sink
-xmn_ref    ibias   ibias   vss     vss  sg13_lv_nmos w=5u l=4u ng=1 m=4 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+* reference diode, four fingers of 5u/4u like the DN sink
+xmn_ref    ibias   ibias   vss     vss  sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 
 * Cascode gate levels.  vcn is one cascode Vgs above 0.22 V and vcp one
 * below VDD - 0.22 V, so the sources and the mirror references all work
@@ -17,7 +17,7 @@ xmn_ref    ibias   ibias   vss     vss  sg13_lv_nmos w=5u l=4u ng=1 m=4 ad=1.45p
 xr_vcp     vdd     ytop    vss  rppd w=0.5u l=21u
 * cascode replica at half current, half width
 xmp_vcp    vcp     vcp     ytop    vdd  sg13_lv_pmos w=8u l=0.2u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u
-xmn_vcp    vcp     ibias   vss     vss  sg13_lv_nmos w=5u l=4u ng=1 m=2 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xmn_vcp    vcp     ibias   vss     vss  sg13_lv_nmos w=10u l=4u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 xmp_vcn    vcn     vcp     ytop    vdd  sg13_lv_pmos w=8u l=0.2u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u
 * cascode replica at half current, half width
 xmn_vcn    vcn     vcn     xbot    vss  sg13_lv_nmos w=4u l=0.4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
@@ -30,28 +30,30 @@ xc_vcn     vcn     vss     cap_cmim w=20u l=20u
 * UP reference, 10 uA
 * ----------------------------------------------------------------------------
 
-* two units, half the DN sink
-xmn_upr    zref    ibias   vss     vss  sg13_lv_nmos w=5u l=4u ng=1 m=2 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+* two fingers, half the DN sink
+xmn_upr    zref    ibias   vss     vss  sg13_lv_nmos w=10u l=4u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 * holds zref at the DN sink's drain level
 xmn_upc    pbias   vcn     zref    vss  sg13_lv_nmos w=4u l=0.4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 * holds yref at the UP source's drain level
 xmp_refc   pbias   vcp     yref    vdd  sg13_lv_pmos w=8u l=0.2u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u
-* 100 units of 0.1 uA
-xmp_ref    yref    pbias   vdd     vdd  sg13_lv_pmos w=0.5u l=4u ng=1 m=100 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* 100 fingers of 0.1 uA
+xmp_ref    yref    pbias   vdd     vdd  sg13_lv_pmos w=50u l=4u ng=100 ad=9.5p as=9.65p pd=88u ps=89.6u
 
 * ----------------------------------------------------------------------------
 * UP source and balance DAC
 * ----------------------------------------------------------------------------
 
-* 184 units: 18.4 uA, long L for low output conductance
-xmp_up     nu      pbias   vdd     vdd  sg13_lv_pmos w=0.5u l=4u ng=1 m=184 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* 184 fingers: 18.4 uA, long L for low output conductance
+xmp_up     nu      pbias   vdd     vdd  sg13_lv_pmos w=92u l=4u ng=184 ad=17.48p as=17.63p pd=161.9u ps=163.5u
 
-* DAC bits, unit 0.1 uA
-xmp_bit4   db4     pbias   vdd     vdd  sg13_lv_pmos w=0.5u l=4u ng=1 m=16 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmp_bit3   db3     pbias   vdd     vdd  sg13_lv_pmos w=0.5u l=4u ng=1 m=8 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmp_bit2   db2     pbias   vdd     vdd  sg13_lv_pmos w=0.5u l=4u ng=1 m=4 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmp_bit1   db1     pbias   vdd     vdd  sg13_lv_pmos w=0.5u l=4u ng=1 m=2 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmp_bit0   db0     pbias   vdd     vdd  sg13_lv_pmos w=0.5u l=4u ng=1 m=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* DAC bits, 0.1 uA a finger
+xmp_bit4   db4     pbias   vdd     vdd  sg13_lv_pmos w=8u l=4u ng=16 ad=1.52p as=1.67p pd=14.08u ps=15.68u
+xmp_bit3   db3     pbias   vdd     vdd  sg13_lv_pmos w=4u l=4u ng=8 ad=0.76p as=0.91p pd=7.04u ps=8.64u
+xmp_bit2   db2     pbias   vdd     vdd  sg13_lv_pmos w=2u l=4u ng=4 ad=0.38p as=0.53p pd=3.52u ps=5.12u
+xmp_bit1   db1     pbias   vdd     vdd  sg13_lv_pmos w=1u l=4u ng=2 ad=0.19p as=0.34p pd=1.76u ps=3.36u
+xmp_bit0   db0     pbias   vdd     vdd  sg13_lv_pmos w=0.5u l=4u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* off finger sharing bit 0's drain, so the array is built of drain-sharing pairs
+xmp_bit0d  db0     vdd     vdd     vdd  sg13_lv_pmos w=0.5u l=4u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * bit switches, drop under 1 mV at 1.6 uA
 xmp_sw4    nu      sel4    db4     vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
@@ -76,8 +78,8 @@ xmn_inv0   sel0    bal0    vss     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.14
 * DN sink
 * ----------------------------------------------------------------------------
 
-* four units like the reference diode, long L: low output conductance
-xmn_dn     nd      ibias   vss     vss  sg13_lv_nmos w=5u l=4u ng=1 m=4 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+* four fingers like the reference diode, long L: low output conductance
+xmn_dn     nd      ibias   vss     vss  sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 
 * ----------------------------------------------------------------------------
 * Cascodes and steering pairs
@@ -106,78 +108,13 @@ xc_res     vdum    vss     cap_cmim w=55u l=55u
 * UP driver
 * ----------------------------------------------------------------------------
 
-* The converters swing from about 0.4 V to VDD.  The inverters restore
-* full swing.
-* converter ua: high while UP.  30 uA tail for edge speed; narrow input
-* devices with a large Vgs keep the tail node, and so the low level, down.
-xmn_uat     tua     ibias   vss     vss  sg13_lv_nmos w=5u l=4u ng=1 m=6 ad=1.45p as=1.45p pd=10.58u ps=10.58u
-xmn_uap     mua     up_p    tua     vss  sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmn_uan     oua     up_n    tua     vss  sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmp_uam     mua     mua     vdd     vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
-xmp_uao     oua     mua     vdd     vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
-* bleed keeps the mirror awake, so the falling output edge is fast
-xmn_uak     mua     ibias   vss     vss  sg13_lv_nmos w=5u l=4u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
-* converter ub: high while UP is low
-xmn_ubt     tub     ibias   vss     vss  sg13_lv_nmos w=5u l=4u ng=1 m=6 ad=1.45p as=1.45p pd=10.58u ps=10.58u
-xmn_ubp     mub     up_n    tub     vss  sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmn_ubn     oub     up_p    tub     vss  sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmp_ubm     mub     mub     vdd     vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
-xmp_ubo     oub     mub     vdd     vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
-* bleed keeps the mirror awake, so the falling output edge is fast
-xmn_ubk     mub     ibias   vss     vss  sg13_lv_nmos w=5u l=4u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
-
-* Every switch turns on from a rising converter edge, which is the fast
-* one, so each pair makes before it breaks.  The UP chains have three
-* stages against two in the DN chains, and a pure delay moves no charge.
-* gupo low while UP
-xmp_ua1    iua     oua     vdd     vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-* weak NMOS: threshold near 0.7 V, above the converter's slow low level
-xmn_ua1    iua     oua     vss     vss  sg13_lv_nmos w=0.5u l=0.2u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmp_ua2    jua     iua     vdd     vdd  sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xmn_ua2    jua     iua     vss     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmp_ua3    gupo    jua     vdd     vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmn_ua3    gupo    jua     vss     vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-
-* gupd high while UP
-xmp_ub1    iub     oub     vdd     vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmn_ub1    iub     oub     vss     vss  sg13_lv_nmos w=0.5u l=0.2u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmp_ub2    jub     iub     vdd     vdd  sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xmn_ub2    jub     iub     vss     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmp_ub3    gupd    jub     vdd     vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmn_ub3    gupd    jub     vss     vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xdrv_up    vdd     vss     up_p    up_n    gupd    gupo    vdd     ibias  ilot_cp_drv
 
 * ----------------------------------------------------------------------------
 * DN driver
 * ----------------------------------------------------------------------------
 
-* converter da: high while DN
-xmn_dat     tda     ibias   vss     vss  sg13_lv_nmos w=5u l=4u ng=1 m=6 ad=1.45p as=1.45p pd=10.58u ps=10.58u
-xmn_dap     mda     dn_p    tda     vss  sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmn_dan     oda     dn_n    tda     vss  sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmp_dam     mda     mda     vdd     vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
-xmp_dao     oda     mda     vdd     vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
-* bleed keeps the mirror awake, so the falling output edge is fast
-xmn_dak     mda     ibias   vss     vss  sg13_lv_nmos w=5u l=4u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
-* converter db: high while DN is low
-xmn_dbt     tdb     ibias   vss     vss  sg13_lv_nmos w=5u l=4u ng=1 m=6 ad=1.45p as=1.45p pd=10.58u ps=10.58u
-xmn_dbp     mdb     dn_n    tdb     vss  sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmn_dbn     odb     dn_p    tdb     vss  sg13_lv_nmos w=0.5u l=0.26u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmp_dbm     mdb     mdb     vdd     vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
-xmp_dbo     odb     mdb     vdd     vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
-* bleed keeps the mirror awake, so the falling output edge is fast
-xmn_dbk     mdb     ibias   vss     vss  sg13_lv_nmos w=5u l=4u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
-
-* gdno high while DN
-xmp_da1    ida     oda     vdd     vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmn_da1    ida     oda     vss     vss  sg13_lv_nmos w=0.5u l=0.2u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmp_da2    gdno    ida     vdd     vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmn_da2    gdno    ida     vss     vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-
-* gdnd low while DN
-xmp_db1    idb     odb     vdd     vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmn_db1    idb     odb     vss     vss  sg13_lv_nmos w=0.5u l=0.2u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmp_db2    gdnd    idb     vdd     vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmn_db2    gdnd    idb     vss     vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xdrv_dn    vdd     vss     dn_p    dn_n    gdno    gdnd    vss     ibias  ilot_cp_drv
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -210,23 +147,5 @@ cw_gupo    gupo    vss     3f
 cw_gupd    gupd    vss     3f
 cw_gdno    gdno    vss     3f
 cw_gdnd    gdnd    vss     3f
-cw_iua     iua     vss     1f
-cw_iub     iub     vss     1f
-cw_ida     ida     vss     1f
-cw_idb     idb     vss     1f
-cw_jua     jua     vss     1f
-cw_jub     jub     vss     1f
-cw_tua     tua     vss     2f
-cw_mua     mua     vss     1f
-cw_oua     oua     vss     2f
-cw_tub     tub     vss     2f
-cw_mub     mub     vss     1f
-cw_oub     oub     vss     2f
-cw_tda     tda     vss     2f
-cw_mda     mda     vss     1f
-cw_oda     oda     vss     2f
-cw_tdb     tdb     vss     2f
-cw_mdb     mdb     vss     1f
-cw_odb     odb     vss     2f
 
 .ends ilot_cp

@@ -44,6 +44,8 @@ inverters drive the switches. A switch first driven between the cascode
 levels and a rail was slow as well, because of body effect and the reduced
 swing, which led to the separate cascodes of note 1.
 
+Superseded by note 9.
+
 4. Break-before-make on the UP pair
 ===================================
 
@@ -57,6 +59,10 @@ inverter has a weak NMOS, so it switches near 0.7 V. Every switch is now
 turned on from a rising converter edge (three stages in the UP chains, two
 in the DN chains), so both pairs make before they break. A pure delay moves
 no charge.
+
+Superseded by note 9. On an isolated 400 ps pulse at ss_hot the idle-side
+converter output fell only to about 0.46 V against the next inverter's
+0.56 V threshold, so both switches of a pair shared the current.
 
 5. Cascodes out of saturation at ss_hot
 =======================================
@@ -91,8 +97,226 @@ it is 0.4 fC at 0.35 V. The DC currents agree within 0.7% over the range
 at the same corner, so the loss is in the switching of the DN pair near
 the bottom of the range. It has not been traced yet.
 
+Superseded by note 9. With the drive cell, ``cp_charge`` at ff_cold
+(schematic, pump driven through the XORs) gives 7.84 fC for DN against
+7.95 fC for UP at 0.35 V.
+
 8. Testbench net named gnd
 ==========================
 
 A bench net named ``gnd`` is ngspice's ground alias, so the voltage source
 on it was shorted and the AC run aborted. The net was renamed.
+
+9. Mirror converters too slow for a shared drive cell
+=====================================================
+
+Both pairs are now driven by one cell, ``ilot_cp_drv``, instantiated twice.
+Its first cut folded a 60 uA NMOS pair through PMOS and NMOS mirrors to
+complementary rail-to-rail outputs. In ``cp_charge`` at tt and VCTRL
+0.55 V (schematic) the switch gates moved 340 ps after the XOR crossing
+and the converter outputs took 200 to 360 ps to swing, because a mirror
+whose current falls to zero turns off on its own subthreshold current.
+Bleeds of 5 uA did not help enough. The loads are now PMOS diodes with a
+cross-coupled pair of half their width, and the folded NMOS diodes have
+the same, so the side that loses its current is pulled to its rail at
+once. Each output is pulled up by one side's PMOS load and down by the
+other side's NMOS load. The two outputs now cross together about 200 ps
+after the XOR crossing.
+
+Superseded by note 14.
+
+10. Ratioed NMOS latch held the converter output
+================================================
+
+A cut with 2u/0.13u PMOS copies against a cross-coupled 0.5u/0.3u NMOS
+latch never flipped at tt (schematic, ``cp_charge`` exploration at
+0.55 V): the latch held the output at 0.27 V. With 6u copies it flipped,
+but the falling output was then driven by the weak latch alone and lagged
+the rising one by about 100 ps. The folded loads of note 9 replaced it.
+
+Superseded by note 14.
+
+11. Restoring inverters skew the pair
+=====================================
+
+With strength-skewed output inverters (pull-down doubled for the PMOS
+pair, pull-up for the NMOS pair) the UP pair broke before it made at tt
+and 0.55 V (schematic): ``gupd`` rose about 60 ps before ``gupo`` fell and
+``np`` rose from 0.69 to 0.78 V. The restoring inverters trip near their
+NMOS threshold, so on the converter's 100 ps edges the rising input trips
+one inverter well before the falling input trips the other. The output
+stage is now a NOR (``lowcross`` at VDD, PMOS pair) or a NAND
+(``lowcross`` at VSS, NMOS pair) with the other output as its second
+input, so the switch that turns off waits for the one that turns on.
+
+Superseded by note 14.
+
+12. Source nodes and pulse charge still off target
+==================================================
+
+This is still open. ``cp_charge`` drives the pump through two
+``cml_xor`` gates and gives, on the schematic, the figures below. The
+source nodes move by 23 to 103 mV per edge against 10 mV. The order of
+the two gates is now right at every corner, but they move one after the
+other, so the gate-to-source charge of the switch turning off (about
+1 fC on a 2u/0.13u PMOS) is no longer cancelled by the one turning on.
+Charge against XOR width is not linear, because a 50 ps pulse is mostly
+lost in the 100 ps converter edges, and the fitted offsets (120 to 160
+ps) differ by 17 to 21 ps between UP and DN. Faster converter edges, a
+crossing set by the pair's own threshold rather than by a logic gate,
+and smaller switches are the next steps.
+
+Superseded by note 14 for the drive cell. The source-node steps are still
+open there.
+
+13. Second drive cell, attempts that missed
+===========================================
+
+The drive was redrawn with the aim of 25 ps edges at the switch gates and
+both gates of a pair moving together. Each attempt was run in exploration
+decks of ``cp_charge`` at VCTRL 0.55 V on the schematic, at tt unless
+stated.
+
+An input pair with cross-coupled PMOS loads alone never steered. With a
+tail current source, the tail current has to flow through the side whose
+PMOS is on, so both outputs sat low (0.53 and 0.25 V) with the tail at
+0.25 V. Diode loads are needed beside the cross-coupled pair.
+
+A PMOS-input DCVS stage after the input pair was too slow. The input pair
+can only swing its low output to about the tail node, so the PMOS gate sees
+0.75 to 0.8 V at tt, where a PMOS carries about 40 uA/um. The DCVS node took
+about 200 ps to swing and the switch gates moved 280 to 440 ps after the
+XOR crossing with 70 to 120 ps edges. An NMOS-input DCVS was as slow.
+
+Splitting the DCVS node into both outputs through an inverter and a
+transmission gate made the two gates cross within 5 ps at tt and 13 ps at
+ss_cold. The DCVS node falls through its weak keeper alone, so every pulse
+was stretched by about 300 ps, and a 400 ps UP pulse delivered 12.9 fC
+against 7.4 fC (full ``cp_charge`` at tt, slope 2.1 to 2.4, 1010 ratio
+34%).
+
+Driving the pump from ordinary inverters on the input pair's outputs, with
+a plain cross-coupled latch on the outputs, gave 40 to 60 ps edges but the
+falling gate always led by 15 to 50 ps, because the input pair falls
+faster than it rises. The NMOS pair then broke before it made, and ``ns``
+moved by 140 to 150 mV per edge (full ``cp_charge`` at tt, ``vs_dn_step``
+160 mV). Doubling the tail current to 180 uA changed the steps by under
+10 mV and added 118 uA of supply.
+
+14. Second drive cell
+=====================
+
+``ilot_cp_drv`` now holds 21 transistors. The input pair runs at 120 uA
+with diode loads and a cross-coupled pair of the same width, so one output
+is pulled to VDD and the other sits near the tail node. At ff_cold that low
+level is 0.54 V and at ss_cold 0.20 V, so plain inverters restore it. Their
+weak pull-down delays the inverter fed by the fast falling node and lines
+up both outputs. A cross-coupled latch on the outputs has only its NMOS
+half enabled by ``lowcross`` on the PMOS pair, so the falling gate leads
+there, and only its PMOS half on the NMOS pair, so the rising gate leads.
+The skew of the first inverters sets the order of the two gates by some
+30 ps each way, and the latch halves add about 20 ps between the pairs.
+
+The table gives the figures of ``make pump-charge`` (schematic, worst over
+VCTRL 0.35, 0.55 and 0.75 V) with the sizes of note 15, and the first drive
+cell at tt in the last column.
+
+============================  =====  =======  ======  =======  ==========
+Figure                        tt     ss_cold  ss_hot  ff_cold  first, tt
+============================  =====  =======  ======  =======  ==========
+``idle_leak_pct``             21.1   20.6     24.2    37.0     28.5
+``vs_up_step_mv``             59     86       71      111      59
+``vs_dn_step_mv``             120    139      140     82       99
+``q_offset_gap_ps``           5.1    18.1     20.7    1.5      17.2
+``q_fit_residual_pct``        12.1   35.5     30.4    13.9     33.6
+``q_slope_min_ratio``         1.36   1.34     1.11    1.36     1.16
+``q_slope_max_ratio``         1.38   1.44     1.37    1.39     1.30
+``run1010_ratio_pct``         1.4    23.1     40.6    2.1      10.0
+``isupply_idle_ua``           331    290      295     364      379
+============================  =====  =======  ======  =======  ==========
+
+The first cell gave 45.3, 66, 103, 21.5, 40.7 and 24.6 at ss_cold and 31.4,
+55, 89, 17.0, 26.4 and 7.7 at ff_cold for the leak, steps, offset gap,
+residual and 1010 ratio. The new cell draws 48 uA less at tt and
+``cp_match`` at ss_hot gives a worst span of 1.34% over 10 samples.
+
+This is still open. The source nodes move by 59 to 140 mV per edge at
+every corner, because the gate edges are 50 to 60 ps and the two gates of
+a pair are 8 to 13 ps apart at tt, so the channel charge of the switch
+that turns off is not cancelled by the one that turns on. At ss_cold and
+ss_hot the DN pair does not finish its handover inside a 1010 run
+(``leak_dn`` up to 21 and 24%), the 1010 ratio reaches 23 and 41%, and
+the UP and DN offsets differ by 18 and 21 ps. Note 15 gives the causes.
+
+15. Drive cell resized
+======================
+
+The netlist of note 14 was kept and only device sizes were changed. Each
+size was tried in exploration decks of ``cp_charge`` at VCTRL 0.55 V on the
+schematic, and the chosen sizes were run in full at the four corners.
+
+At ss_cold the slowest edge is the rising output of the input stage, which
+takes about 300 ps from its 0.2 V low level to 0.95 V against about
+100 ps at tt. Inside a 1010 run the restoring inverter on that side then
+switches for only about 100 ps, and at VCTRL 0.55 V the UP gate reached
+only 0.7 V between pulses, so the UP pair did not finish its handover.
+Widening the cross-coupled loads ``xmp_la`` and ``xmp_lb`` from 1.5u to
+2.2u speeds that edge, and alone it took the 1010 ratio at ss_cold from 34
+to 16%.
+
+A stronger pull-down in the restoring inverters (0.8u to 1.1u, with 2.5u
+in the output inverters) took the 1010 ratio to 6% at ss_cold and 16% at
+ss_hot, with the UP and DN offsets within 2 ps. It fails at ff_cold: the
+pull-down holds ``x`` near 0.6 V against the input stage's 0.54 V low
+level, both UP switches conduct and ``idle_leak_pct`` reaches 250%.
+Diode loads of 0.8u lower that level enough for ff_cold, but the ratio at
+ss_hot then rose to 22% and at tt to 3%.
+
+At tt the 1010 ratio follows the crossing of the PMOS pair. Every size that
+sped up the rising output also moved that crossing towards mid-rail, and
+``np`` rose by 70 to 110 mV at each UP edge and had not settled before the
+next one, which put the ratio at 2.4 to 4.5%. A wider pull-up in the
+restoring inverters (``xmp_xa``, ``xmp_xb``) restores the low crossing. At
+2.0u it gave 1.2% but a 7 ps offset gap at tt, and 1.87u keeps both tt
+figures at their former values. A tail of 90 or 160 uA made the ratio at
+ss_cold worse (40 and 48%). Wider latch halves and switches of 1.4u and
+0.7u or of 3u and 1.5u changed the ss figures by no more than a few points,
+so those sizes are as before.
+
+The table compares ``make pump-charge`` (schematic, worst over VCTRL) with
+the sizes below against the sizes they replaced, and adds the trim condition
+(ss at 27 C and 1.2 V).
+
+============================  =====  =======  ======  =======  =======
+Figure                        tt     ss_cold  ss_hot  ff_cold  ss trim
+============================  =====  =======  ======  =======  =======
+``run1010_ratio_pct``         1.4    23.1     40.6    2.1      2.2
+same, former sizes            1.4    34.9     73.7    2.4      3.6
+``q_offset_gap_ps``           5.1    18.1     20.7    1.5      13.1
+same, former sizes            5.2    19.1     27.6    2.6      15.1
+``idle_leak_pct``             21.1   20.6     24.2    37.0     36.1
+same, former sizes            19.2   27.6     45.3    35.8     35.5
+============================  =====  =======  ======  =======  =======
+
+The sizes that changed are given in the next table.
+
+==========================  =========  =======
+Devices                     Former     Now
+==========================  =========  =======
+``xmp_la``, ``xmp_lb``      1.5u       2.2u
+``xmp_xa``, ``xmp_xb``      1.4u       1.87u
+==========================  =========  =======
+
+``cp_match`` at ss_hot on the schematic gives a worst span of 1.34% over
+10 samples. The extracted pump still holds the former sizes, so the
+signed-off run waits for the layout.
+
+This is still open. The drive chain is shared by both pairs, and at ss its
+rising output lags its falling one by more than at tt. The UP pulse starts
+on a falling gate and the DN pulse on a rising one, so that lag lengthens
+UP pulses, shortens DN pulses and sets the offset gap at twice its value.
+The same lag is what keeps the PMOS pair crossing low at tt, so sizes
+alone cannot remove it at ss without moving tt. The 1010 ratio still moves
+by 21 and 38 points between the ss trim condition and ss_cold or ss_hot.
+A drive whose rising and falling delays match at every corner, with the
+skew each pair needs taken from its own latch half, is the next step.
