@@ -8,7 +8,8 @@ ilot-clock design review record
 The plan of the macro was read against its specification by readers who
 had no part in it. Each finding below is a failing case they could show,
 with its fix and the run that covers it. Findings R1 to R12 came from the
-first reading of the plan, S1 to S3 from a second reading. Results are
+first reading of the plan, S1 to S3 from a second reading, and R13 to R17
+from the reading of the pump-drive change. Results are
 schematic figures from the runs named, at the typical corner unless a
 corner is given.
 
@@ -133,9 +134,61 @@ that covers it.
      - ``cp_match``: mismatch change 0.3% over 0.42 to 0.68 V (met). The
        buffer follows VCTRL with about 6 mV of error change over 0.42 to
        0.68 V from its 30 dB of gain (target missed, open in
-       ``doc/failures/ilot_cp.rst``). Detector lock point drifts
-       -0.015 UI (ss_cold) to +0.016 UI (ss_hot) against 0.005 UI (open,
-       in ``doc/failures/ilot_pd.rst``).
+       ``doc/failures/ilot_cp.rst``). Detector lock point drift against
+       its trim condition (``make detector-drift``): -0.0020 UI (ss_cold),
+       +0.0093 UI (ss_hot) and -0.0097 UI (ff_cold), against 0.005 UI
+       (open after three attempts, ``doc/failures/ilot_pd.rst``).
+   * - R13
+     - A mid-rail gate crossing breaks before it makes, so both switches
+       of a pair are off for 16 to 27 ps at ss_cold and 0.3 to 0.55 fC
+       lands on the source nodes.
+     - costs margin, can block spo_trimmed
+     - One drive cell ``ilot_cp_drv`` for each steering pair, identical
+       for UP and DN, whose cross-coupled output latch makes the switch
+       turning on move before the one turning off.
+     - ``make pump-charge`` (schematic, through two real XORs, worst over
+       VCTRL): source-node step 59 to 120 mV at tt and up to 140 mV at
+       ss_hot, against 10 mV. Missed after three attempts
+       (``doc/failures/ilot_cp.rst`` notes 9 to 15): the switch turning off
+       is not cancelled by the one turning on within 50 to 60 ps edges.
+       Not yet run on the extracted pump.
+   * - R14
+     - The detector alone drifts -0.015 UI (ss_cold) and +0.016 UI
+       (ss_hot) from its trim condition, over the whole drift term.
+     - uses spo_trimmed margin
+     - Dd and Q2 with working copies of Q1's loads was tried and did not
+       help. The cause was the master latch following its data while
+       opaque at 85 C; the latch clock now swings 0.5 V from
+       ``cml_shift``.
+     - ``make detector-drift``: see R12. FF1's clock-to-Q moves under 5 ps
+       over the phase sweep at ss_hot, where it moved 20 ps.
+   * - R15
+     - A trim bench of 11 PRBS7 periods takes 15 CPU minutes a run.
+     - blocks the 30-minute CI aim
+     - ``lock_point`` takes q(theta) from one run of 1.25 slips with the
+       clock 1% fast, at the corner and at its trim condition.
+     - ``make lock-point``: 157 CPU s at tt (one condition) and 291 to
+       313 CPU s at the other corners (two conditions), schematic.
+   * - R16
+     - A slope tolerance of 0.85 to 1.15 breaks the jitter windows.
+     - can block jtran rows
+     - Slope of the detector driving the pump held to 0.9 to 1.1.
+     - ``make lock-point`` at code 16 (schematic): gain_ratio 1.27 (tt),
+       0.89 (ss_cold), 1.02 (ss_hot), 1.08 (ff_cold), and 1.14 and 1.11 at
+       the ss and ff trim conditions. Missed at tt, ss_cold and both trim
+       conditions, with the pump drive of R13.
+   * - R17
+     - A drive that passes nothing narrower than 80 ps lowers the slip
+       mean by 0.0025 to 0.005 UI.
+     - costs spo_trimmed margin in silicon
+     - Pulse charge linear from 50 to 400 ps with the same offset for UP
+       and DN within 5 ps; the slip mean taken from the slip run's own
+       transitions.
+     - ``make pump-charge`` (schematic): charge slope against XOR width
+       1.36 to 1.38 (tt), 1.11 to 1.44 over the corners; UP/DN offset gap
+       5.1 ps (tt), 18.1 (ss_cold), 20.7 (ss_hot), 1.5 ps (ff_cold). Missed
+       with the drive of R13. ``lock_point`` samples every transition of
+       the slip run.
    * - S1
      - Resistance in the tester's VCTRL force line biases the slip
        current. With 200 Ohm the mean reads -0.0215 UI and the part can end
