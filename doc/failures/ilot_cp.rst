@@ -320,3 +320,63 @@ alone cannot remove it at ss without moving tt. The 1010 ratio still moves
 by 21 and 38 points between the ss trim condition and ss_cold or ss_hot.
 A drive whose rising and falling delays match at every corner, with the
 skew each pair needs taken from its own latch half, is the next step.
+
+16. First stage scaled for the drawn wiring, not kept
+=====================================================
+
+In the drawn pump the inner drive nets carry 9 to 17 fF of wiring against
+the 1 to 3 fF estimated in the schematic (the layout notes, note 7), and the
+rising output of the input stage does not recover inside the 400 ps gaps
+of a 1010 run. The input stage was therefore scaled by sizes alone, with
+the topology and the device count kept. The tail, the input pair, the
+diode loads and the cross-coupled loads were all scaled by the same
+factor, so every DC level stays where it was, and the tail kept its 24
+fingers with each finger widened (10u for twice the current, 7.5u for 1.5
+times). The restoring and output inverters were left as they were. DRC and
+LVS passed with both sets of sizes, and the block grew from 87,503 to
+90,026 um2 at twice the current and to 88,488 um2 at 1.5 times.
+
+The table gives the ``cp_charge`` figures (worst over VCTRL where the
+testbench takes a worst) for the sizes of note 15 and for both scalings.
+The idle supply is that of the whole pump.
+
+=================================  ======  ======  ======
+Figure                             1x      1.5x    2x
+=================================  ======  ======  ======
+run1010_ratio_pct, sch. tt         1.4     1.30    1.22
+q_fit_residual_pct, sch. tt        12.1    13.9    14.3
+vs_dn_step_mv, sch. tt             119.8   121.2   132.1
+idle_leak_pct, sch. tt             21.1    22.7    24.4
+run1010_ratio_pct, ext. tt         26.4    6.74    3.75
+q_fit_residual_pct, ext. tt        31.2    35.9    36.7
+vs_dn_step_mv, ext. tt             163.1   121.5   125.3
+qb2b_055_fc, ext. tt               1.55    0.28    0.18
+idle_leak_pct, ext. tt             13.5    47.8    49.5
+isupply_idle_ua, tt                331     485     655
+run1010_ratio_pct, ext. ss_hot     790     283     177
+q_fit_residual_pct, ext. ss_hot    12.5    20.8    23.7
+idle_leak_pct, ext. ss_hot         261     117     178
+=================================  ======  ======  ======
+
+On the extracted pump the 1010 ratio at tt falls from 26.4 to 3.7% and the
+run charge ``qb2b_055_fc`` from 1.55 to 0.18 fC, but the fit residual at tt
+rises from 31 to 36 or 37% and the idle leak from 14 to 48 or 50%. At
+twice the current the DN pair leaks 47% at the fourth pulse of the 1010
+run at 0.55 V (extracted, tt). At ss_hot the extracted pump still does not
+work at any of the three sizes. The DN switch of an isolated pulse (and
+with the sizes of note 15 the UP switch as well) never turns on within its
+window, so ``ton`` is not found and the 1010 ratio stays at 177 to 790%.
+The idle supply rose by 154 and 324 uA for the two drives, against 120 and
+240 uA expected from the tails, so twice the current is over the supply
+budget of about 0.25 mA. ``cp_match`` at ss_hot
+on the extracted pump with twice the current gave a worst span of 1.42%
+over 10 samples (at most 3%).
+
+The sizes of note 15 were kept, because the fit residual at tt got worse
+on the extracted pump and ss_hot stays broken. Scaling the first stage
+speeds only the nets it drives. The rise of the residual and the idle
+leak was not traced to a cause. The restoring inverters are the likely
+next limit, because their 0.55u pull-down drives 9 to 11 fF on ``x`` and
+``y`` and sets the skew of each pair (note 15). A scaled first stage would
+need those inverters and the skew re-balanced on the extracted pump, at
+ss_hot first.
