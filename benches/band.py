@@ -18,6 +18,7 @@ def main():
     header, netlist, folder = spice.environment()
     includes = spice.levels_above(*ABOVE)
     vdd = float(os.environ["SIGNOFF_VDD"])
+    cpu_start = spice.cpu_seconds()
 
     code, frequencies = tester.band_search(header, netlist, includes, folder)
 
@@ -28,6 +29,7 @@ def main():
     print(f"f_low_ghz = {low / 1e9:.5f}")
     print(f"f_high_ghz = {high / 1e9:.5f}")
     print(f"margin_pct = {band.margin_pct(low, high):.3f}")
+    print(f"cpu_s = {spice.cpu_seconds() - cpu_start:.1f}")
 
 
 if __name__ == "__main__":
