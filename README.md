@@ -40,6 +40,14 @@ Each leaf block is one hand-written SPICE subcircuit in `cells/`, with the reaso
 
 These currents come from the block testbenches at tt on the schematic.
 
+### 1.3 Drawn charge pump
+
+The pump `ilot_cp`, with its DAC, buffer and drives, is drawn by `layout/ilot_cp.tcl` from the kit's Magic device generators, and `make layout` writes its GDS, its LVS schematics and its extracted netlist under `build/`. Devices sit in rows closed by tap stripes, with Metal2 tracks above and below each row. Static nets run on Metal3 trunks on the right, while the switch gates, the inner nets of the drives and the UP switch source close on short Metal3 straps among their own devices, and the XOR inputs enter on Metal2 at the left edge. The block measures 197 by 444 um (87,503 um2). The UP source, the DAC bits, the UP reference and the buffer tail are pairs of 0.5u/4u fingers in a 13 by 17 common-centroid array with the bits in the middle and dummies at every row end. The reference diode, the DN sink and the UP reference share one symmetric NMOS row between dummies. The steering pairs are interdigitated, and both drives are drawn by one procedure from the netlist of `ilot_cp_drv`, each next to its steering pair. The UP pair sits at the end of its drive's PMOS row, and the DN drive lies directly over the DN pair. The capacitors lie beside the lower rows and reach the trunks on Metal4.
+
+The extracted netlist merges the fingers of each device into one instance (`layout/merge_fingers.py`), which leaves 90 transistors, and gives each finger the schematic's junction estimate. `signoff/ilot_cp.toml` judges the drawn pump alone, and `signoff/ilot_clock.toml` simulates the extracted pump in every bench that holds it.
+
+![Layout of ilot_cp](doc/ilot_cp_layout.png)
+
 ## 2 Results
 
 The table gives every row of the specification with its present figure. Each figure names the run that made it and whether it comes from the schematic, an extracted layout or the model. Rows without a figure stand in `signoff/pending`.
@@ -80,12 +88,12 @@ Each row of the locked limits is measured by one bench. Benches hold the blocks 
 | Bench | Kind | Holds | Rows |
 |---|---|---|---|
 | `loop` | command, `benches/loop.py` | whole core | lock_typical, lock, power, spo_agreement |
-| `cp_match` | DC deck | `ilot_cp` | cp_mismatch_span |
+| `cp_match` | DC deck | `ilot_cp`, extracted | cp_mismatch_span, and cp_mismatch_span_drawn in `signoff/ilot_cp.toml` |
 | `band` | command, `benches/band.py` | bias, ring, clock buffer | band_margin |
 | `buffer_ac` | AC deck, loop broken at the buffer's output | `ilot_cp_amp` with its reservoir and switch nodes | buffer_stability |
 | `vco_start` | transient deck from a supply ramp | `ilot_vco` | vco_startup |
 
-The `loop` bench follows the tester. It searches the band at 27 C and 1.2 V with VCTRL forced to 0.55 V through 20 Ohm and keeps the code nearest 1.25 GHz. It then runs the whole core with idle data from an operating point in which VCTRL is preset on the filter, and brackets the preset until RCLK is within 0.25 MHz of 1.25 GHz. While the data is idle the pump is idle and VCTRL holds. A single data edge at the end of each idle run gives the input delay, so the PRBS7 data can start with its crossings at the retiming latch half a UI from the sampling edge. The locked run lasts 600 ns at a 5 ps maximum step. The retimed data is sampled between sampling edges and its last 127 bits are aligned to PRBS7 and counted. The static phase offset is the rising clock crossing at FF1 minus the midpoint of the data crossings around it. It is taken over eight 127-bit windows a quarter period apart, and the lock point is fitted from their offsets and net filter charges. Power is read from the core's own supply over the last window.
+The `loop` bench follows the tester. It searches the band at 27 C and 1.2 V with VCTRL forced to 0.55 V through 20 Ohm and keeps the code nearest 1.25 GHz. The frequency rises with the code, so a bisection finds that code in three or four ring runs. It then runs the whole core with idle data from an operating point in which VCTRL is preset on the filter, and brackets the preset until RCLK is within 0.25 MHz of 1.25 GHz. While the data is idle the pump is idle and VCTRL holds. A single data edge at the end of each idle run gives the input delay, so the PRBS7 data can start with its crossings at the retiming latch half a UI from the sampling edge. The locked run lasts 600 ns at a 5 ps maximum step. The retimed data is sampled between sampling edges and its last 127 bits are aligned to PRBS7 and counted. The static phase offset is the rising clock crossing at FF1 minus the midpoint of the data crossings around it. It is taken over eight 127-bit windows a quarter period apart, and the lock point is fitted from their offsets and net filter charges. Power is read from the core's own supply over the last window.
 
 The `band` bench repeats the band search and then reads the ring at VCTRL 0.35 and 0.75 V at the row's supply and temperature with the code held. Its margin is the room left on the tighter side, in percent of 1.25 GHz.
 
@@ -95,9 +103,29 @@ The design-review runs are make targets outside sign-off, recorded in `doc/desig
 |---|---|
 | `make headroom` | `.op` of the CML latch, XOR, buffer, shifter and ring stage at ss_cold, printing each tail's Vds - Vdsat |
 | `make detector` | detector alone at exactly 1.25 GHz with the data phase stepped, printing UP and DN widths and the delays that show both XOR pulses shift together |
-| `make pump-charge` | pump driven by UP-then-DN sequences at VCTRL 0.35, 0.55 and 0.75 V, printing the dummy node's excursion and the charge per transition |
+| `make detector-drift` | the same at ss_cold, ss_hot and ff_cold and at each one's trim condition (its process, 27 C, 1.2 V) |
+| `make pump-charge` | pump driven through two `cml_xor` gates at VCTRL 0.35, 0.55 and 0.75 V at the four corners, printing the idle-switch current, the source-node step at each edge, the charge against pulse width from 50 to 400 ps with its UP and DN offsets, an isolated transition against one in a 1010 run, and the dummy node's excursion |
+| `make bias` | `.op` of `ilot_bias` into the real detector, pump and ring at the four corners, printing each copy's error from IREF over 1.08 to 1.32 V |
+| `make lock-point CORNER=...` | the detector driving the pump with VCTRL forced through 20 Ohm at the ring's lock voltage and the clock 1% fast, at the corner and at its trim condition, printing `lock_ui`, `gain_ratio` and `drift_ui` |
+| `make lock-point-mismatch` | `lock_point` at tt with 10 fixed-seed samples |
+| `make crossed` | each block's shortest bench at the crossed corners of `benches/crossed.toml` (`make -j6 crossed`) |
 | `make preset-check` | `loop` at tt with the preset 2 mV off its bracketed value |
 | `make step-check` | `loop` at tt at a 2 ps maximum step |
+
+### 3.1 Crossed corners
+
+The locked corners tie slow devices to cold or hot at the low supply and fast devices to cold at the high supply, with the passives following the devices. `make crossed` runs each block's shortest bench once at the crossings the ranges also allow, outside sign-off, on the schematic. The table gives what each run showed. The detector's retiming is counted at 16 data phases, and errors at the phase whose data edge falls on the sampling edge (0.75 ns in the sweep) are those of any sampler.
+
+| Corner | Process, supply, temperature, passives | Detector (`pd_phase`) | Pump (`cp_match`, 10 samples) | Buffer (`buffer_ac`) | Ring (`vco_start`) | Bias (`bias_op`, worst copy over 1.08 to 1.32 V) |
+|---|---|---|---|---|---|---|
+| ss_cold_high | ss, 1.32 V, -40 C, wcs | retiming errors only with the data edge on the sampling edge, lock -0.018 UI | 0.61% | 76.0 deg | 13.3 ns | 0.40% |
+| ff_hot_low | ff, 1.08 V, 85 C, bcs | no retiming error, lock +0.029 UI | 1.21% | 75.4 deg | 26.2 ns | 2.38%, over the 2% target |
+| tt_passive_wcs | tt, 1.2 V, 27 C, wcs | retiming errors only with the data edge on the sampling edge, lock -0.015 UI | 0.78% | 76.8 deg | 14.1 ns | 0.62% |
+| tt_passive_bcs | tt, 1.2 V, 27 C, bcs | no retiming error, lock -0.003 UI | 0.65% | 74.7 deg | 17.1 ns | 0.69% |
+| ss_passive_bcs | ss, 1.08 V, 85 C, bcs | no retiming error, lock +0.055 UI | 1.63% | 77.0 deg | no start at VCTRL 0.35 V | 0.59% |
+| ff_passive_wcs | ff, 1.32 V, -40 C, wcs | retiming errors only with the data edge on the sampling edge, lock -0.013 UI | 0.97% | 75.2 deg | 9.2 ns | deck failed at 1.2 V |
+
+Two blocks failed. At ss_passive_bcs the ring rests at its balanced point after the supply ramp at VCTRL 0.35 V, so vco_startup is missed there. At ff_hot_low the bias copies drift to 2.38% at 1.32 V. The bias deck's whole-circuit operating point at 1.2 V did not converge at ff_passive_wcs. These stand in `signoff/pending` (`crossed_vco_start`, `crossed_bias_copies`, `crossed_bias_op`), and are not mended yet.
 
 `make preset-check` and `make step-check` end with exit status 1 while spo_gap_ui is pending, because `signoff sim` reports that row as not measured.
 
@@ -126,14 +154,17 @@ make          # the main job: lock to PRBS7 at the typical corner (loop bench)
 make test     # unit tests of the measurement code, then signoff run on each configuration
 ```
 
+`make` prints the loop's figures and then ends with `make: *** [Makefile:...: loop] Error 1`. This is expected while the loop model is not built, because `signoff sim` exits 1 when a row of its bench (here spo_agreement, figure spo_gap_ui) is not measured. The lock itself is judged by the lines `row lock_typical` and `row power` above the error. `make test` passes, because `signoff run` ends in SIGNOFF OPEN with spo_agreement on the pending list.
+
 `.ci/run` installs the packages it uses (`make` from Debian, `numpy` and `pytest` from PyPI), prints `signoff/pending` and calls `make test`.
 
 | Folder | Contents |
 |---|---|
 | `cells/` | SPICE subcircuits, one block a file |
+| `layout/` | Magic script of the drawn pump, its extraction and finger merge, and the layout plot |
 | `benches/` | ngspice decks and the Python command benches `loop` and `band` |
 | `ilot/` | measurement code: crossings, frequency, PRBS7 alignment, phase offset, band search, testbench decks |
-| `tests/` | unit tests of the measurement code |
+| `tests/` | unit tests of the measurement code, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review record and the design failures met |
 
