@@ -167,16 +167,19 @@ that covers it.
      - blocks the 30-minute CI aim
      - ``lock_point`` takes q(theta) from one run of 1.25 slips with the
        clock 1% fast, at the corner and at its trim condition.
-     - ``make lock-point``: 157 CPU s at tt (one condition) and 291 to
-       313 CPU s at the other corners (two conditions), schematic.
+     - ``make lock-point`` on the extracted pump: 147 CPU s at tt (one
+       condition) and 346 to 384 CPU s at the other corners (two
+       conditions).
    * - R16
      - A slope tolerance of 0.85 to 1.15 breaks the jitter windows.
      - can block jtran rows
      - Slope of the detector driving the pump held to 0.9 to 1.1.
-     - ``make lock-point`` at code 16 (schematic): gain_ratio 1.27 (tt),
-       0.89 (ss_cold), 1.02 (ss_hot), 1.08 (ff_cold), and 1.14 and 1.11 at
-       the ss and ff trim conditions. Missed at tt, ss_cold and both trim
-       conditions, with the pump drive of R13.
+     - ``make lock-point`` at code 16 on the extracted pump: gain_ratio
+       2.26 (tt), 1.99 (ss_cold), 1.76 (ss_hot), 1.76 (ff_cold), and 1.24
+       and 0.88 at the ss and ff trim conditions. Missed with the pump
+       drive of R13, whose charge per transition depends on the pattern.
+       On the schematic pump with the drive's second sizing the same
+       bench gave 1.27, 0.89, 1.02 and 1.08.
    * - R17
      - A drive that passes nothing narrower than 80 ps lowers the slip
        mean by 0.0025 to 0.005 UI.

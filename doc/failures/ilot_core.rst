@@ -54,6 +54,13 @@ converters, which ``cp_charge`` drives with ideal 400 ps pulses. The cause
 is not traced yet. It must be before the trim rows can be met, because the
 balance DAC reaches about 0.04 UI.
 
+Traced since. Two causes were found. The pump's first drive left both
+switches of a pair on through most of each pulse, and the master latch of
+FF1 followed its data while opaque at 85 C (``doc/failures/ilot_pd.rst``,
+note 6). With the drive cell ``ilot_cp_drv`` and the 0.5 V latch clock the
+loop bench on the schematic gives +0.0429 UI at ss_cold and +0.0427 UI at
+ss_hot.
+
 5 Window correction assumed the nominal detector gain
 =====================================================
 
@@ -71,3 +78,19 @@ settled run, where the correction is small). The same three stored runs give
 +0.0177, +0.0160 and +0.0173 UI with this fit. Where the gain comes from is
 not traced yet. The loop model must reproduce it, because the jitter transfer
 depends on it.
+
+6 Offset moved with the drawn pump
+==================================
+
+The first extracted pump had 50 to 100 fF of coupling between the
+complementary nets of each drive, which ran side by side on 440 um trunks.
+With it the loop bench at tt locked without error but had not settled
+(-0.18 UI with the last two windows 0.038 UI apart), and the run with the
+preset 2 mV off failed its gain fit. The drives were then wired locally
+(``doc/failures/ilot_cp_layout.rst``, note 7), and the loop settles at every
+corner. The offsets still move from the schematic pump to the extracted
+one, by -0.030 UI at tt (on a close drive sizing), -0.054 UI at ss_cold,
+-0.045 UI at ss_hot and -0.022 UI at ff_cold. The drive's inner nets
+carry 9 to 17 fF of wiring where the schematic estimates 1 to 3 fF, and its
+charge per transition then depends on the data pattern, so the loop's
+balance of UP and DN moves. This stays open with the drive.

@@ -31,14 +31,14 @@ Each leaf block is one hand-written SPICE subcircuit in `cells/`, with the reaso
 
 | Block | Cells | Contents | Supply current at tt |
 |---|---|---|---|
-| Detector `ilot_pd` | `cml_buf`, `cml_shift`, `cml_latch`, `cml_xor` | input and clock buffers, level shifters to VDD - 0.25 V, FF1, FF2, replica latch, UP and DN XORs | 2.94 mA |
-| Charge pump `ilot_cp` | `ilot_cp`, `ilot_cp_amp` | cascoded UP source with the balance DAC, DN sink, steering pairs with CML-to-switch drivers, dummy branch held by a rail-to-rail buffer on a 4.5 pF reservoir | 0.22 mA |
+| Detector `ilot_pd` | `cml_buf`, `cml_shift`, `cml_latch`, `cml_xor` | input and clock buffers, level shifters to VDD - 0.25 V with 0.5 V of swing, FF1, FF2, replica latch, UP and DN XORs | 2.94 mA |
+| Charge pump `ilot_cp` | `ilot_cp`, `ilot_cp_amp`, `ilot_cp_drv` | cascoded UP source with the balance DAC, DN sink, steering pairs each driven by one `ilot_cp_drv` with complementary full-swing outputs, dummy branch held by a rail-to-rail buffer on a 4.5 pF reservoir | 0.33 mA idle, 0.44 mA switching |
 | Filter `ilot_lf` | `ilot_lf` | 2.2 kOhm rppd, 150 pF and 3 pF cmim | none |
 | VCO `ilot_vco` | `vco_stage`, `ilot_vi` | four NMOS-pair stages with rppd and cross-coupled PMOS loads and a steered hysteresis pair, V-to-I with a 3-bit band current | 2.38 mA |
-| Bias `ilot_bias` | `ilot_bias` | 20 uA copies of IREF for the detector, pump and ring | 0.1 mA |
+| Bias `ilot_bias` | `ilot_bias` | cascoded 20 uA copies of IREF for the detector, pump and ring | 0.12 mA |
 | Output buffers | `cml_buf` | RDATA and RCLK, each loaded by a CML input and 50 fF | 0.62 mA |
 
-These currents come from the block testbenches at tt on the schematic.
+These currents come from the block testbenches at tt on the schematic (the pump's from `make pump-charge`).
 
 ### 1.3 Drawn charge pump
 
@@ -52,34 +52,71 @@ The extracted netlist merges the fingers of each device into one instance (`layo
 
 The table gives every row of the specification with its present figure. Each figure names the run that made it and whether it comes from the schematic, an extracted layout or the model. Rows without a figure stand in `signoff/pending`.
 
-All figures below come from the schematic, since no layout is drawn yet. They were made by `signoff run signoff/ilot_clock.toml` in `.ci/run` on a clean clone, with the benches named, on the first-cut cells of this revision, and ended in SIGNOFF OPEN. Mismatch rows ran 10 fixed-seed samples.
+The figures were made by `signoff run` on `signoff/ilot_clock.toml` and `signoff/ilot_cp.toml` in one `.ci/run` on a clean clone of this revision (22.5 minutes of wall time and 105 CPU minutes on 8 cores), with the benches named. Every bench that holds `ilot_cp` simulates the drawn pump as extracted, and every other block is a schematic. Both configurations ended in SIGNOFF OPEN (`ilot_clock`, 7 of 17 items, every open item on the pending list) and SIGNOFF PASS (`ilot_cp`). Mismatch rows ran 10 fixed-seed samples.
 
 | Row | Limit | Figure | Bench, corners | Source |
 |---|---|---|---|---|
-| lock_typical | 0 bit errors at tt | 0 | `loop`, tt | schematic |
-| lock | 0 bit errors | 0 at tt, ss_cold, ss_hot and ff_cold | `loop` | schematic |
-| power | at most 12 mW at tt | 7.61 mW | `loop`, tt | schematic |
-| cp_mismatch_span | at most 3% | 0.70% (tt), 0.42% (ss_cold), 1.37% (ss_hot), 0.75% (ff_cold), worst sample | `cp_match` | schematic, not extracted |
-| band_margin | at least 8% | 15.0% (tt), 9.6% (ss_cold), 17.4% (ff_cold), worst supply and temperature | `band` | schematic |
+| lock_typical | 0 bit errors at tt | 0 | `loop`, tt | schematic with the pump extracted |
+| lock | 0 bit errors | 0 at tt, ss_cold, ss_hot and ff_cold | `loop` | schematic with the pump extracted |
+| power | at most 12 mW at tt | 7.83 mW | `loop`, tt | schematic with the pump extracted |
+| cp_mismatch_span | at most 3% | 0.72% (tt), 0.46% (ss_cold), 1.45% (ss_hot), 0.76% (ff_cold), worst sample | `cp_match` | extracted |
+| cp_mismatch_span_drawn | at most 3% | the same figures, from the same extracted netlist | `cp_match` in `signoff/ilot_cp.toml` | extracted |
+| band_margin | at least 8% | 14.8% (tt), 9.7% (ss_cold), 17.3% (ff_cold), worst supply and temperature | `band` | schematic |
 | buffer_stability | at least 45 deg | 75.8 (tt), 77.4 (ss_cold), 78.9 (ss_hot), 73.1 (ff_cold) | `buffer_ac` | schematic |
 | vco_startup | at most 50 ns | 15.4 (tt), 17.1 (ss_cold), 27.8 (ss_hot), 9.6 (ff_cold), worst VCTRL | `vco_start` | schematic |
+| DRC, LVS, extraction of `ilot_cp` | zero errors, match | DRC clean, LVS matched (90 transistors after the finger merge), 4.47 pF of wiring extracted, 87,503 um2 | `signoff/ilot_cp.toml` | layout |
 | spo_trimmed, spo_trimmed_mismatch | within 0.03 UI | pending | `trim` not built | model |
 | spo_untrimmed | printed | pending | `trim` not built | model |
-| spo_agreement | at most 0.01 UI | pending | `loop` waits for the model | model and schematic |
+| spo_agreement | at most 0.01 UI | pending | `loop` waits for the model | model and transistors |
 | jtran_peaking, jtran_bandwidth | at most 1 dB, 4 to 12 MHz | pending | `jitter` not built | model |
 | jitter_generation (stretch) | at most 10 mUI | pending | `jitter` not built | model |
 | cfg_bench, cfg_reset, cfg_route, cfg_setup_slack, cfg_hold_slack | 0 failures, 0 unknowns, 0 violations, slack at least 0 | pending | `ilot_cfg` not built | logic |
 
-The `loop` bench also prints the static phase offset of the locked transistors at balance code 16, before any trim, measured from the eye centre at the retiming latch and fitted over its last eight 127-bit windows with their net pump charge. The table gives it for each corner, from the same run.
+Both planted faults of this revision are caught in the same run: `fault_vco_latch` (hysteresis pairs as wide as the input pairs) by vco_startup, and `fault_dac_bit_open` (bit 3's switch drawn on a misspelt net) by LVS.
 
-| Corner | Band code | Lock VCTRL | Offset at code 16 | Last two windows differ by | Power | CPU time |
+### 2.1 Static phase offset of the locked loop
+
+The `loop` bench also prints the static phase offset of the locked transistors at balance code 16, before any trim, measured from the eye centre at the retiming latch and fitted over its last eight 127-bit windows with their net pump charge. The table gives it for each corner from the same run, with the pump extracted. The column before it gives the same bench with `--schematic` on the same cells, from runs made while this revision was built.
+
+| Corner | Band code | Lock VCTRL | Offset, schematic pump | Offset, extracted pump | Last two windows differ by | Power | CPU time |
+|---|---|---|---|---|---|---|---|
+| tt | 5 | 0.540 V | {TT_SCH} | -0.0353 UI | 0.0011 UI | 7.83 mW | 1197 s |
+| ss_cold | 7 | 0.595 V | +0.0429 UI | -0.0113 UI | 0.0008 UI | 6.32 mW | 1192 s |
+| ss_hot | 7 | 0.615 V | +0.0427 UI | -0.0022 UI | 0.0004 UI | 6.31 mW | 1216 s |
+| ff_cold | 2 | 0.543 V | -0.0379 UI | -0.0601 UI | 0.0005 UI | 9.80 mW | 1166 s |
+
+With the latch clock of `cml_shift` at 0.5 V of swing, the offset no longer moves between -40 C and 85 C at the slow process: it was -0.009 and +0.118 UI in the first cut and is now -0.011 and -0.002 UI with the pump extracted (+0.043 UI at both on the schematic). The ss and ff offsets on the schematic lie at the edge of the balance DAC's reach of about 0.04 UI. At tt the last two windows differ by 0.0011 UI, just over the 0.001 UI that the design review asks of the bench (R3), and the preset and step checks were not rerun on these cells.
+
+### 2.2 Design records
+
+The records below come from make targets outside sign-off, named with each table.
+
+The pump drive is measured by `make pump-charge` on the schematic, worst over VCTRL 0.35, 0.55 and 0.75 V, and at tt on the extracted pump. None of its targets from the architecture, section 5, is met yet after three attempts (`doc/failures/ilot_cp.rst`, notes 9 to 16).
+
+| Figure | Target | tt | ss_cold | ss_hot | ff_cold | tt, extracted |
 |---|---|---|---|---|---|---|
-| tt | 5 | 0.540 V | +0.0177 UI | 0.0002 UI | 7.61 mW | 826 s |
-| ss_cold | 7 | 0.589 V | -0.0085 UI | 0.0005 UI | 5.79 mW | 842 s |
-| ss_hot | 7 | 0.607 V | +0.1180 UI | 0.0001 UI | 5.83 mW | 811 s |
-| ff_cold | 2 | 0.557 V | -0.0342 UI | 0.0000 UI | 9.90 mW | 806 s |
+| Idle-switch current at the edges | under 1% | 21.1% | 20.6% | 24.2% | 37.0% | 13.5% |
+| Source-node step, UP / DN pair | under 10 mV | 59 / 120 mV | 86 / 139 mV | 71 / 140 mV | 111 / 82 mV | 73 / 163 mV |
+| UP/DN charge offset gap | at most 5 ps | 5.1 ps | 18.1 ps | 20.7 ps | 1.5 ps | 5.2 ps |
+| Charge slope against pulse width | 0.9 to 1.1 | 1.36 to 1.38 | 1.34 to 1.44 | 1.11 to 1.37 | 1.36 to 1.39 | 1.04 to 1.13 |
+| 1010 run against an isolated transition | at most 2% | 1.4% | 23.1% | 40.6% | 2.1% | 26.4% |
 
-The offset at ss_hot lies outside the reach of the balance DAC (about 0.04 UI). Its cause is not traced yet, and it is recorded in `doc/failures/ilot_core.rst`.
+On the extracted pump at ss_cold no switch turns on for an isolated pulse in this bench, because each inner drive net carries 9 to 17 fF of drawn wiring. The whole loop still locks there.
+
+The bias copies are measured by `make bias` into the real detector, pump and ring. The worst copy over 1.08 to 1.32 V lies 0.64% (tt), 0.40% (ss_cold), 0.52% (ss_hot) and 0.84% (ff_cold) from IREF, against 2%.
+
+The detector's own lock point is measured by `make detector-drift` against its trim condition (the corner's process at 27 C and 1.2 V) on the schematic. It moves by -0.0020 UI at ss_cold, +0.0093 UI at ss_hot and -0.0097 UI at ff_cold, against 0.005 UI (`doc/failures/ilot_pd.rst`, notes 4 to 6).
+
+`make lock-point` runs the detector into the pump at code 16 with the clock 1% fast. The table gives its figures on the extracted pump. With the present drive its charge per transition depends on the data pattern, so a single slip samples q(theta) with a scatter that the printed fit error shows, and the lock point disagrees with the locked loop by far more than 0.01 UI.
+
+| Corner | lock_ui, fit error | gain_ratio | lock_trim_ui | gain_ratio_trim | drift_ui | Loop offset, extracted | CPU time |
+|---|---|---|---|---|---|---|---|
+| tt | +0.042, 0.014 | 2.26 | (the corner is its trim condition) | | 0 | -0.035 | 147 s |
+| ss_cold | +0.032, 0.019 | 1.99 | +0.088 | 1.24 | -0.056 | -0.011 | 364 s |
+| ss_hot | +0.045, 0.024 | 1.76 | +0.088 | 1.24 | -0.044 | -0.002 | 384 s |
+| ff_cold | -0.051, 0.007 | 1.76 | +0.058 | 0.88 | -0.109 | -0.060 | 346 s |
+
+`make lock-point-mismatch` at tt (schematic pump, an intermediate sizing of the drive) put 9 of its 10 samples outside the DAC's reach of +-0.035 UI: +0.145, -0.078, +0.012, -0.069, -0.155, -0.084, -0.082, -0.107, -0.110 and -0.037 UI, with gain_ratio from 0.82 to 1.56.
 
 ## 3 Verification
 
