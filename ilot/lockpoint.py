@@ -50,7 +50,7 @@ def pump_deck(header, netlist, includes, vdd, bal_code, vctrl, bits, data_start,
     low = vdd - CLOCK_DROP - CLOCK_SWING / 2
     width = period / 2 - CLOCK_EDGE
     pins = stimulus.static_pins(("bal4", "bal3", "bal2", "bal1", "bal0"), bal_code)
-    saves = " ".join(CLOCK + DATA + (FORCE,))
+    saves = CLOCK + DATA + (FORCE,)
     return stimulus.preamble(title, header, netlist, includes, vdd) + f"""vdrv  vdrive 0 {vdd}
 
 * bias, its ring copy into the ring's input diode
@@ -65,15 +65,7 @@ xcp   vdd 0 up_p up_n dn_p dn_n bal4 bal3 bal2 bal1 bal0 vctrl ib_cp ilot_cp
 * RDATA and RCLK buffers, each loaded by a CML input and 50 fF
 xrdat vdd 0 q1_p q1_n rdata_p rdata_n nbias cml_buf
 xrclk vdd 0 ck_p ck_n rclk_p rclk_n nbias cml_buf
-xlrd  vdrive 0 rdata_p rdata_n lrd_p lrd_n lbias cml_buf
-xlrc  vdrive 0 rclk_p rclk_n lrc_p lrc_n lbias cml_buf
-clrd1 rdata_p 0 50f
-clrd2 rdata_n 0 50f
-clrc1 rclk_p 0 50f
-clrc2 rclk_n 0 50f
-ilb   vdrive lbias dc 20u
-xlbd  lbias lbias 0 0 sg13_lv_nmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-
+{stimulus.OUTPUT_LOADS}
 * wire loads of ilot_core
 cw_vck_p  vck_p  0 8f
 cw_vck_n  vck_n  0 8f
@@ -91,14 +83,7 @@ cw_nbias  nbias  0 10f
 * static pins
 {pins}
 
-* data source, 50 Ohm per side, pad and wire
-vdinp sdp 0 pwl({stimulus.pwl_text(din_p)})
-vdinn sdn 0 pwl({stimulus.pwl_text(din_n)})
-rdinp sdp din_p 50
-rdinn sdn din_n 50
-cdinp din_p 0 50f
-cdinn din_n 0 50f
-
+{stimulus.data_source(din_p, din_n)}
 * clock source at the ring's levels, 400 Ohm per side
 vckp  sckp 0 pulse({low:.4f} {high:.4f} 0.1n {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.6e} {period:.6e})
 vckn  sckn 0 pulse({high:.4f} {low:.4f} 0.1n {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.6e} {period:.6e})
@@ -109,18 +94,7 @@ rckn  sckn vck_n {CLOCK_SOURCE}
 vforce force 0 {vctrl:.6f}
 rforce force vctrl 20
 
-.option method=gear
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-save {saves}
-tran 1p {stop:.6e} 0 {max_step:.3e}
-wrdata {output} {saves}
-.endc
-.end
-"""
+""" + stimulus.transient(stop, max_step, saves, output)
 
 
 # ----------------------------------------------------------------------------

@@ -75,6 +75,46 @@ def pwl_text(points):
     return " ".join(f"{t:.6e} {v:.6f}" for t, v in points)
 
 
+def data_source(din_p, din_n):
+    return f"""* data source, 50 Ohm per side, pad and wire
+vdinp sdp 0 pwl({pwl_text(din_p)})
+vdinn sdn 0 pwl({pwl_text(din_n)})
+rdinp sdp din_p 50
+rdinn sdn din_n 50
+cdinp din_p 0 50f
+cdinn din_n 0 50f
+"""
+
+
+# RDATA and RCLK outputs, each loaded by a CML input and 50 fF
+OUTPUT_LOADS = """xlrd  vdrive 0 rdata_p rdata_n lrd_p lrd_n lbias cml_buf
+xlrc  vdrive 0 rclk_p rclk_n lrc_p lrc_n lbias cml_buf
+clrd1 rdata_p 0 50f
+clrd2 rdata_n 0 50f
+clrc1 rclk_p 0 50f
+clrc2 rclk_n 0 50f
+ilb   vdrive lbias dc 20u
+xlbd  lbias lbias 0 0 sg13_lv_nmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+"""
+
+
+def transient(stop, max_step, saves, output):
+    """Control block: one transient, the saved waves written to output."""
+    save = " ".join(saves)
+    return f""".option method=gear
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save {save}
+tran 1p {stop:.6e} 0 {max_step:.3e}
+wrdata {output} {save}
+.endc
+.end
+"""
+
+
 def core_deck(header, netlist, includes, vdd, band_code, bal_code, stop, preset=None,
               force_vctrl=None, data=None, max_step=5e-12, saves=(), output="wave.txt",
               title="ilot-clock core"):
@@ -94,7 +134,6 @@ def core_deck(header, netlist, includes, vdd, band_code, bal_code, stop, preset=
     else:
         control = ""
         initial = f".ic v(vctrl)={preset:.6f} v(xcore.xlf.nz)={preset:.6f} {kick}"
-    save = " ".join(saves)
     return preamble(title, header, netlist, includes, vdd) + f"""vdrv  vdrive 0 {vdd}
 
 * core
@@ -107,38 +146,12 @@ iref  vdrive iref dc 20u
 * static pins
 {pins}
 
-* data source, 50 Ohm per side, pad and wire
-vdinp sdp 0 pwl({pwl_text(din_p)})
-vdinn sdn 0 pwl({pwl_text(din_n)})
-rdinp sdp din_p 50
-rdinn sdn din_n 50
-cdinp din_p 0 50f
-cdinn din_n 0 50f
-
+{data_source(din_p, din_n)}
 * output loads
-xlrd  vdrive 0 rdata_p rdata_n lrd_p lrd_n lbias cml_buf
-xlrc  vdrive 0 rclk_p rclk_n lrc_p lrc_n lbias cml_buf
-clrd1 rdata_p 0 50f
-clrd2 rdata_n 0 50f
-clrc1 rclk_p 0 50f
-clrc2 rclk_n 0 50f
-ilb   vdrive lbias dc 20u
-xlbd  lbias lbias 0 0 sg13_lv_nmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-
+{OUTPUT_LOADS}
 {control}
 {initial}
-.option method=gear
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-save {save}
-tran 1p {stop:.6e} 0 {max_step:.3e}
-wrdata {output} {save}
-.endc
-.end
-"""
+""" + transient(stop, max_step, saves, output)
 
 
 def vco_deck(header, netlist, includes, vdd, band_code, vctrl, stop, output="vco.txt", title="ilot-clock ring"):
