@@ -89,7 +89,7 @@ With it the loop bench at tt locked without error but had not settled
 preset 2 mV off failed its gain fit. The drives were then wired locally
 (``doc/failures/ilot_cp_layout.rst``, note 7), and the loop settles at every
 corner. The offsets still move from the schematic pump to the extracted
-one, by -0.030 UI at tt (on a close drive sizing), -0.054 UI at ss_cold,
+one, by -0.013 UI at tt, -0.054 UI at ss_cold,
 -0.045 UI at ss_hot and -0.022 UI at ff_cold. The drive's inner nets
 carry 9 to 17 fF of wiring where the schematic estimates 1 to 3 fF, and its
 charge per transition then depends on the data pattern, so the loop's

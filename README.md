@@ -80,7 +80,7 @@ The `loop` bench also prints the static phase offset of the locked transistors a
 
 | Corner | Band code | Lock VCTRL | Offset, schematic pump | Offset, extracted pump | Last two windows differ by | Power | CPU time |
 |---|---|---|---|---|---|---|---|
-| tt | 5 | 0.540 V | {TT_SCH} | -0.0353 UI | 0.0011 UI | 7.83 mW | 1197 s |
+| tt | 5 | 0.540 V | -0.0222 UI | -0.0353 UI | 0.0011 UI | 7.83 mW | 1197 s |
 | ss_cold | 7 | 0.595 V | +0.0429 UI | -0.0113 UI | 0.0008 UI | 6.32 mW | 1192 s |
 | ss_hot | 7 | 0.615 V | +0.0427 UI | -0.0022 UI | 0.0004 UI | 6.31 mW | 1216 s |
 | ff_cold | 2 | 0.543 V | -0.0379 UI | -0.0601 UI | 0.0005 UI | 9.80 mW | 1166 s |
@@ -116,7 +116,7 @@ The detector's own lock point is measured by `make detector-drift` against its t
 | ss_hot | +0.045, 0.024 | 1.76 | +0.088 | 1.24 | -0.044 | -0.002 | 384 s |
 | ff_cold | -0.051, 0.007 | 1.76 | +0.058 | 0.88 | -0.109 | -0.060 | 346 s |
 
-`make lock-point-mismatch` at tt (schematic pump, an intermediate sizing of the drive) put 9 of its 10 samples outside the DAC's reach of +-0.035 UI: +0.145, -0.078, +0.012, -0.069, -0.155, -0.084, -0.082, -0.107, -0.110 and -0.037 UI, with gain_ratio from 0.82 to 1.56.
+`make lock-point-mismatch` at tt on the extracted pump put 6 of its 10 samples outside the DAC's reach of +-0.035 UI: +0.003, +0.121, +0.021, +0.069, -0.034, -0.064, +0.126, -0.033, +0.045 and +0.045 UI (sigma 0.064 UI), with gain_ratio from 1.22 to 2.01. The mismatch of the drive moves its UP and DN delays apart.
 
 ## 3 Verification
 
