@@ -60,20 +60,15 @@ def idle_run(header, netlist, includes, folder, vdd, code, preset, index):
 
 
 def bracket_preset(header, netlist, includes, folder, vdd, code, guess):
-    points = []
-    preset = guess
-    for index in range(MAX_PRESETS):
+    def measure(preset, index):
         freq, clock_edges, delay = idle_run(header, netlist, includes, folder, vdd, code, preset, index)
-        points.append((preset, freq))
-        if abs(freq - TARGET) < FREQUENCY_TOLERANCE:
-            return preset, clock_edges, delay, index + 1
-        if len(points) == 1:
-            step = 0.02 if freq < TARGET else -0.02
-            preset = preset + step
-        else:
-            preset = band.secant_preset(points)
-        preset = float(np.clip(preset, 0.3, 0.8))
-    raise spice.SpiceError(f"RCLK not within {FREQUENCY_TOLERANCE / 1e6} MHz of 1.25 GHz after {MAX_PRESETS} presets")
+        return freq, (clock_edges, delay)
+
+    try:
+        preset, (clock_edges, delay), presets = band.secant_search(measure, guess, FREQUENCY_TOLERANCE, MAX_PRESETS)
+    except ValueError as error:
+        raise spice.SpiceError(f"RCLK {error}") from None
+    return preset, clock_edges, delay, presets
 
 
 def analyse(wave, vdd):

@@ -3,6 +3,8 @@
 # ============================================================================
 import math
 
+import numpy as np
+
 TARGET_HZ = 1.25e9
 
 
@@ -76,3 +78,25 @@ def secant_preset(points, target=TARGET_HZ):
     if f1 == f0:
         raise ValueError("flat tuning curve")
     return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+
+
+def secant_search(measure, guess, tolerance, runs, target=TARGET_HZ, step=0.02, limits=(0.3, 0.8)):
+    """VCTRL at which measure gives the target frequency within tolerance.
+
+    measure(vctrl, index) returns (frequency, anything); the first try steps
+    by step towards the target, later ones follow secant_preset, and every
+    try is clipped to limits. Returns (vctrl, anything, tries).
+    """
+    points = []
+    vctrl = guess
+    for index in range(runs):
+        frequency, extra = measure(vctrl, index)
+        points.append((vctrl, frequency))
+        if abs(frequency - target) < tolerance:
+            return vctrl, extra, index + 1
+        if len(points) == 1:
+            vctrl += step if frequency < target else -step
+        else:
+            vctrl = secant_preset(points, target)
+        vctrl = float(np.clip(vctrl, *limits))
+    raise ValueError(f"not within {tolerance / 1e6:g} MHz of {target / 1e9:g} GHz after {runs} tries")

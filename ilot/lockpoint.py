@@ -106,21 +106,15 @@ def ring_vctrl(header, netlist, includes, folder, vdd, code, guess, name, target
 
     Returns (vctrl, frequency, runs).
     """
-    points = []
-    vctrl = guess
-    for index in range(MAX_RUNS):
+    def measure(vctrl, index):
         frequency = tester.ring_frequency(header, netlist, includes, folder, vdd, code, vctrl, f"{name}{index}")
-        points.append((vctrl, frequency))
         spice.note(f"{name}: VCTRL {vctrl:.5f} V gives {frequency / 1e9:.6f} GHz")
-        if abs(frequency - target) < FREQUENCY_TOLERANCE:
-            return vctrl, frequency, index + 1
-        if len(points) == 1:
-            vctrl += 0.02 if frequency < target else -0.02
-        else:
-            vctrl = band.secant_preset(points, target)
-        vctrl = float(np.clip(vctrl, 0.3, 0.8))
-    raise spice.SpiceError(f"{name}: ring not within {FREQUENCY_TOLERANCE / 1e6} MHz of the target "
-                           f"after {MAX_RUNS} runs")
+        return frequency, frequency
+
+    try:
+        return band.secant_search(measure, guess, FREQUENCY_TOLERANCE, MAX_RUNS, target)
+    except ValueError as error:
+        raise spice.SpiceError(f"{name}: ring {error}") from None
 
 
 # ----------------------------------------------------------------------------

@@ -88,3 +88,35 @@ def test_search_refuses_a_garbled_frequency():
     table[4] = math.nan
     with pytest.raises(ValueError):
         band.search_band(counted(table)[0])
+
+
+def test_secant_search_finds_a_line_and_steps_the_right_way():
+    # 1.6 GHz/V through 1.25 GHz at 0.58 V
+    line = lambda v: 1.25e9 + 1.6e9 * (v - 0.58)
+    tried = []
+
+    def measure(vctrl, index):
+        tried.append(vctrl)
+        return line(vctrl), index
+
+    vctrl, extra, tries = band.secant_search(measure, 0.55, 0.25e6, 6)
+    assert vctrl == pytest.approx(0.58, abs=1e-3)
+    assert tried[1] == pytest.approx(0.57)
+    assert extra == tries - 1 and tries == len(tried)
+
+
+def test_secant_search_steps_down_from_a_fast_guess():
+    line = lambda v: 1.25e9 + 1.6e9 * (v - 0.50)
+    tried = []
+
+    def measure(vctrl, index):
+        tried.append(vctrl)
+        return line(vctrl), None
+
+    band.secant_search(measure, 0.55, 0.25e6, 6)
+    assert tried[1] == pytest.approx(0.53)
+
+
+def test_secant_search_fails_when_the_target_is_out_of_range():
+    with pytest.raises(ValueError):
+        band.secant_search(lambda v, i: (1.0e9 + 0.1e9 * v, None), 0.55, 0.25e6, 4)
