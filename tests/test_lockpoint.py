@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from ilot import lockpoint, prbs
+from ilot import lockpoint, prbs, waves
 
 UI = 800e-12
 ICP = 20e-6
@@ -206,3 +206,119 @@ def test_missing_or_garbled_waves_fail():
         lockpoint.transition_charges(time, np.zeros_like(data), clock, current, period)
     with pytest.raises((lockpoint.LockPointError, ValueError)):
         lockpoint.transition_charges(time, data, clock, np.zeros_like(current), period)
+
+
+# ----------------------------------------------------------------------------
+# DAC currents from the operating-point log
+# ----------------------------------------------------------------------------
+
+def test_dac_log_known_answer():
+    log = "Circuit: dac\niup_0 = 1.78348E-05\nnoise line\niup_16 = 1.93733E-05\niup_31 = 2.0815E-05\n"
+    currents = lockpoint.parse_dac_log(log, [0, 16, 31])
+    assert currents == {0: pytest.approx(17.8348e-6), 16: pytest.approx(19.3733e-6), 31: pytest.approx(20.815e-6)}
+
+
+@pytest.mark.parametrize("log", [
+    "iup_0 = 1.7E-05\n",
+    "iup_0 = 1.7E-05\niup_16 = garbled\n",
+    "iup_0 = 1.7E-05\niup_16 = -1.9E-05\n",
+    "iup_0 = 1.7E-05\niup_16 = nan\n",
+    "",
+])
+def test_dac_log_missing_or_garbled_fails(log):
+    with pytest.raises(lockpoint.LockPointError):
+        lockpoint.parse_dac_log(log, [0, 16])
+
+
+# ----------------------------------------------------------------------------
+# Placing edges and the decision point
+# ----------------------------------------------------------------------------
+
+def square(time, edges, first=-0.3):
+    """A +-0.3 V wave that starts at first and toggles at each of edges."""
+    count = np.searchsorted(np.sort(edges), time, side="right")
+    return np.where(count % 2 == 0, first, -first)
+
+
+def latch_run(phases, decision, clock_to_q=60e-12, start=2e-9):
+    """Data edges at phases before a clock of one UI, and FF1's output.
+
+    Each edge is captured by the first rising clock edge whose decision
+    point (decision UI after it) comes after the edge.
+    """
+    rises = start + np.arange(0, 4 * len(phases) + 8) * UI
+    targets = rises[2 + 2 * np.arange(len(phases))] - np.asarray(phases) * UI
+    captures = np.array([rises[rises + decision * UI > edge][0] for edge in targets])
+    time = np.arange(0.0, rises[-1], STEP)
+    clock = np.where(np.mod(time - start, UI) < UI / 2, 0.3, -0.3)
+    return time, square(time, targets), clock, square(time, captures + clock_to_q), targets, captures
+
+
+@pytest.mark.parametrize("decision", [0.02, -0.02])
+def test_capture_on_both_sides_of_the_decision_point(decision):
+    wrap = np.mod(-decision, 1.0)
+    phases = [wrap - 0.006, wrap - 0.0015, wrap + 0.0015, wrap + 0.006, 0.3]
+    time, data, clock, retimed, targets, captures = latch_run(phases, decision)
+    found = lockpoint.capture_phases(time, data, clock, retimed)
+    assert found["edges"] == pytest.approx(targets, abs=2 * STEP)
+    assert list(found["kinds"]) == ["rise", "fall", "rise", "fall", "rise"]
+    assert found["theta"] == pytest.approx(np.mod(phases, 1.0), abs=3 * STEP / UI)
+    assert found["captured"] == pytest.approx((captures - targets) / UI, abs=3 * STEP / UI)
+    assert list(found["captured"] > 0.5) == [True, True, False, False, False]
+
+
+def test_capture_without_a_toggle_fails():
+    time, data, clock, retimed, *_ = latch_run([0.3, 0.4, 0.5], 0.02)
+    with pytest.raises(lockpoint.LockPointError):
+        lockpoint.capture_phases(time, data, clock, np.full(time.size, 0.3))
+    with pytest.raises(lockpoint.LockPointError):
+        lockpoint.capture_phases(time, np.full(time.size, -0.3), clock, retimed)
+
+
+def test_path_delays_and_placement_known_answer():
+    # data 70 ps and clock 130 ps from their sources to the latch
+    bits = prbs.prbs7(40)
+    sources = lockpoint.source_edges(bits, 3e-9)
+    period = PERIOD
+    time = np.arange(0.0, 40e-9, STEP)
+    data = square(time, sources + 70e-12)
+    clock_rises = lockpoint.clock_sources(period, time[-1]) + 130e-12
+    clock = square(time, np.sort(np.concatenate((clock_rises, clock_rises + period / 2))))
+    delays = lockpoint.path_delays(time, data, clock, sources, period)
+    assert delays == pytest.approx((70e-12, 130e-12), abs=2 * STEP)
+
+    start = lockpoint.placed_start(0.73, bits, period, delays)
+    first = lockpoint.source_edges(bits, start)[0] + delays[0]
+    following = lockpoint.latch_rises(period, delays, first + period)
+    assert lockpoint.FIRST_EDGE <= first - delays[0] < lockpoint.FIRST_EDGE + period
+    assert (following[following > first][0] - first) / UI == pytest.approx(0.73, abs=1e-9)
+
+
+def test_placement_needs_delays():
+    with pytest.raises(lockpoint.LockPointError):
+        lockpoint.placed_start(0.5, prbs.prbs7(40), PERIOD, None)
+    with pytest.raises(lockpoint.LockPointError):
+        lockpoint.placed_start(0.5, np.zeros(20, dtype=int), PERIOD, (50e-12, 100e-12))
+
+
+def test_edge_pwl_crosses_at_each_edge():
+    din_p, din_n = lockpoint.edge_pwl(1.2, [1e-9, 2.5e-9, 3.1e-9])
+    time = np.arange(0.0, 4e-9, STEP)
+    wave = np.interp(time, *zip(*din_p)) - np.interp(time, *zip(*din_n))
+    assert waves.crossings(time, wave, 0.0, "rise") == pytest.approx([1e-9, 3.1e-9], abs=STEP)
+    assert waves.crossings(time, wave, 0.0, "fall") == pytest.approx([2.5e-9], abs=STEP)
+
+
+def test_charges_with_timing_from_another_run():
+    # a run whose phases never let UP onset be measured, windows placed from another
+    bits = prbs.prbs7(30)
+    time, data, clock, current, period, thetas, charges, edges = synthetic_run(bits, 0.25)
+    with pytest.raises(lockpoint.LockPointError):
+        lockpoint.transition_charges(time, data, clock, current, period, start=1e-9, pump=ICP)
+    found = lockpoint.transition_charges(time, data, clock, current, period, start=1e-9, pump=ICP,
+                                         timing=(LEAD, LAG))
+    index = np.searchsorted(edges, found["edges"] - UI / 2)
+    assert found["charge"].size > 0.6 * thetas.size
+    assert found["charge"] == pytest.approx(charges[index], abs=0.01 * ICP * UI)
+    with pytest.raises(lockpoint.LockPointError):
+        lockpoint.transition_charges(time, data, clock, current, period, start=1e-9, timing=(np.nan, LAG))

@@ -1,0 +1,136 @@
+# ============================================================================
+# trim.py  --  balance code from the tester's slip current
+# ============================================================================
+import math
+
+import numpy as np
+
+from . import slip
+
+MIDDLE_CODE = 16
+CODES = 32
+
+# Slip current, in nA, of a part whose lock point sits at the eye centre,
+# read at the trim condition: the centred_na figure of "make trim
+# CORNER=tt" on the extracted pump without mismatch. There the decision
+# point sits at the clock crossing (wrap 0.9998 UI), and a straight ramp
+# would give about +120 nA from the idle current and the DN pulses that the
+# 1% fast clock shortens. The pump's charge per transition lies well below
+# that ramp over the first half of the UI after the wrap, which takes the
+# figure to -698 nA.
+TARGET_NA = -697.5
+
+
+class TrimError(ValueError):
+    pass
+
+
+def up_width(theta, wrap, ui=slip.UI):
+    """Time for which UP steers the DAC's current into VCTRL, per transition.
+
+    UP runs from the replica's copy of the data edge to FF1's output, so it
+    lasts the phase to the capturing clock edge. The replica matches FF1's
+    clock-to-Q, so no constant is added.
+    """
+    return np.maximum(slip.captured_phase(theta, wrap), 0.0) * ui
+
+
+def code_charge(theta, charge, wrap, step, gain=1.0):
+    """q(theta) with the UP current moved by step amperes.
+
+    gain is the charge the step really moves per unit of step times UP
+    width, 1 for a pump whose switches pass the DAC's current alone.
+    """
+    if not (math.isfinite(step) and math.isfinite(gain) and gain > 0):
+        raise TrimError(f"DAC step {step!r} with gain {gain!r}")
+    theta, charge = slip.samples(theta, charge)
+    return charge + gain * step * up_width(theta, wrap)
+
+
+def dac_gain(theta, charge, reference, wrap, step, minimum=4):
+    """Charge a DAC step moves per unit of step times UP width.
+
+    charge and reference are q of the same transitions (same pattern and
+    phase) at two codes step amperes apart. The gain is the slope of a line
+    through the origin of their difference against step times UP width.
+    """
+    theta, charge = slip.samples(theta, charge, minimum)
+    _, reference = slip.samples(theta, reference, minimum)
+    if not (math.isfinite(step) and step != 0):
+        raise TrimError(f"DAC step {step!r}")
+    moved = step * up_width(theta, wrap)
+    scale = float(np.sum(moved ** 2))
+    if scale == 0:
+        raise TrimError("no UP width to scale the DAC step by")
+    gain = float(np.sum(moved * (charge - reference)) / scale)
+    if not gain > 0:
+        raise TrimError(f"the DAC step moves q against its sign (gain {gain:.3g})")
+    return gain
+
+
+def paired(edges, reference, tolerance=2e-12):
+    """Indices of the edges that match one of reference within tolerance, and of their matches."""
+    edges = np.asarray(edges, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if edges.ndim != 1 or reference.ndim != 1 or reference.size == 0:
+        raise TrimError("edges must be flat lists, the reference not empty")
+    if np.any(np.diff(reference) <= 0):
+        raise TrimError("reference edges must rise")
+    right = np.clip(np.searchsorted(reference, edges), 0, reference.size - 1)
+    left = np.clip(right - 1, 0, reference.size - 1)
+    nearest = np.where(np.abs(reference[left] - edges) < np.abs(reference[right] - edges), left, right)
+    match = np.abs(reference[nearest] - edges) <= tolerance
+    return np.nonzero(match)[0], nearest[match]
+
+
+def dac_steps(up_currents, code=MIDDLE_CODE):
+    """UP current of every code less that of code, from {code: amperes}."""
+    if code not in up_currents:
+        raise TrimError(f"no UP current for code {code}")
+    for key, value in up_currents.items():
+        if not (isinstance(key, int) and 0 <= key < CODES):
+            raise TrimError(f"code {key!r}")
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise TrimError(f"code {key}: UP current {value!r}")
+    return {key: value - up_currents[code] for key, value in up_currents.items()}
+
+
+def code_currents(theta, charge, wrap, idle, up_currents, code=MIDDLE_CODE, gain=1.0):
+    """Tester's slip current at every code, from one slip at code."""
+    return {key: slip.slip_current(theta, code_charge(theta, charge, wrap, step, gain), wrap, idle)
+            for key, step in sorted(dac_steps(up_currents, code).items())}
+
+
+def choose_code(currents, target):
+    """Code whose slip current is nearest the target; a tie goes to the lower code."""
+    if not currents:
+        raise TrimError("no slip currents")
+    if not (isinstance(target, (int, float)) and math.isfinite(target)):
+        raise TrimError(f"target {target!r}")
+    for key, value in currents.items():
+        if not (isinstance(key, int) and 0 <= key < CODES):
+            raise TrimError(f"code {key!r}")
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise TrimError(f"code {key}: slip current {value!r}")
+    return min(sorted(currents), key=lambda key: abs(currents[key] - target))
+
+
+def centring_step(crossing, slope, ui=slip.UI):
+    """UP current step that moves the zero crossing to the eye centre.
+
+    At the centre UP lasts half a UI, so the step adds step * ui / 2 to q
+    there, which must cancel q's own value on the line through the crossing.
+    """
+    if not (math.isfinite(crossing) and math.isfinite(slope) and slope > 0):
+        raise TrimError(f"crossing {crossing!r} and slope {slope!r}")
+    return 2 * slope * slip.static_offset(crossing) / ui
+
+
+def centred_current(theta, charge, wrap, idle, crossing, slope):
+    """Slip current of this part with its UP current set so that it locks centred.
+
+    charge is q as the slip gives it, and crossing and slope are those of q
+    at exactly one UI. The tester's target is this figure at tt.
+    """
+    step = centring_step(crossing, slope)
+    return slip.slip_current(theta, code_charge(theta, charge, wrap, step), wrap, idle)

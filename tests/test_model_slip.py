@@ -1,0 +1,291 @@
+# ============================================================================
+# test_model_slip.py  --  tester's slip mean, wrap search and zero crossing
+# ============================================================================
+import numpy as np
+import pytest
+
+from ilot import lockpoint, prbs
+from model import slip
+from test_lockpoint import synthetic_run
+
+UI = 800e-12
+ICP = 20e-6
+SLOPE = ICP * UI
+
+
+def slip_phases(start, bits=100, rate=0.01):
+    """Phase of every PRBS7 transition over a 1% slip that starts at start."""
+    pattern = prbs.prbs7(bits)
+    index = np.nonzero(pattern[1:] != pattern[:-1])[0] + 1
+    return np.mod(start - rate * index, 1.0)
+
+
+def sawtooth(theta, zero, wrap, slope=SLOPE):
+    """q of an ideal detector: slope times the captured phase less zero."""
+    return slope * (slip.captured_phase(theta, wrap) - zero)
+
+
+def exact_mean(zero, wrap, slope=SLOPE):
+    return slope * (slip.centred(wrap) + 0.5 - zero)
+
+
+# ----------------------------------------------------------------------------
+# Mean over one slip
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("zero, wrap", [(0.5, 0.0), (0.54, 0.981), (0.47, 0.02)])
+def test_unit_mean_of_a_sawtooth(zero, wrap):
+    theta = slip_phases(0.37)
+    mean = slip.unit_mean(theta, sawtooth(theta, zero, wrap), wrap)
+    assert mean == pytest.approx(exact_mean(zero, wrap), abs=1e-6 * SLOPE)
+
+
+def test_slip_current_known_answer():
+    # lock 0.05 UI late: the mean is -0.05 UI of pump charge, -0.8 fC, so
+    # 64/127 of it per 800 ps is -0.504 uA, on top of 30 nA idle
+    theta = slip_phases(0.6)
+    current = slip.slip_current(theta, sawtooth(theta, 0.55, 0.0), 0.0, idle=30e-9)
+    assert current == pytest.approx(30e-9 - 0.504e-6, rel=1e-3)
+
+
+def test_idle_charge_known_answer():
+    assert slip.idle_charge(61.6e-9) == pytest.approx(97.8e-18, rel=1e-3)
+
+
+@pytest.mark.parametrize("wrap", [0.981, 0.016])
+def test_known_wrap_start_swept_r2(wrap):
+    # start phase swept in 0.005 UI steps over a whole UI
+    errors = []
+    for start in np.arange(0.0, 1.0, 0.005):
+        theta = slip_phases(start)
+        mean = slip.unit_mean(theta, sawtooth(theta, 0.52, wrap), wrap)
+        errors.append((mean - exact_mean(0.52, wrap)) / SLOPE)
+    assert np.max(np.abs(errors)) < 0.001
+
+
+def test_wrap_from_the_gap_alone_misses_r2():
+    # the midpoint of the slip's gap round the wrap is not good enough
+    wrap = 0.981
+    errors = []
+    for start in np.arange(0.0, 1.0, 0.005):
+        theta = slip_phases(start)
+        charge = sawtooth(theta, 0.52, wrap)
+        low, high = slip.wrap_bracket(theta, charge)
+        mean = slip.unit_mean(theta, charge, np.mod((low + high) / 2, 1.0))
+        errors.append((mean - exact_mean(0.52, wrap)) / SLOPE)
+    assert np.max(np.abs(errors)) > 0.003
+
+
+def test_located_wrap_start_swept_r2():
+    wrap = 0.9817
+    oracle = Oracle({"rise": wrap, "fall": wrap})
+    errors = []
+    for start in np.arange(0.0, 1.0, 0.005):
+        theta = slip_phases(start)
+        charge = sawtooth(theta, 0.52, wrap)
+        found, _, _ = slip.locate_wrap(oracle, *slip.wrap_bracket(theta, charge))
+        mean = slip.unit_mean(theta, charge, found)
+        errors.append((mean - exact_mean(0.52, wrap)) / SLOPE)
+    assert np.max(np.abs(errors)) < 0.001
+
+
+@pytest.mark.parametrize("theta, charge, wrap", [
+    ([], [], 0.0),
+    (np.linspace(0, 0.3, 20), np.linspace(-1, 1, 20) * 1e-15, 0.0),
+    (np.linspace(0.2, 0.9, 20), np.linspace(-1, 1, 20) * 1e-15, 0.0),
+    (np.linspace(0, 1, 20), np.linspace(-1, 1, 19) * 1e-15, 0.0),
+    (np.linspace(0, 1, 20), np.r_[np.inf, np.linspace(-1, 1, 19)] * 1e-15, 0.0),
+    ("garbled", "input", 0.0),
+])
+def test_unit_mean_garbled_input_fails(theta, charge, wrap):
+    with pytest.raises(slip.SlipError):
+        slip.unit_mean(theta, charge, wrap)
+
+
+def test_slip_current_garbled_constants_fail():
+    theta = slip_phases(0.6)
+    charge = sawtooth(theta, 0.5, 0.0)
+    for keywords in ({"idle": np.nan}, {"ui": 0.0}, {"density": 1.5}):
+        with pytest.raises(slip.SlipError):
+            slip.slip_current(theta, charge, 0.0, **keywords)
+
+
+# ----------------------------------------------------------------------------
+# Wrap
+# ----------------------------------------------------------------------------
+
+class Oracle:
+    """Ideal latch: an edge is captured on the top of the ramp below its kind's wrap.
+
+    Edges rise and fall in turn, one at each phase asked for.
+    """
+
+    def __init__(self, wraps, placement=0.0):
+        self.wraps = wraps
+        self.placement = placement
+        self.calls = 0
+
+    def __call__(self, phases):
+        self.calls += 1
+        seen = []
+        for index, phase in enumerate(phases):
+            kind = "rise" if index % 2 == 0 else "fall"
+            wrap = self.wraps.get(kind, self.wraps.get("rise"))
+            actual = phase + self.placement
+            below = actual < wrap + np.round(actual - wrap)
+            seen.append((float(actual), kind, bool(below)))
+        return seen
+
+
+@pytest.mark.parametrize("wrap", [0.9817, 0.0123])
+def test_wrap_bracket_holds_the_wrap(wrap):
+    theta = slip_phases(0.3)
+    low, high = slip.wrap_bracket(theta, sawtooth(theta, 0.5, wrap))
+    assert low < wrap + np.round(low - wrap) < high
+    assert high - low < 0.1
+
+
+@pytest.mark.parametrize("big, small", [(0.03, 0.6), (0.6, 0.03)])
+def test_wrap_bracket_takes_the_larger_fall(big, small):
+    # a full ramp's fall at big and a third of one at small
+    theta = slip_phases(0.3)
+    charge = sawtooth(theta, np.mod(big + 0.5, 1.0), big)
+    charge = charge - SLOPE / 3 * (np.mod(theta - small, 1.0) < np.mod(big - small, 1.0))
+    low, high = slip.wrap_bracket(theta, charge)
+    assert low < big + np.round(low - big) < high
+
+
+def test_wrap_bracket_of_a_flat_q_fails():
+    with pytest.raises(slip.SlipError):
+        slip.wrap_bracket(np.linspace(0, 0.9, 10), np.zeros(10))
+
+
+@pytest.mark.parametrize("rise, fall", [(0.9805, 0.9830), (0.9830, 0.9805)])
+def test_located_wrap_of_unequal_kinds(rise, fall):
+    oracle = Oracle({"rise": rise, "fall": fall})
+    wrap, runs, brackets = slip.locate_wrap(oracle, 0.95, 1.01)
+    assert wrap == pytest.approx((rise + fall) / 2, abs=0.001)
+    assert runs == oracle.calls <= 3
+    assert brackets["rise"][0] < rise < brackets["rise"][1]
+    assert brackets["fall"][0] < fall < brackets["fall"][1]
+
+
+def test_located_wrap_of_kinds_far_apart():
+    # a mismatch sample whose falling edges decide 10 ps after its rising ones
+    oracle = Oracle({"rise": 0.9930, "fall": 1.0060})
+    wrap, runs, _ = slip.locate_wrap(oracle, 0.96, 1.02)
+    assert wrap == pytest.approx(0.9995, abs=0.001)
+    assert runs <= 3
+
+
+def test_located_wrap_with_misplaced_edges():
+    oracle = Oracle({"rise": 1.004, "fall": 1.004}, placement=0.003)
+    wrap, _, _ = slip.locate_wrap(oracle, 0.99, 1.03)
+    assert wrap == pytest.approx(0.004, abs=0.001)
+
+
+@pytest.mark.parametrize("wrap, low, high", [(0.9995, 0.9433, 0.9654), (0.9300, 0.9433, 0.9654)])
+def test_wrap_search_moves_off_a_pattern_step(wrap, low, high):
+    # the slip's largest fall was a pattern step beside the wrap
+    found, runs, _ = slip.locate_wrap(Oracle({"rise": wrap, "fall": wrap}, placement=-0.0008), low, high)
+    assert found == pytest.approx(wrap, abs=0.001)
+    assert runs <= 5
+
+
+def test_wrap_search_rejects_a_wrong_bracket():
+    with pytest.raises(slip.SlipError):
+        slip.locate_wrap(Oracle({"rise": 0.60}), 0.95, 1.01)
+    with pytest.raises(slip.SlipError):
+        slip.locate_wrap(Oracle({"rise": 0.98}), 1.01, 0.95)
+
+
+def test_wrap_search_fails_on_bad_decisions():
+    with pytest.raises(slip.SlipError):
+        slip.locate_wrap(lambda phases: [], 0.95, 1.01)
+    with pytest.raises(slip.SlipError):
+        slip.locate_wrap(lambda phases: [(np.nan, "rise", True)], 0.95, 1.01)
+    with pytest.raises(slip.SlipError):
+        slip.locate_wrap(lambda phases: [(0.97, "rise", "yes")], 0.95, 1.01)
+    with pytest.raises(slip.SlipError):
+        slip.locate_wrap(Oracle({"rise": 0.98}), 0.95, 1.01, runs=1, per_run=2)
+
+
+def test_wrap_search_fails_on_a_latch_that_flips_back():
+    def flipping(phases):
+        return [(float(p), "rise", bool(abs(p - 0.98) > 0.01)) for p in phases]
+
+    with pytest.raises(slip.SlipError):
+        slip.locate_wrap(flipping, 0.95, 1.01, per_run=7)
+
+
+# ----------------------------------------------------------------------------
+# Zero crossing and offset
+# ----------------------------------------------------------------------------
+
+def test_zero_crossing_of_a_partial_slip():
+    theta = slip_phases(0.73, bits=40)
+    crossing, slope = slip.zero_crossing(theta, sawtooth(theta, 0.53, 0.98, 2 * SLOPE))
+    assert crossing == pytest.approx(0.53, abs=1e-9)
+    assert slope == pytest.approx(2 * SLOPE, rel=1e-9)
+
+
+@pytest.mark.parametrize("zero, wrap", [(0.47, 0.02), (0.53, 0.98), (0.99, 0.49)])
+def test_zero_crossing_of_a_whole_slip(zero, wrap):
+    theta = slip_phases(0.1)
+    crossing, _ = slip.zero_crossing(theta, sawtooth(theta, zero, wrap), wrap)
+    assert crossing == pytest.approx(zero, abs=1e-9)
+
+
+def test_zero_crossing_outside_a_partial_slip_fails():
+    theta = slip_phases(0.45, bits=30)
+    with pytest.raises(slip.SlipError):
+        slip.zero_crossing(theta, sawtooth(theta, 0.55, 0.0))
+
+
+@pytest.mark.parametrize("theta, charge", [
+    (np.linspace(0.3, 0.7, 20), np.linspace(1, -1, 20) * 1e-15),
+    (np.linspace(0.3, 0.7, 5), np.linspace(-1, 1, 5) * 1e-15),
+    (np.linspace(0.0, 0.99, 50), np.linspace(-1, 1, 50) * 1e-15),
+    (np.linspace(0.3, 0.7, 20), np.r_[np.nan, np.linspace(-1, 1, 19)] * 1e-15),
+])
+def test_zero_crossing_garbled_input_fails(theta, charge):
+    with pytest.raises(slip.SlipError):
+        slip.zero_crossing(theta, charge)
+
+
+def test_crossing_error_grows_with_the_scatter():
+    rng = np.random.default_rng(5)
+    theta = slip_phases(0.73, bits=50)
+    clean = sawtooth(theta, 0.52, 0.98)
+    errors = []
+    for scatter in (0.0, 0.02, 0.08):
+        charge = clean + scatter * SLOPE * rng.standard_normal(theta.size)
+        crossing, slope = slip.zero_crossing(theta, charge)
+        errors.append(slip.crossing_error(theta, charge, crossing, slope))
+    assert errors[0] < 1e-9
+    assert 0.002 < errors[1] < errors[2] < 0.1
+    with pytest.raises(slip.SlipError):
+        slip.crossing_error(theta, clean, 0.52, -SLOPE)
+    with pytest.raises(slip.SlipError):
+        slip.crossing_error(theta, clean, 0.1, SLOPE, half_width=0.01)
+
+
+@pytest.mark.parametrize("crossing, offset", [(0.5, 0.0), (0.53, 0.03), (0.47, -0.03), (0.98, 0.48), (0.02, -0.48)])
+def test_static_offset_sign(crossing, offset):
+    assert slip.static_offset(crossing) == pytest.approx(offset, abs=1e-12)
+
+
+def test_static_offset_of_nan_fails():
+    with pytest.raises(slip.SlipError):
+        slip.static_offset(float("nan"))
+
+
+def test_ideal_detector_partial_slip_at_the_eye_centre_r1():
+    # a partial slip round the lock point of an ideal detector, DN corrected
+    bits = prbs.prbs7(60)
+    time, data, clock, current, period, *_ = synthetic_run(bits, 0.76, idle=0.0, lag=150e-12)
+    found = lockpoint.transition_charges(time, data, clock, current, period, start=1e-9, pump=ICP)
+    charge = found["charge"] + lockpoint.dn_correction(period) + slip.idle_charge(found["idle"])
+    crossing, slope = slip.zero_crossing(found["theta"], charge)
+    assert slip.static_offset(crossing) == pytest.approx(0.0, abs=0.0005)
+    assert slope == pytest.approx(SLOPE, rel=0.02)
