@@ -4,13 +4,13 @@
 .subckt ilot_lf vctrl vss
 
 * zero resistor
-xr1   vctrl nz    vss  rppd     w=2u    l=16.75u  $ 2.2 kOhm, zero at 0.48 MHz with C1
+xr1   vctrl nz    vss  rppd     w=2u    l=8.24u   $ 1.1 kOhm: bandwidth 5.8 to 10.1 MHz with the detector slope at 1.6 to 2.3 times nominal
 
 * integrating capacitor
-xc1   nz    vss        cap_cmim w=70.7u l=70.7u m=20  $ 150 pF, RC1 330 ns
+xc1   nz    vss        cap_cmim w=96.6u l=96.6u m=20  $ 280 pF: zero at 0.52 MHz, keeps peaking under 0.85 dB at the lowest slope
 
 * ripple capacitor
-xc2   vctrl vss        cap_cmim w=44.7u l=44.7u  $ 3 pF, ripple pole near 25 MHz
+xc2   vctrl vss        cap_cmim w=25.8u l=25.8u  $ 1 pF: ripple pole above 25 MHz with up to 4 pF on the VCTRL pin
 
 * wire loads
 cw1   nz    vss  20f
