@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ilot import band, offset, prbs, spice, stimulus, tester, waves  # noqa: E402
+from ilot import band, lockpoint, offset, prbs, spice, stimulus, tester, waves  # noqa: E402
 
 TARGET = band.TARGET_HZ
 BAL_CODE = 16
@@ -94,7 +94,7 @@ def analyse(wave, vdd):
         window_start = window_stop - period
         v1 = waves.sample(time, wave["v(xcore.xlf.nz)"], [window_start, window_stop])
         v2 = waves.sample(time, wave["v(vctrl)"], [window_start, window_stop])
-        charge = stimulus.C1 * (v1[1] - v1[0]) + stimulus.C2 * (v2[1] - v2[0])
+        charge = stimulus.C1 * (v1[1] - v1[0]) + (stimulus.C2 + stimulus.PIN_LOAD) * (v2[1] - v2[0])
         transitions = int(np.count_nonzero((data_edges >= window_start) & (data_edges < window_stop)))
         raw.append(offset.window_offset(clock_edges, data_edges, stimulus.UI, window_start, window_stop))
         nominal.append(offset.pump_correction(charge, transitions, stimulus.PUMP_CURRENT, stimulus.UI))
@@ -129,7 +129,10 @@ def main():
     preset, clock_edges, delay, presets = bracket_preset(header, netlist, includes, folder, vdd, code, guess)
     preset += preset_shift
 
-    start = stimulus.data_start(clock_edges, delay, STARTUP + 8e-9)
+    # model's lock point at the same corner, code and VCTRL
+    model = lockpoint.characterise(header, netlist, includes, folder, vdd, BAL_CODE, preset, "slip")
+
+    start = stimulus.data_start(clock_edges, delay, STARTUP + 8e-9, lock_phase=model["lock_ui"])
     count = int(DATA_TIME / stimulus.UI)
     bits = prbs.prbs7(count)
     stop = start + DATA_TIME
@@ -147,12 +150,15 @@ def main():
     print(f"input_delay_ps = {delay * 1e12:.2f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"model_lock_ui = {model['lock_ui']:.6g}")
+    print(f"model_gain_ratio = {model['gain_ratio']:.4f}")
+    print(f"spo_gap_ui = {abs(figures['spo_ui'] - model['lock_ui']):.6g}")
     print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SpiceError, waves.WaveError, offset.OffsetError, ValueError) as error:
+    except (spice.SpiceError, waves.WaveError, offset.OffsetError, lockpoint.LockPointError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -10,8 +10,12 @@ DATA_SWING = 0.3
 DATA_EDGE = 40e-12
 
 # Filter values of ilot_lf, for the window charge
-C1 = 150e-12
-C2 = 3e-12
+C1 = 280e-12
+C2 = 1e-12
+
+# The core decks carry the largest VCTRL pin load of the datasheet, the
+# worse one for the ripple pole.
+PIN_LOAD = 4e-12
 PUMP_CURRENT = 20e-6
 
 # Differential swing an edge must cross, well inside the 0.3 V CML swing
@@ -149,6 +153,9 @@ iref  vdrive iref dc 20u
 {data_source(din_p, din_n)}
 * output loads
 {OUTPUT_LOADS}
+* VCTRL pin: pad, package lead and trace
+cpin  vctrl 0 {PIN_LOAD:.3e}
+
 {control}
 {initial}
 """ + transient(stop, max_step, saves, output)
