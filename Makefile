@@ -118,5 +118,56 @@ lock-point: layout
 lock-point-mismatch: layout
 	signoff sim $(RECORDS) lock_point --corner tt --samples 10 -j 2 --out build/signoff/lock_point_mismatch
 
+# ----------------------------------------------------------------------------
+# Balance trim on the model
+# ----------------------------------------------------------------------------
+.PHONY: trim trim-shift-check trim-sweep
+
+trim: layout
+	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0 --out build/signoff/trim_$(CORNER)
+
+# the slip at the trim condition started 0.01 UI later
+trim-shift-check: layout
+	TRIM_START_SHIFT=0.01 signoff sim $(CONFIG) trim --corner tt --samples 0 --out build/signoff/trim_shift_check
+
+# every corner with its 10 mismatch samples, 40 runs
+trim-sweep: layout
+	@status=0; for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) trim --corner $$corner --samples 10 -j 2 \
+	    --out build/signoff/trim_sweep_$$corner || status=1; \
+	done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Loop model
+# ----------------------------------------------------------------------------
+.PHONY: jitter
+
+jitter: layout
+	signoff sim $(CONFIG) jitter --corner $(CORNER) --samples 0 --out build/signoff/jitter_$(CORNER)
+
+# ----------------------------------------------------------------------------
+# Configuration register
+# ----------------------------------------------------------------------------
+.PHONY: cfg-sim cfg-flow
+
+cfg-sim:
+	signoff sim $(CONFIG) cfg_sim --out build/signoff/cfg_sim
+
+cfg-flow:
+	signoff sim $(CONFIG) cfg_flow --out build/signoff/cfg_flow
+
+# ----------------------------------------------------------------------------
+# Datasheet curves
+# ----------------------------------------------------------------------------
+.PHONY: tuning plots
+
+tuning:
+	signoff sim $(RECORDS) vco_tune --corner tt --at band=0,1,2,3,4,5,6,7 -j 2 --out build/signoff/tuning_tt
+
+# reads the runs of make tuning, make jitter CORNER=... at each corner and
+# make trim-sweep, and fails where one is missing
+plots:
+	$(PYTHON) doc/plots.py
+
 clean:
 	rm -rf build
