@@ -130,12 +130,14 @@ trim: layout
 trim-shift-check: layout
 	TRIM_START_SHIFT=0.01 signoff sim $(CONFIG) trim --corner tt --samples 0 --out build/signoff/trim_shift_check
 
-# every corner with its 10 mismatch samples, 40 runs
-trim-sweep: layout
-	@status=0; for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) trim --corner $$corner --samples 10 -j 2 \
-	    --out build/signoff/trim_sweep_$$corner || status=1; \
-	done; exit $$status
+# every corner with its 10 mismatch samples, 40 runs (make -j4 trim-sweep
+# runs the corners side by side)
+SWEEP_JOBS ?= 2
+
+trim-sweep: $(addprefix trim-sweep-,$(CORNERS))
+
+trim-sweep-%: layout
+	signoff sim $(CONFIG) trim --corner $* --samples 10 -j $(SWEEP_JOBS) --out build/signoff/trim_sweep_$*
 
 # ----------------------------------------------------------------------------
 # Loop model

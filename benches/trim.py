@@ -204,6 +204,7 @@ def main():
     print(f"wrap_split_ui = {np.mean(split[0]) - np.mean(split[1]):.4f}")
     print(f"wrap_gap_ui = {high - low:.4f}")
     print(f"wrap_runs = {decide.runs}")
+    print(f"wrap_band_ui = {max(b - a for a, b in brackets.values()):.4f}")
     print(f"slip_middle_na = {currents[trim.MIDDLE_CODE] * 1e9:.2f}")
     print(f"slip_kept_na = {currents[bal_code] * 1e9:.2f}")
     print(f"slip_per_code_na = {per_code * 1e9:.3f}")

@@ -45,3 +45,31 @@ def need(figures, names, source="run"):
     if missing:
         raise FigureError(f"{source}: {', '.join(missing)} not printed")
     return [figures[name] for name in names]
+
+
+def read_columns(path, names):
+    """Columns of a CSV file with a header line, as lists of floats."""
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path}: no such table")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise FigureError(f"{path}: empty table")
+    header = [name.strip() for name in lines[0].split(",")]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise FigureError(f"{path}: no column {', '.join(missing)}")
+    index = [header.index(name) for name in names]
+    columns = [[] for _ in names]
+    for number, line in enumerate(lines[1:], start=2):
+        cells = line.split(",")
+        if len(cells) != len(header):
+            raise FigureError(f"{path}:{number}: {len(cells)} cells, {len(header)} expected")
+        for column, position in zip(columns, index):
+            try:
+                column.append(float(cells[position]))
+            except ValueError:
+                raise FigureError(f"{path}:{number}: {cells[position]!r} is not a number") from None
+    if not columns[0]:
+        raise FigureError(f"{path}: no rows")
+    return columns

@@ -6,6 +6,8 @@ import re
 
 import numpy as np
 
+from model import slip
+
 from . import band, prbs, spice, stimulus, tester, waves
 
 UI = stimulus.UI
@@ -651,29 +653,12 @@ def lock_point(theta, charge, half_width=FIT_HALF_WIDTH, minimum=4):
     if falls[index] <= 0:
         raise LockPointError("q(theta) has no wrap")
 
-    # phase measured from the wrap, so q rises across (0, 1)
-    rotated = np.mod(phase - wrap, 1.0)
-    order = np.argsort(rotated, kind="stable")
-    rotated, charge = rotated[order], charge[order]
-    middle = (rotated > 0.2) & (rotated < 0.8)
-    if np.count_nonzero(middle) < minimum:
-        raise LockPointError(f"{np.count_nonzero(middle)} samples on the middle of the ramp")
-    slope, offset = np.polyfit(rotated[middle], charge[middle], 1)
-    if slope <= 0:
-        raise LockPointError(f"q(theta) does not rise along its ramp (slope {slope:.3g} C/UI)")
-    zero = -offset / slope
-
-    for _ in range(2):
-        near = np.abs(rotated - zero) <= half_width
-        if np.count_nonzero(near) < minimum:
-            raise LockPointError(f"{np.count_nonzero(near)} samples within {half_width} UI of the zero crossing")
-        slope, offset = np.polyfit(rotated[near], charge[near], 1)
-        if slope <= 0:
-            raise LockPointError(f"q(theta) falls through its zero crossing (slope {slope:.3g} C/UI)")
-        zero = -offset / slope
-
-    crossing = np.mod(zero + wrap, 1.0)
-    lock = float(np.mod(crossing - 0.5 + 0.5, 1.0) - 0.5)
+    # ramp fitted from the wrap, as the model does
+    try:
+        crossing, slope = slip.zero_crossing(phase, charge, wrap, half_width, minimum, margin=0.0)
+        lock = slip.static_offset(crossing)
+    except slip.SlipError as error:
+        raise LockPointError(str(error)) from None
     return lock, float(slope), wrap
 
 

@@ -9,6 +9,9 @@ UI = 800e-12
 DENSITY = 64 / 127
 RESOLUTION = 0.001
 
+# widest band, 8 ps, over which a latch may decide either way
+MAX_BAND = 0.01
+
 
 class SlipError(ValueError):
     pass
@@ -119,7 +122,8 @@ def wrap_bracket(theta, charge):
     return low, high
 
 
-def locate_wrap(decide, low, high, resolution=RESOLUTION, per_run=None, runs=5, kinds=("rise", "fall")):
+def locate_wrap(decide, low, high, resolution=RESOLUTION, per_run=None, runs=5, kinds=("rise", "fall"),
+                max_band=MAX_BAND):
     """Decision point of the retiming latch, searched from between low and high.
 
     decide(phases) places one data edge at each of phases, of each of kinds
@@ -137,6 +141,15 @@ def locate_wrap(decide, low, high, resolution=RESOLUTION, per_run=None, runs=5, 
     kinds' midpoints, since a PRBS brings as many rising edges as falling
     ones.
 
+    In a mismatch sample the latch can decide either way over a band of a
+    few ps, where the bits before an edge tip it. An edge captured on the
+    top of the ramp later than another was captured after the wrap marks
+    that band, and the kind's bracket becomes the band itself, from its
+    first edge after the wrap to its last on the top. A band wider than
+    max_band is no latch's and fails. When the runs are
+    spent with every kind seen on both sides, the midpoints of the brackets
+    still give the wrap, and their widths say how well.
+
     Returns (wrap, runs made, brackets by kind).
     """
     if not (math.isfinite(low) and math.isfinite(high) and low < high <= low + 0.5):
@@ -148,6 +161,7 @@ def locate_wrap(decide, low, high, resolution=RESOLUTION, per_run=None, runs=5, 
     tops = {kind: [] for kind in kinds}
     bottoms = {kind: [] for kind in kinds}
     shift = 0.0
+    banded = set()
     for run in range(runs):
         fractions = np.arange(1, per_run + 1) / (per_run + 1)
         spread = [a + (b - a) * fractions for a, b in (brackets[kind] for kind in kinds)]
@@ -170,20 +184,25 @@ def locate_wrap(decide, low, high, resolution=RESOLUTION, per_run=None, runs=5, 
 
         for kind in kinds:
             if tops[kind] and bottoms[kind] and max(tops[kind]) >= min(bottoms[kind]):
-                raise SlipError(f"{kind} edges fall on both sides more than once: top at "
-                                f"{max(tops[kind]):.4f} UI, after the wrap at {min(bottoms[kind]):.4f} UI")
-            a, b = brackets[kind]
+                if max(tops[kind]) - min(bottoms[kind]) > max_band:
+                    raise SlipError(f"{kind} edges fall on both sides over more than {max_band} UI: top at "
+                                    f"{max(tops[kind]):.4f} UI, after the wrap at {min(bottoms[kind]):.4f} UI")
+                banded.add(kind)
+                brackets[kind] = (min(bottoms[kind]), max(tops[kind]))
+                continue
             if tops[kind] and bottoms[kind]:
                 brackets[kind] = (max(tops[kind]), min(bottoms[kind]))
             elif tops[kind]:
                 brackets[kind] = (max(tops[kind]), max(tops[kind]) + width)
             elif bottoms[kind]:
                 brackets[kind] = (min(bottoms[kind]) - width, min(bottoms[kind]))
-        if all(tops[kind] and bottoms[kind] and b - a <= 2 * resolution
+        if all(kind in banded or (tops[kind] and bottoms[kind] and b - a <= 2 * resolution)
                for kind, (a, b) in brackets.items()):
-            wrap = float(np.mean([(a + b) / 2 for a, b in brackets.values()]))
-            return float(np.mod(wrap, 1.0)), run + 1, brackets
-    raise SlipError(f"wrap not within {resolution} UI after {runs} runs: {brackets}")
+            break
+    if not all(tops[kind] and bottoms[kind] for kind in kinds):
+        raise SlipError(f"wrap not seen from both sides after {runs} runs: {brackets}")
+    wrap = float(np.mean([(a + b) / 2 for a, b in brackets.values()]))
+    return float(np.mod(wrap, 1.0)), run + 1, brackets
 
 
 # ----------------------------------------------------------------------------

@@ -44,3 +44,35 @@ def test_no_figure_fails():
 def test_missing_log_fails(tmp_path):
     with pytest.raises(figures.FigureError):
         figures.read(tmp_path / "run.log")
+
+
+def test_columns_in_asked_order():
+    charge, theta = figures.read_columns(CASES / "figures_charges.csv", ["charge_fc", "theta_ui"])
+    assert theta == pytest.approx([0.27347, 0.26379, 0.25411])
+    assert charge[2] == pytest.approx(-12.0)
+
+
+def test_missing_column_fails():
+    with pytest.raises(figures.FigureError, match="wrap_ui"):
+        figures.read_columns(CASES / "figures_charges.csv", ["wrap_ui"])
+
+
+def test_short_row_fails(tmp_path):
+    table = tmp_path / "q.csv"
+    table.write_text("theta_ui,charge_fc\n0.5\n")
+    with pytest.raises(figures.FigureError, match="cells"):
+        figures.read_columns(table, ["theta_ui"])
+
+
+def test_garbled_cell_fails(tmp_path):
+    table = tmp_path / "q.csv"
+    table.write_text("theta_ui,charge_fc\n0.5,nope\n")
+    with pytest.raises(figures.FigureError, match="not a number"):
+        figures.read_columns(table, ["charge_fc"])
+
+
+def test_header_alone_fails(tmp_path):
+    table = tmp_path / "q.csv"
+    table.write_text("theta_ui,charge_fc\n")
+    with pytest.raises(figures.FigureError, match="no rows"):
+        figures.read_columns(table, ["theta_ui"])

@@ -207,7 +207,42 @@ def test_wrap_search_fails_on_bad_decisions():
     with pytest.raises(slip.SlipError):
         slip.locate_wrap(lambda phases: [(0.97, "rise", "yes")], 0.95, 1.01)
     with pytest.raises(slip.SlipError):
-        slip.locate_wrap(Oracle({"rise": 0.98}), 0.95, 1.01, runs=1, per_run=2)
+        slip.locate_wrap(Oracle({"rise": 0.60}), 0.95, 1.01, runs=1, per_run=2)
+
+
+def test_wrap_search_out_of_runs_gives_the_bracket_midpoint():
+    wrap, runs, brackets = slip.locate_wrap(Oracle({"rise": 0.98}), 0.95, 1.01, runs=1, per_run=2)
+    assert runs == 1
+    for low, high in brackets.values():
+        assert low < 0.98 < high
+        assert high - low > 2 * slip.RESOLUTION
+    assert wrap == pytest.approx(np.mean([(a + b) / 2 for a, b in brackets.values()]), abs=1e-12)
+
+
+class BandOracle(Oracle):
+    """Latch that decides either way within band of its wrap, by the edge's place in the run."""
+
+    def __init__(self, wrap, band):
+        super().__init__({"rise": wrap})
+        self.band = band
+
+    def __call__(self, phases):
+        seen = super().__call__(phases)
+        wrap = self.wraps["rise"]
+        out = []
+        for index, (phase, kind, below) in enumerate(seen):
+            if abs(phase - wrap) < self.band / 2:
+                below = index % 3 == 0
+            out.append((phase, kind, below))
+        return out
+
+
+@pytest.mark.parametrize("wrap", [0.9950, 1.0030])
+def test_wrap_search_takes_the_middle_of_a_decision_band(wrap):
+    found, _, brackets = slip.locate_wrap(BandOracle(wrap, 0.006), 0.96, 1.02)
+    assert found == pytest.approx(np.mod(wrap, 1.0), abs=0.003)
+    for low, high in brackets.values():
+        assert high - low <= 0.006 + 1e-9
 
 
 def test_wrap_search_fails_on_a_latch_that_flips_back():
