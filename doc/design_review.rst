@@ -35,16 +35,20 @@ that covers it.
      - The detector is characterised at exactly 1.25 GHz with the data
        phase stepped, widths in absolute time from the data edge. The
        tester slip is 1% everywhere.
-     - ``pd_phase`` already runs the detector at exactly 1.25 GHz. The
-       model and its unit test with an ideal detector (0 +- 0.0005 UI) are
-       not built yet (pending ``model``).
+     - ``pd_phase`` runs the detector at exactly 1.25 GHz. The model
+       takes q(theta) from the 1% slip and adds back the DN charge that
+       the faster clock removes, and its unit test with an ideal detector
+       gives 0 +- 0.0005 UI (``tests/test_model_slip.py``).
    * - R2
      - A 100-bit PRBS7 slip cannot locate the wrap, so the slip mean errs
        by up to 0.039 UI.
      - blocks spo_trimmed
-     - Slip current from the fitted linear part and a wrap located by
-       bisection to 0.001 UI.
-     - Not built yet (pending ``model`` and ``trim``).
+     - Slip current from q(theta) integrated in phase from a wrap located
+       by bisection to 0.001 UI on short runs at exactly 1.25 GHz.
+     - Unit test with a known wrap and the start phase swept in 0.005 UI
+       steps: within +-0.001 UI. ``make trim-shift-check`` moved the
+       trimmed offset by 0.0037 UI against 0.002 UI on an earlier version
+       of the bench, and was not rerun (pending ``trim_start_shift``).
    * - R3
      - The loop bench ends inside its settling tail, 0.004 to 0.0075 UI off,
        plus 0.0057 UI for each mV of preset error.
@@ -75,11 +79,15 @@ that covers it.
        1.55x gain, 1.08 dB at ff_cold).
      - can block jtran rows
      - Loop re-centred on 2.2 kOhm, 150 pF, 3 pF and 1.6 GHz/V, with a
-       window for each corner.
-     - ``ilot_lf`` holds these values. The jitter bench is not built yet
-       (pending ``jitter``). Kvco at 0.55 V is 1.52 GHz/V (tt), 0.98 (ss,
-       85 C) and 2.42 (ff, -40 C) from ``vco_tune``, so the ss_hot gain
-       sits near the bottom of its window.
+       window for each corner. The detector driving the drawn pump then
+       measured 1.6 to 2.3 times the nominal slope, which put the
+       bandwidth at 17.6 MHz and the peaking at 2.09 dB at tt, so the
+       filter was moved to 1.1 kOhm, 280 pF and 1 pF.
+     - ``make jitter`` at each corner (model, extracted pump) prints Icp,
+       Kpd, Kvco, R, C1 and C2. With the new filter the peaking is 0.43 to
+       0.81 dB and the bandwidth 5.9 to 10.1 MHz over the corners and pin
+       loads. A first retune to 1.3 kOhm, 200 pF and 1 pF gave
+       12.4 MHz at ss_cold and was not kept.
    * - R6
      - The VCO stage stack does not fit at ss and 1.08 V with short
        channels.
@@ -101,9 +109,12 @@ that covers it.
    * - R8
      - Nothing brings the loop to lock after power-up.
      - product risk
-     - None inside the four blocks. The lock-in range is to be stated in
-       the datasheet from the model.
-     - Not built yet (pending ``model``).
+     - None inside the four blocks. The lock-in range is stated in the
+       datasheet from the model.
+     - ``jitter`` prints the lock-in range from the model's formula and a
+       cycle-slip simulation of the model, 15.8 MHz (1.26%, ff_cold) to
+       23.3 MHz (ss_cold). The record of cycle slipping from power-up at
+       the band row's worst drift is not built.
    * - R9
      - A clock common mode of VDD - 0.35 V crushes the CML tails at
        ss_cold.
@@ -118,13 +129,16 @@ that covers it.
        limit on ``loop``, mismatch of the trimmed offset at tt only.
      - ``loop`` prints its own CPU time, 806 to 842 s a corner. The first
        whole ``.ci/run`` on a clean clone took 872 s of wall time on 8
-       cores, against the 30-minute aim.
+       cores, against the 30-minute aim. With the model, trim, jitter and
+       logic benches it took 50.9 minutes and 249.5 CPU minutes, over both
+       the aim and the 200 CPU minutes (pending ``bench_budgets``).
    * - R11
      - Swapping two DAC bits only permutes the codes, so a DAC fault cannot
        be caught.
      - blocks the faults check
      - The circuit fault is C2 entered as 22 pF, caught by jtran_peaking.
-     - Waits for the jitter bench (pending ``fault_c2_22pf``).
+     - ``fault_c2_22pf`` in ``signoff/ilot_clock.toml``. On a patched copy
+       the peaking rose to 2.18 dB at tt and 1.54 dB at ff_cold.
    * - R12
      - The trim residual reaches 0.031 UI with 3% pump drift and 3 mV of
        buffer offset change.
@@ -169,7 +183,9 @@ that covers it.
        clock 1% fast, at the corner and at its trim condition.
      - ``make lock-point`` on the extracted pump: 147 CPU s at tt (one
        condition) and 346 to 384 CPU s at the other corners (two
-       conditions).
+       conditions). ``trim`` adds a wrap bisection, a short slip at a
+       second code and a 0.4 UI partial slip at the corner: 266 to 321 CPU
+       s a run outside CI.
    * - R16
      - A slope tolerance of 0.85 to 1.15 breaks the jitter windows.
      - can block jtran rows
@@ -200,8 +216,9 @@ that covers it.
      - The force line during trim is at most about 20 Ohm with a bypass
        capacitor at the pin, and the model's slip current includes that
        source resistance.
-     - The transistor benches force VCTRL through 20 Ohm. The trim bench
-       is not built yet (pending ``trim_force_line``).
+     - The transistor benches and ``trim`` force VCTRL through 20 Ohm, and
+       the slip current is read in the forcing source, so it includes that
+       resistance.
    * - S2
      - A trim bench written from the model's inputs could choose the code
        at the corner instead of at 27 C and 1.2 V, and print almost zero
@@ -210,12 +227,16 @@ that covers it.
      - Trim characterises the detector and pump at the corner's process,
        27 C and 1.2 V, with the same mismatch sample, chooses the code
        there and holds it for the corner's offset.
-     - The band search of ``loop`` and ``band`` already works this way.
-       The trim bench is not built yet (pending ``trim_condition``).
+     - ``trim`` searches the band, the slip voltage and the code at the
+       corner's process, 27 C and 1.2 V with the same sample, and prints
+       the offset at the corner's supply and temperature with that code.
    * - S3
      - Pad, package and trace capacitance on VCTRL adds to C2. With 7 pF
        the ripple pole falls to 7.7 MHz and peaking reaches 1.26 dB.
      - can block jtran rows
-     - A maximum VCTRL pin load is specified, C2 reduced to allow for it,
-       and the jitter and loop benches run at the minimum and maximum load.
-     - Not built yet (pending ``vctrl_pin_load``).
+     - The VCTRL pin load is specified as 0.5 to 4 pF and C2 reduced to
+       1 pF, which keeps the ripple pole above 25 MHz with 4 pF on the
+       pin. The jitter bench runs at both loads and prints the worse of
+       each figure. The loop bench runs at 4 pF only, because a second
+       whole-core run a corner does not fit the CI time.
+     - ``jitter`` at each corner, and ``loop`` with 4 pF on VCTRL.

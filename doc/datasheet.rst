@@ -1,0 +1,639 @@
+=============================================
+ilot-clock 1.25 Gb/s clock and data recovery
+=============================================
+
+1 Description
+=============
+
+ilot-clock recovers a 1.25 GHz clock from 1.25 Gb/s NRZ data and retimes
+the data, for an optical-link receiver on IHP SG13G2. It runs from one
+supply of 1.08 to 1.32 V over -40 to 85 C and uses sg13_lv devices only.
+
+The loop is a full-rate charge-pump PLL. A Hogge linear detector of CML
+latches and XOR gates compares every data edge with the clock, and its
+first flip-flop retimes the data. Its UP and DN pulses steer a
+single-ended charge pump into a passive second-order filter, whose voltage
+VCTRL sets the tail currents of a four-stage CML ring through a V-to-I
+converter. The main figure of the macro is the static phase offset of the
+sampling edge from the eye centre after the production balance trim.
+
+A 5-bit balance code trims the UP current of the pump in 0.5% steps. It is
+found once at 27 C and 1.2 V by a tester procedure that uses only a forced
+pin voltage, a current reading and a frequency count, and it cancels the
+pump's mismatch and the detector's asymmetries together. A 3-bit band code
+places the ring's tuning range around 1.25 GHz. Both codes are loaded into
+the configuration register ``ilot_cfg`` after every reset.
+
+::
+
+   DIN_P/N --> input buffer --+--> FF1 (retime) -- Q1 --+--> RDATA_P/N
+                              |                         +--> FF2 -- Q2
+                              +--> replica latch -- Dd
+                        UP = Dd xor Q1          DN = Q1 xor Q2
+                                       |
+   IREF --> bias --> charge pump + balance DAC <-- BAL[4:0] <-- ilot_cfg
+                                       | VCTRL (pin)
+                            loop filter R, C1 parallel C2
+                                       |
+   RCLK_P/N <-- clock buffer <-- ring VCO <-- V-to-I <-- BAND[2:0] <-- ilot_cfg
+
+2 Ports
+=======
+
+The macro has the ports below. BAL and BAND are static pins of the core
+``ilot_core``, driven by ``ilot_cfg`` in the product and by the benches
+through 1 kOhm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 28 40
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+     - Only supply
+   * - DIN_P, DIN_N
+     - input
+     - CML, 300 mV single-ended swing, common mode VDD - 0.15 V
+     - Data from the limiting amplifier
+   * - RDATA_P, RDATA_N
+     - output
+     - CML, same levels
+     - Retimed data, Q of FF1
+   * - RCLK_P, RCLK_N
+     - output
+     - CML, same levels
+     - Recovered clock
+   * - IREF
+     - input
+     - 20 uA sunk by the macro
+     - Bias from the chip's reference
+   * - VCTRL
+     - analog
+     - 0.35 to 0.75 V
+     - Filter node, forced and measured by the tester
+   * - RST_N, CFG_SCK, CFG_SDI, CFG_LE
+     - input
+     - CMOS
+     - Reset and serial load of ``ilot_cfg``
+   * - BAL[4:0], BAND[2:0]
+     - core input
+     - CMOS, static
+     - Balance code (16 nominal) and band code
+
+3 Operating conditions
+======================
+
+The macro is specified over the conditions below. The four sign-off corners
+tie the slow process to the low supply at both ends of the temperature
+range and the fast process to the high supply at the cold end, with the
+passive devices following the transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Value
+     - Note
+   * - Data rate
+     - 1.25 Gb/s, PRBS7 in verification
+     - NRZ
+   * - Supply
+     - 1.08 to 1.32 V
+     -
+   * - Junction temperature
+     - -40 to 85 C
+     -
+   * - VCTRL pin load
+     - 0.5 to 4 pF
+     - pad alone up to pad, package lead and a short trace
+   * - Tester force line on VCTRL during trim
+     - at most 20 Ohm, bypassed at the pin
+     - its resistance is part of the slip-current reading
+   * - Sign-off corners
+     - tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C),
+       ff_cold (1.32 V, -40 C)
+     - passives at wcs with ss and bcs with ff
+
+4 Balance trim
+==============
+
+The tester sets the band code first and the balance code second, at 27 C
+and 1.2 V, and the system loads both into ``ilot_cfg`` after every reset.
+
+For the band, VCTRL is forced to 0.55 V through the force line and RCLK is
+counted for each code. The code nearest 1.25 GHz is kept. The frequency
+rises with the code, so a bisection needs three or four counts.
+
+For the balance, VCTRL is forced to the voltage that sets RCLK 1% above
+1.25 GHz, found from two frequency readings, and PRBS7 is applied. The
+clock then slips through every phase of the data once in 100 bits. The
+mean current into VCTRL is read for each code over at least 20 us, and the
+code whose current is nearest the target is kept. Over a slip the UP width
+is a sawtooth that wraps at the retiming latch's decision point, so the
+mean current measures how far the lock point lies from the middle between
+two decision points. The target is -697.5 nA, the slip current of a part that
+locks at the eye centre in the model at tt. It is not zero, because the
+charge per transition of the drawn pump lies well below a straight ramp
+over the first half of the UI after the wrap.
+
+The table gives the trim figures that a test program needs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Source
+   * - Slip current target
+     - -697.5 nA
+     - model at tt, ``make trim CORNER=tt``
+   * - Slip current per balance code
+     - about 25 nA
+     - model at tt
+   * - Balance DAC step
+     - 0.5% of 20 uA, code 16 nominal
+     - design
+   * - Force-line resistance
+     - at most 20 Ohm, bypassed at the pin
+     - design
+
+5 Electrical characteristics
+============================
+
+The table gives every row of the specification with its figure from the CI
+run named in section 11. Transistor figures come from the schematic of every
+block with the charge pump as extracted from its drawn layout. Model figures
+come from the loop model fed by the same simulations at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 36 12 12
+
+   * - Row
+     - Limit
+     - Figure
+     - Source
+     - Status
+   * - spo_trimmed
+     - +-0.03 UI
+     - +0.007 (tt), -0.031 (ss_cold), -0.030 (ss_hot), -0.084 UI (ff_cold)
+     - model
+     - missed
+   * - spo_trimmed_mismatch
+     - +-0.03 UI, 10 samples at tt
+     - -0.044 to +0.060 UI, 4 of 10 outside
+     - model
+     - missed
+   * - spo_untrimmed
+     - printed
+     - +0.029 (tt), -0.021 (ss_cold), -0.020 (ss_hot), -0.061 UI (ff_cold)
+     - model
+     - stretch
+   * - cp_mismatch_span
+     - at most 3%
+     - 0.72% (tt), 0.46% (ss_cold), 1.45% (ss_hot), 0.76% (ff_cold), worst of 10 samples
+     - extracted
+     - met
+   * - lock_typical
+     - 0 bit errors at tt
+     - 0
+     - transistors
+     - met
+   * - lock
+     - 0 bit errors
+     - 0 at every corner
+     - transistors
+     - met
+   * - power
+     - at most 12 mW at tt
+     - 7.84 mW
+     - transistors
+     - met
+   * - spo_agreement
+     - at most 0.01 UI
+     - 0.080 (tt), 0.0036 (ss_cold), 0.0003 (ss_hot), 0.0125 UI (ff_cold)
+     - model and transistors
+     - missed
+   * - band_margin
+     - at least 8%
+     - 14.8% (tt), 9.7% (ss_cold), 17.3% (ff_cold), worst supply and temperature
+     - schematic
+     - met
+   * - buffer_stability
+     - at least 45 deg
+     - 75.8 (tt), 77.4 (ss_cold), 78.9 (ss_hot), 73.1 deg (ff_cold)
+     - schematic
+     - met
+   * - vco_startup
+     - at most 50 ns
+     - 15.4 (tt), 17.1 (ss_cold), 27.8 (ss_hot), 9.6 ns (ff_cold), worst VCTRL
+     - schematic
+     - met
+   * - jtran_peaking
+     - at most 1 dB
+     - 0.57 (tt), 0.43 (ss_cold), 0.52 (ss_hot), 0.81 dB (ff_cold)
+     - model
+     - met
+   * - jtran_bandwidth
+     - 4 to 12 MHz
+     - 7.25 (tt), 10.05 (ss_cold), 6.46 (ss_hot), 5.87 MHz (ff_cold)
+     - model
+     - met
+   * - jitter_generation
+     - at most 10 mUI (stretch)
+     - 2.64 (tt), 2.21 (ss_cold), 3.14 (ss_hot), 2.63 mUI (ff_cold), estimate
+     - model
+     - met
+   * - cfg_bench
+     - 0 failures
+     - 0
+     - RTL and gates
+     - met
+   * - cfg_reset
+     - 0 unknown outputs
+     - 0
+     - RTL and gates
+     - met
+   * - cfg_route
+     - 0 violations
+     - 0
+     - routed
+     - met
+   * - cfg_setup_slack
+     - at least 0 ns
+     - 6.84 ns (slow)
+     - routed
+     - met
+   * - cfg_hold_slack
+     - at least 0 ns
+     - 0.123 ns (fast)
+     - routed
+     - met
+   * - DRC, LVS of ilot_cp
+     - zero errors, match
+     - clean, matched
+     - layout
+     - met
+
+6 Static phase offset
+=====================
+
+The static phase offset is the rising clock crossing at the retiming latch
+less the midpoint of the data crossings around it, in UI, positive when the
+clock samples late. The model finds it as the zero crossing of q(theta), the
+net charge into VCTRL per data transition against the clock's delay after
+the data crossing. q(theta) is taken from the schematic detector driving
+the extracted pump with VCTRL forced through 20 Ohm and the clock 1% fast,
+so that one run gives every phase, and the DN charge that the faster clock
+removes is added back.
+
+The figure shows q(theta) at code 16 at each corner's trim condition (its
+process, 27 C and 1.2 V), from ``make trim CORNER=...``. ss_cold and ss_hot
+share their trim condition and lie on one curve. The steps along the ramp
+come from the pump's drive, whose charge per transition depends on the bits
+before it.
+
+.. image:: q_theta.png
+
+The table gives the offsets of the CI run at each corner without mismatch.
+The code is chosen at the trim condition and held at the corner's own supply
+and temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Band code
+     - 5
+     - 7
+     - 7
+     - 2
+   * - Balance code kept
+     - 31
+     - 24
+     - 24
+     - 31
+   * - Offset at code 16 (UI)
+     - +0.029
+     - -0.021
+     - -0.020
+     - -0.061
+   * - Offset after trim (UI), limit +-0.03
+     - +0.007
+     - -0.031
+     - -0.030
+     - -0.084
+   * - Offset with the kept code at the trim condition (UI)
+     - +0.015
+     - +0.021
+     - +0.021
+     - -0.002
+   * - Slip current per code (nA)
+     - 25.5
+     - 29.3
+     - 29.3
+     - 25.4
+   * - Slip current of a centred part (nA)
+     - -698
+     - -389
+     - -389
+     - -835
+   * - Decision band of the latch (UI)
+     - 0.0014
+     - 0.0010
+     - 0.0010
+     - 0.0016
+   * - CPU time of the run (s)
+     - 292
+     - 315
+     - 313
+     - 285
+
+The codes that the trim keeps centre each part at its trim condition to
+within about 0.02 UI, but the lock point of the detector driving the pump
+then moves by -0.03 to -0.08 UI between 27 C, 1.2 V and the corner, and the
+balance DAC runs out of codes at tt and ff_cold. Both follow from the pump's
+drive, whose charge per transition depends on the data pattern, the bias and
+the corner. The trimmed offset is therefore met at tt only, and the rows
+spo_trimmed and spo_trimmed_mismatch stand open.
+
+The table gives the ten fixed-seed mismatch samples at tt from the same CI
+run. Seven of them end at a rail of the DAC (code 0 or 31), and four lie
+outside +-0.03 UI after trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Sample
+     - Offset at code 16 (UI)
+     - Code kept
+     - Offset after trim (UI)
+   * - 1
+     - -0.010
+     - 13
+     - -0.006
+   * - 2
+     - +0.084
+     - 31
+     - +0.058
+   * - 3
+     - -0.021
+     - 31
+     - -0.040
+   * - 4
+     - +0.025
+     - 31
+     - -0.007
+   * - 5
+     - -0.037
+     - 0
+     - -0.012
+   * - 6
+     - -0.070
+     - 0
+     - -0.044
+   * - 7
+     - +0.098
+     - 31
+     - +0.060
+   * - 8
+     - -0.036
+     - 0
+     - -0.022
+   * - 9
+     - +0.013
+     - 15
+     - +0.015
+   * - 10
+     - +0.001
+     - 31
+     - -0.021
+
+The figure shows every corner with its ten mismatch samples from
+``make trim-sweep``, the 40 runs of the recorded sweep, before and after
+trim.
+
+.. image:: spo_trim.png
+
+The whole circuit on transistors locks at every corner from a preset
+VCTRL and retimes the last PRBS7 period without error. The table compares
+its locked offset at code 16 with the model's lock point at the same corner,
+code and VCTRL, both from the ``loop`` bench of the CI run with 4 pF on the
+pin. The specification allows 0.01 UI between them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Locked offset, transistors (UI)
+     - -0.040
+     - -0.003
+     - -0.004
+     - -0.060
+   * - Lock point, model (UI)
+     - +0.040
+     - -0.006
+     - -0.004
+     - -0.047
+   * - Gap (UI)
+     - 0.080
+     - 0.004
+     - 0.000
+     - 0.013
+   * - Bit errors, last PRBS7 period
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Power (mW)
+     - 7.84
+     - 6.32
+     - 6.31
+     - 9.80
+
+The model and the transistors agree at ss_cold and ss_hot. At tt and
+ff_cold they do not, because the pump's charge per transition depends on
+the bits before it, so the phases that a slip samples do not carry the
+charge that the locked loop's own phases see.
+
+7 Loop dynamics and jitter
+==========================
+
+The loop is second order with a zero at 1/(2 pi R C1) and a ripple pole from
+C2 and the pin load. Its gain is set by Kpd, the slope of the mean pump
+current against phase at the lock point, and Kvco at the lock voltage. With
+the drawn pump's drive the detector's slope is 1.6 to 2.3 times the nominal
+20 uA per UI, so the filter is sized for that measured gain (1.1 kOhm,
+280 pF, 1 pF) rather than for the nominal one.
+
+The table gives the model's figures at each corner from the ``jitter`` bench
+of the CI run. Kpd comes from the schematic detector driving the extracted
+pump at code 16, Kvco from the schematic ring, and R, C1 and C2 from an AC
+run of ``ilot_lf`` at the corner. Peaking and bandwidth are the worse of the
+two pin loads, 0.5 and 4 pF, against the limits (at most 1 dB, 4 to
+12 MHz). Jitter generation is an estimate from ``.noise``, because ngspice
+has no periodic noise analysis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Peaking (dB), 0.5 / 4 pF
+     - 0.52 / 0.57
+     - 0.39 / 0.43
+     - 0.48 / 0.52
+     - 0.75 / 0.81
+   * - Bandwidth (MHz), 0.5 / 4 pF
+     - 7.25 / 8.27
+     - 8.57 / 10.05
+     - 6.46 / 7.37
+     - 5.87 / 6.43
+   * - Jitter generation (mUI rms, estimate)
+     - 2.64
+     - 2.21
+     - 3.14
+     - 2.63
+   * - Kpd (uA/rad)
+     - 3.70
+     - 3.29
+     - 3.40
+     - 2.51
+   * - Detector slope (times 20 uA per UI)
+     - 2.31
+     - 2.05
+     - 2.12
+     - 1.56
+   * - Kvco (GHz/V)
+     - 1.55
+     - 1.89
+     - 1.36
+     - 2.03
+   * - R (kOhm), C1 (pF), C2 (pF)
+     - 1.10, 280, 1.00
+     - 1.20, 308, 1.10
+     - 1.22, 308, 1.10
+     - 0.99, 252, 0.90
+   * - Ring phase noise at 1 MHz (dBc/Hz, estimate)
+     - -93.6
+     - -94.8
+     - -92.5
+     - -94.7
+   * - Lock-in range (MHz), formula / model run
+     - 19.8 / 21.7
+     - 23.3 / 24.6
+     - 17.7 / 19.4
+     - 15.8 / 18.3
+
+The ring's phase noise is taken from the delay stage's ``.noise`` through
+the random-walk relation of Hajimiri, Limotyrakis and Lee, "Jitter and Phase
+Noise in Ring Oscillators", section II, and shaped by 1 - H. The pump's
+noise from its own ``.noise`` is shaped by H. Both are integrated from
+10 kHz to 100 MHz. The ring dominates (2.1 to 3.1 mUI) and the pump adds
+0.5 to 0.8 mUI.
+
+The lock-in range is the frequency step that the loop takes without a cycle
+slip. It is 1.26% of the data rate at ff_cold and more elsewhere. The macro
+has no frequency detector, so after power-up VCTRL must be brought within
+this range of the lock voltage, for example by the tester's preset, before
+data arrives.
+
+The figure gives the jitter transfer at each corner with 4 pF on the pin,
+recomputed by ``make plots`` from the loop figures of ``make jitter`` at each
+corner.
+
+.. image:: jitter_transfer.png
+
+8 VCO bands
+===========
+
+The ring tunes by its V-to-I converter over the control range, and the band
+code adds a fixed current that moves the whole curve. The figure shows the
+frequency of every band code against VCTRL at tt on the schematic, from
+``make tuning``. Kvco at 0.55 V rises from 1.36 GHz/V (code 0) to
+1.91 GHz/V (code 7), and the upper codes flatten above 0.65 V.
+
+.. image:: band_tuning.png
+
+9 Configuration register
+========================
+
+``ilot_cfg`` loads an 8-bit frame over CFG_SCK, CFG_SDI and CFG_LE, BAL[4]
+first, and presents it on BAL[4:0] and BAND[2:0] at a rising edge of CFG_SCK
+while CFG_LE is high. RST_N sets BAL 16 and BAND 4. The outputs connect bit
+for bit to the static pins of ``ilot_core`` and move only at a load. The
+protocol, the reset release and the verification are described in the
+register's own document, ``ilot_cfg.rst``.
+
+10 Layout
+=========
+
+The charge pump with its DAC, buffer and drives is the drawn core. It
+measures 197 by 444 um (87,503 um2) and holds 90 transistors after the
+finger merge, with 4.47 pF of extracted wiring. The UP source, the DAC bits,
+the UP reference and the buffer tail are fingers of a 13 by 17
+common-centroid array with the bits in the middle and dummies at every row
+end, and the steering pairs are interdigitated. The figure is made by
+``make layout-plot`` from the GDS that ``make layout`` draws.
+
+.. image:: ilot_cp_layout.png
+
+11 Verification record
+======================
+
+Every figure in sections 5 to 7 comes from one ``.ci/run`` on a clean clone
+of this revision, on 8 cores, which ran ``signoff run`` on both
+configurations (50.9 minutes of wall time and 249.5 CPU minutes, user and system, with the last 10 minutes shared with the recorded trim sweep). The curves come from the make targets named
+with each figure, run on the same revision outside CI. Transistor figures
+are from the schematic of every block with the pump extracted from its drawn
+layout, and model figures from the loop model fed by the same blocks.
+
+12 Open items
+=============
+
+The rows below are not met. Each stands in the pending list with its figure
+and reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Row or target
+     - State
+   * - spo_trimmed, spo_trimmed_mismatch
+     - Met at tt only. The lock point of the detector driving the pump moves
+       by -0.03 to -0.08 UI between the trim condition and the corner, and
+       the DAC runs out of codes in 7 of 10 mismatch samples.
+   * - spo_agreement
+     - Met at ss_cold and ss_hot, missed at tt (0.080 UI) and ff_cold
+       (0.0125 UI).
+   * - Pump drive
+     - The drive's targets (make-before-break within 10 mV, 1010 run
+       within 2% of an isolated transition, UP and DN offsets within 5 ps)
+       are missed. This is the common cause of the rows above and of the
+       detector slope of 1.6 to 2.3 times nominal.
+   * - CPU time of CI
+     - The loop, trim and jitter benches run over their budgets (section
+       2.1 of the README).

@@ -1,0 +1,37 @@
+=====================================
+Loop filter ``ilot_lf``: design notes
+=====================================
+
+The failures below were met while the loop was brought inside the
+specification's jitter-transfer window with the measured detector slope.
+Each note gives what failed, the cause and the fix. Every figure is from the
+``jitter`` bench (model, fed by the schematic detector and ring and the
+extracted pump).
+
+1 Bandwidth 17.6 MHz and 2.09 dB of peaking at tt
+=================================================
+
+With the filter of the first cut (2.2 kOhm, 150 pF, 3 pF) the first ``jitter``
+run at tt gave 17.6 MHz of bandwidth and 2.09 dB of peaking at the 4 pF pin
+load, against 4 to 12 MHz and 1 dB. The detector driving the drawn pump
+measures 1.6 to 2.3 times the nominal slope of q(theta), because the drive
+lets charge through on both switches of a pair (``pump_drive`` in the pending
+list). The loop gain follows that slope, so the crossover moved up to where
+the ripple pole takes phase. R was lowered to 1.1 kOhm to bring the crossover
+back, C1 raised to 280 pF to keep the zero near 0.5 MHz, and C2 lowered to
+1 pF so that the ripple pole stays above 25 MHz with 4 pF on the pin. A first
+retune to 1.3 kOhm, 200 pF and 1 pF met tt and ff_cold but gave 12.4 MHz at
+ss_cold, and was not kept. C1 now takes about 0.19 mm2. If the drive is
+mended to a slope near nominal, R and C1 must move back towards 2.2 kOhm and
+150 pF.
+
+2 Filter fit failed with the planted 22 pF C2
+=============================================
+
+The bench reads R, C1 and C2 by fitting an AC run of ``ilot_lf`` at the
+corner. With C2 entered as 22 pF the fit over the whole sweep matched the
+impedance only within 4.8%, and the bench stopped with an error instead of
+printing the raised peaking, so the planted fault would have been caught as a
+crash. The fit is now taken up to 100 MHz, where the parasitics that the fit
+leaves out do not yet matter, and the faulted filter fits within tolerance
+and gives 2.18 dB of peaking at tt.

@@ -33,7 +33,7 @@ Each leaf block is one hand-written SPICE subcircuit in `cells/`, with the reaso
 |---|---|---|---|
 | Detector `ilot_pd` | `cml_buf`, `cml_shift`, `cml_latch`, `cml_xor` | input and clock buffers, level shifters to VDD - 0.25 V with 0.5 V of swing, FF1, FF2, replica latch, UP and DN XORs | 2.94 mA |
 | Charge pump `ilot_cp` | `ilot_cp`, `ilot_cp_amp`, `ilot_cp_drv` | cascoded UP source with the balance DAC, DN sink, steering pairs each driven by one `ilot_cp_drv` with complementary full-swing outputs, dummy branch held by a rail-to-rail buffer on a 4.5 pF reservoir | 0.33 mA idle, 0.44 mA switching |
-| Filter `ilot_lf` | `ilot_lf` | 2.2 kOhm rppd, 150 pF and 3 pF cmim | none |
+| Filter `ilot_lf` | `ilot_lf` | 1.1 kOhm rppd, 280 pF and 1 pF cmim, for 0.5 to 4 pF on the VCTRL pin | none |
 | VCO `ilot_vco` | `vco_stage`, `ilot_vi` | four NMOS-pair stages with rppd and cross-coupled PMOS loads and a steered hysteresis pair, V-to-I with a 3-bit band current | 2.38 mA |
 | Bias `ilot_bias` | `ilot_bias` | cascoded 20 uA copies of IREF for the detector, pump and ring | 0.12 mA |
 | Output buffers | `cml_buf` | RDATA and RCLK, each loaded by a CML input and 50 fF | 0.62 mA |
@@ -48,46 +48,72 @@ The extracted netlist merges the fingers of each device into one instance (`layo
 
 ![Layout of ilot_cp](doc/ilot_cp_layout.png)
 
+### 1.4 Configuration register
+
+`ilot_cfg` (`rtl/ilot_cfg.sv`) holds the two codes. It shifts an 8-bit frame in on CFG_SDI at the rising edges of CFG_SCK, BAL[4] first and BAND[0] last, and loads it into its outputs at a rising edge of CFG_SCK while CFG_LE is high. RST_N sets BAL to 16 and BAND to 4. Its outputs connect to the static pins of `ilot_core` bit for bit, as below, and move only at a load. `doc/ilot_cfg.rst` gives the protocol and the reset release.
+
+```
+ilot_cfg  u_cfg  (.RST_N(rst_n), .CFG_SCK(cfg_sck), .CFG_SDI(cfg_sdi), .CFG_LE(cfg_le),
+                  .BAL(bal), .BAND(band));
+
+* ilot_core pins in the SPICE view, in the order of the subcircuit
+xcore vdd vss din_p din_n rdata_p rdata_n rclk_p rclk_n iref vctrl
++     bal[4] bal[3] bal[2] bal[1] bal[0] band[2] band[1] band[0] ilot_core
+```
+
 ## 2 Results
 
-The table gives every row of the specification with its present figure. Each figure names the run that made it and whether it comes from the schematic, an extracted layout or the model. Rows without a figure stand in `signoff/pending`.
+The datasheet, `doc/datasheet.rst`, gives every row of the specification with its figure, the trim and loop figures per corner and sample, and the main curves. This section keeps the figures of the CI run and the design records.
 
-The figures were made by `signoff run` on `signoff/ilot_clock.toml` and `signoff/ilot_cp.toml` in one `.ci/run` on a clean clone of this revision (22.5 minutes of wall time and 105 CPU minutes on 8 cores), with the benches named. Every bench that holds `ilot_cp` simulates the drawn pump as extracted, and every other block is a schematic. Both configurations ended in SIGNOFF OPEN (`ilot_clock`, 7 of 17 items, every open item on the pending list) and SIGNOFF PASS (`ilot_cp`). Mismatch rows ran 10 fixed-seed samples.
+The figures were made by `signoff run` on `signoff/ilot_clock.toml` and `signoff/ilot_cp.toml` in one `.ci/run` on a clean clone of this revision, on 8 cores (50.9 minutes of wall time and 249.5 CPU minutes, user and system, with the last 10 minutes shared with the recorded trim sweep). Every bench that holds `ilot_cp` simulates the drawn pump as extracted, and every other block is a schematic. `ilot_clock` ended in SIGNOFF OPEN with 14 of 17 spec items passed and every open item on the pending list, and `ilot_cp` in SIGNOFF PASS. Mismatch rows ran 10 fixed-seed samples.
 
-| Row | Limit | Figure | Bench, corners | Source |
+| Row | Limit | Figure | Bench | Source |
 |---|---|---|---|---|
-| lock_typical | 0 bit errors at tt | 0 | `loop`, tt | schematic with the pump extracted |
-| lock | 0 bit errors | 0 at tt, ss_cold, ss_hot and ff_cold | `loop` | schematic with the pump extracted |
-| power | at most 12 mW at tt | 7.83 mW | `loop`, tt | schematic with the pump extracted |
-| cp_mismatch_span | at most 3% | 0.72% (tt), 0.46% (ss_cold), 1.45% (ss_hot), 0.76% (ff_cold), worst sample | `cp_match` | extracted |
-| cp_mismatch_span_drawn | at most 3% | the same figures, from the same extracted netlist | `cp_match` in `signoff/ilot_cp.toml` | extracted |
-| band_margin | at least 8% | 14.8% (tt), 9.7% (ss_cold), 17.3% (ff_cold), worst supply and temperature | `band` | schematic |
-| buffer_stability | at least 45 deg | 75.8 (tt), 77.4 (ss_cold), 78.9 (ss_hot), 73.1 (ff_cold) | `buffer_ac` | schematic |
-| vco_startup | at most 50 ns | 15.4 (tt), 17.1 (ss_cold), 27.8 (ss_hot), 9.6 (ff_cold), worst VCTRL | `vco_start` | schematic |
-| DRC, LVS, extraction of `ilot_cp` | zero errors, match | DRC clean, LVS matched (90 transistors after the finger merge), 4.47 pF of wiring extracted, 87,503 um2 | `signoff/ilot_cp.toml` | layout |
-| spo_trimmed, spo_trimmed_mismatch | within 0.03 UI | pending | `trim` not built | model |
-| spo_untrimmed | printed | pending | `trim` not built | model |
-| spo_agreement | at most 0.01 UI | pending | `loop` waits for the model | model and transistors |
-| jtran_peaking, jtran_bandwidth | at most 1 dB, 4 to 12 MHz | pending | `jitter` not built | model |
-| jitter_generation (stretch) | at most 10 mUI | pending | `jitter` not built | model |
-| cfg_bench, cfg_reset, cfg_route, cfg_setup_slack, cfg_hold_slack | 0 failures, 0 unknowns, 0 violations, slack at least 0 | pending | `ilot_cfg` not built | logic |
+| lock_typical, lock | 0 bit errors | 0 at every corner | `loop` | schematic with the pump extracted |
+| power | at most 12 mW at tt | 7.84 mW | `loop` | schematic with the pump extracted |
+| spo_agreement | at most 0.01 UI | 0.080 (tt), 0.0036 (ss_cold), 0.0003 (ss_hot), 0.0125 UI (ff_cold), missed | `loop` | model and transistors |
+| spo_trimmed | within 0.03 UI | +0.007 (tt), -0.031 (ss_cold), -0.030 (ss_hot), -0.084 UI (ff_cold), missed | `trim` | model |
+| spo_trimmed_mismatch | within 0.03 UI | -0.044 to +0.060 UI, 4 of 10 samples outside, missed | `trim` | model |
+| spo_untrimmed | printed | +0.029 (tt), -0.021 (ss_cold), -0.020 (ss_hot), -0.061 UI (ff_cold) | `trim` | model |
+| cp_mismatch_span, cp_mismatch_span_drawn | at most 3% | 0.72% (tt), 0.46% (ss_cold), 1.45% (ss_hot), 0.76% (ff_cold), worst sample | `cp_match` | extracted |
+| band_margin | at least 8% | 14.8% (tt), 9.7% (ss_cold), 17.3% (ff_cold) | `band` | schematic |
+| buffer_stability | at least 45 deg | 73.1 deg or more | `buffer_ac` | schematic |
+| vco_startup | at most 50 ns | 27.8 ns or less | `vco_start` | schematic |
+| jtran_peaking | at most 1 dB | 0.57 (tt), 0.43 (ss_cold), 0.52 (ss_hot), 0.81 dB (ff_cold) | `jitter` | model |
+| jtran_bandwidth | 4 to 12 MHz | 7.25 (tt), 10.05 (ss_cold), 6.46 (ss_hot), 5.87 MHz (ff_cold) | `jitter` | model |
+| jitter_generation (stretch) | at most 10 mUI | 2.2 to 3.1 mUI, an estimate from `.noise` | `jitter` | model |
+| cfg_bench, cfg_reset | 0 failures, 0 unknowns | 0, 0 | `cfg_sim` | RTL and gates |
+| cfg_route, cfg_setup_slack, cfg_hold_slack | 0, at least 0 ns | 0 violations, 6.84 ns, 0.123 ns | `cfg_flow` | routed |
+| DRC, LVS, extraction of `ilot_cp` | zero errors, match | clean, matched, 90 transistors, 4.47 pF of wiring | `signoff/ilot_cp.toml` | layout |
 
-Both planted faults of this revision are caught in the same run: `fault_vco_latch` (hysteresis pairs as wide as the input pairs) by vco_startup, and `fault_dac_bit_open` (bit 3's switch drawn on a misspelt net) by LVS.
+The four planted faults are caught in the same run: `fault_vco_latch` by vco_startup, `fault_c2_22pf` by jtran_peaking, `fault_bal_reset` by cfg_bench and `fault_dac_bit_open` by LVS.
 
-### 2.1 Static phase offset of the locked loop
+### 2.1 CPU time
 
-The `loop` bench also prints the static phase offset of the locked transistors at balance code 16, before any trim, measured from the eye centre at the retiming latch and fitted over its last eight 127-bit windows with their net pump charge. The table gives it for each corner from the same run, with the pump extracted. The column before it gives the same bench with `--schematic` on the same cells, from runs made while this revision was built.
+Each command bench prints its CPU time. The table gives it from the CI run, with eight runs side by side on the machine. The whole `.ci/run` used 249.5 CPU minutes, over the 200 CPU minutes that a 2-core machine allows within CI's 120-minute limit, and its wall time of 50.9 minutes is over the 30-minute aim. Both stand in `signoff/pending` (`bench_budgets`).
 
-| Corner | Band code | Lock VCTRL | Offset, schematic pump | Offset, extracted pump | Last two windows differ by | Power | CPU time |
+| Bench | Runs | CPU a run | Budget a run |
+|---|---|---|---|
+| `loop` | 4 | 1678 to 1780 s | 900 s |
+| `trim` | 14 | 285 to 369 s | 300 s |
+| `jitter` | 4, and 4 for its fault | 211 to 241 s without the fault | 180 s |
+| `band` | 18 | 46 to 55 s | 67 s (20 minutes in all) |
+| `cfg_sim`, `cfg_flow` | 1 each | 7.5 s, 103 s | 60 s, 300 s |
+
+### 2.2 Static phase offset of the locked loop
+
+The `loop` bench prints the static phase offset of the locked transistors at balance code 16, before any trim, and the model's lock point at the same corner, code and VCTRL. The table gives both from the CI run, with 4 pF on VCTRL.
+
+| Corner | Band code | Lock VCTRL | Locked offset | Model lock point | Gap | Last two windows differ by | Power |
 |---|---|---|---|---|---|---|---|
-| tt | 5 | 0.540 V | -0.0222 UI | -0.0353 UI | 0.0011 UI | 7.83 mW | 1197 s |
-| ss_cold | 7 | 0.595 V | +0.0429 UI | -0.0113 UI | 0.0008 UI | 6.32 mW | 1192 s |
-| ss_hot | 7 | 0.615 V | +0.0427 UI | -0.0022 UI | 0.0004 UI | 6.31 mW | 1216 s |
-| ff_cold | 2 | 0.543 V | -0.0379 UI | -0.0601 UI | 0.0005 UI | 9.80 mW | 1166 s |
+| tt | 5 | 0.540 V | -0.0398 UI | +0.0402 UI | 0.0800 UI | 0.0009 UI | 7.84 mW |
+| ss_cold | 7 | 0.595 V | -0.0026 UI | -0.0062 UI | 0.0036 UI | 0.0005 UI | 6.32 mW |
+| ss_hot | 7 | 0.615 V | -0.0039 UI | -0.0042 UI | 0.0003 UI | 0.0001 UI | 6.31 mW |
+| ff_cold | 2 | 0.543 V | -0.0600 UI | -0.0475 UI | 0.0125 UI | 0.0005 UI | 9.80 mW |
 
-With the latch clock of `cml_shift` at 0.5 V of swing, the offset no longer moves between -40 C and 85 C at the slow process: it was -0.009 and +0.118 UI in the first cut and is now -0.011 and -0.002 UI with the pump extracted (+0.043 UI at both on the schematic). The ss and ff offsets on the schematic lie at the edge of the balance DAC's reach of about 0.04 UI. At tt the last two windows differ by 0.0011 UI, just over the 0.001 UI that the design review asks of the bench (R3), and the preset and step checks were not rerun on these cells.
+The model agrees with the transistors at ss_cold and ss_hot and misses by 0.080 UI at tt and 0.0125 UI at ff_cold. The drawn pump's charge per transition depends on the bits before it, so the q(theta) of a slip is not the charge that the locked loop's own phases see.
 
-### 2.2 Design records
+### 2.3 Design records
 
 The records below come from make targets outside sign-off, named with each table.
 
@@ -129,8 +155,18 @@ Each row of the locked limits is measured by one bench. Benches hold the blocks 
 | `band` | command, `benches/band.py` | bias, ring, clock buffer | band_margin |
 | `buffer_ac` | AC deck, loop broken at the buffer's output | `ilot_cp_amp` with its reservoir and switch nodes | buffer_stability |
 | `vco_start` | transient deck from a supply ramp | `ilot_vco` | vco_startup |
+| `trim` | command, `benches/trim.py`, the tester procedure on the model | detector, extracted pump, ring | spo_trimmed, spo_trimmed_mismatch, spo_untrimmed |
+| `jitter` | command, `benches/jitter.py`, the loop model | detector, extracted pump, ring, filter | jtran_peaking, jtran_bandwidth, jitter_generation |
+| `cfg_sim` | command, `benches/cfg_sim.py`, Icarus testbench against a reference model | `ilot_cfg`, RTL and gates | cfg_bench, cfg_reset |
+| `cfg_flow` | command, `benches/cfg_flow.py`, the kit's stock OpenROAD flow | `ilot_cfg` | cfg_route, cfg_setup_slack, cfg_hold_slack |
 
 The `loop` bench follows the tester. It searches the band at 27 C and 1.2 V with VCTRL forced to 0.55 V through 20 Ohm and keeps the code nearest 1.25 GHz. The frequency rises with the code, so a bisection finds that code in three or four ring runs. It then runs the whole core with idle data from an operating point in which VCTRL is preset on the filter, and brackets the preset until RCLK is within 0.25 MHz of 1.25 GHz. While the data is idle the pump is idle and VCTRL holds. A single data edge at the end of each idle run gives the input delay, so the PRBS7 data can start with its crossings at the retiming latch half a UI from the sampling edge. The locked run lasts 600 ns at a 5 ps maximum step. The retimed data is sampled between sampling edges and its last 127 bits are aligned to PRBS7 and counted. The static phase offset is the rising clock crossing at FF1 minus the midpoint of the data crossings around it. It is taken over eight 127-bit windows a quarter period apart, and the lock point is fitted from their offsets and net filter charges. Power is read from the core's own supply over the last window.
+
+The `loop` bench also runs the model's characterisation at its corner, code 16 and preset VCTRL before the lock run: the schematic detector drives the extracted pump with the clock 1% fast and VCTRL forced through 20 Ohm, and the zero crossing of q(theta), the net charge per data transition against phase, is the model's lock point. The data starts with its crossings at that phase, and `spo_gap_ui` is the distance between the locked offset and that lock point. The core carries 4 pF on VCTRL, the largest pin load.
+
+The `trim` bench follows the tester at the corner's process, 27 C and 1.2 V with the same mismatch sample. It searches the band, finds the VCTRL that sets the ring 1% fast, and runs the detector into the pump at code 16 with the clock 1% fast. The wrap of q(theta) is bisected to 0.001 UI on short runs at exactly 1.25 GHz, and the tester's mean current of every code comes from q(theta), the DAC's current per code from operating points of the pump alone, and a short slip at a second code that scales it by the charge the drive really moves. The code nearest the target is kept. The bench then finds the ring's lock voltage at the corner's own supply and temperature and takes the lock point there from a 0.4 UI partial slip at the kept code. It prints `spo_trimmed_ui`, and `spo_untrimmed_ui` from the same samples with the DAC step undone.
+
+The `jitter` bench takes Kvco from the ring at its lock voltage, Kpd from the slope of q(theta) at code 16, and R, C1 and C2 from an AC run of `ilot_lf` at the corner. It computes H = L / (1 + L) with L = Kpd Z(s) 2 pi Kvco / s at 0.5 and 4 pF on the pin, and prints the worse peaking and bandwidth of the two. Jitter generation is an estimate, because ngspice has no periodic noise analysis. The ring's phase noise comes from the delay stage's `.noise` through the random-walk relation of Hajimiri, Limotyrakis and Lee, "Jitter and Phase Noise in Ring Oscillators", section II, shaped by 1 - H, and the pump's noise from its own `.noise` is shaped by H. Both are integrated from 10 kHz to 100 MHz.
 
 The `band` bench repeats the band search and then reads the ring at VCTRL 0.35 and 0.75 V at the row's supply and temperature with the code held. Its margin is the room left on the tighter side, in percent of 1.25 GHz.
 
@@ -148,6 +184,13 @@ The design-review runs are make targets outside sign-off, recorded in `doc/desig
 | `make crossed` | each block's shortest bench at the crossed corners of `benches/crossed.toml` (`make -j6 crossed`) |
 | `make preset-check` | `loop` at tt with the preset 2 mV off its bracketed value |
 | `make step-check` | `loop` at tt at a 2 ps maximum step |
+| `make trim CORNER=...` | `trim` at one corner without mismatch |
+| `make trim-sweep` | `trim` at every corner with its 10 mismatch samples, 40 runs (`make -j4 trim-sweep` runs the corners side by side) |
+| `make trim-shift-check` | `trim` at tt with the slip started 0.01 UI later (R2 of the design review) |
+| `make jitter CORNER=...` | `jitter` at one corner |
+| `make cfg-sim`, `make cfg-flow` | the logic benches alone |
+| `make tuning` | `vco_tune` at tt for every band code |
+| `make plots` | the datasheet's curves in `doc/` from the runs of `make tuning`, `make jitter` at each corner, `make trim` at each corner and `make trim-sweep` |
 
 ### 3.1 Crossed corners
 
@@ -177,8 +220,9 @@ The macro has the following ports. BAL and BAND are static pins of `ilot_core`, 
 | RDATA_P, RDATA_N | output | CML, same levels | Retimed data, Q of FF1 |
 | RCLK_P, RCLK_N | output | CML, same levels | Recovered clock |
 | IREF | input | 20 uA sunk by the macro | Bias from the chip's reference |
-| VCTRL | analog | 0.35 to 0.75 V | Filter node, forced and measured by the tester |
-| BAL[4:0], BAND[2:0] | core input | CMOS, static | Balance code (16 is nominal) and band code |
+| VCTRL | analog | 0.35 to 0.75 V, 0.5 to 4 pF of pin load | Filter node, forced and measured by the tester |
+| RST_N, CFG_SCK, CFG_SDI, CFG_LE | input | CMOS | Reset and serial load of `ilot_cfg` |
+| BAL[4:0], BAND[2:0] | core input | CMOS, static | Balance code (16 is nominal) and band code, from `ilot_cfg` |
 
 ## 5 Use
 
@@ -191,20 +235,23 @@ make          # the main job: lock to PRBS7 at the typical corner (loop bench)
 make test     # unit tests of the measurement code, then signoff run on each configuration
 ```
 
-`make` prints the loop's figures and then ends with `make: *** [Makefile:...: loop] Error 1`. This is expected while the loop model is not built, because `signoff sim` exits 1 when a row of its bench (here spo_agreement, figure spo_gap_ui) is not measured. The lock itself is judged by the lines `row lock_typical` and `row power` above the error. `make test` passes, because `signoff run` ends in SIGNOFF OPEN with spo_agreement on the pending list.
+`make` prints the loop's figures and then ends with `make: *** [Makefile:...: loop] Error 1`. This is expected while spo_agreement is missed at tt, because `signoff sim` exits 1 when a row of its bench is missed. The lock itself is judged by the lines `row lock_typical` and `row power` above the error. `make test` passes, because `signoff run` ends in SIGNOFF OPEN with every missed row on the pending list.
 
-`.ci/run` installs the packages it uses (`make` from Debian, `numpy` and `pytest` from PyPI), prints `signoff/pending` and calls `make test`.
+`.ci/run` installs the packages it uses (`make` from Debian, `numpy`, `pytest` and `matplotlib` from PyPI), checks the machine's tools (ngspice, Magic, Netgen, KLayout, Icarus, Yosys, OpenROAD and the flow in `$FLOW_HOME`), prints `signoff/pending` and calls `make test`. `make plots` needs `matplotlib`, which the same requirements file installs.
 
 | Folder | Contents |
 |---|---|
 | `cells/` | SPICE subcircuits, one block a file |
+| `model/` | the loop model: slip current, wrap, lock point and trim code, jitter transfer and generation, lock-in range |
+| `rtl/` | `ilot_cfg` in SystemVerilog |
+| `flow/` | the stock OpenROAD flow's settings, constraints and timing script for `ilot_cfg` |
 | `layout/` | Magic script of the drawn pump, its extraction and finger merge, and the layout plot |
-| `benches/` | ngspice decks and the Python command benches `loop` and `band` |
+| `benches/` | ngspice decks, the Python command benches and the `ilot_cfg` testbench |
 | `ilot/` | measurement code: crossings, frequency, PRBS7 alignment, phase offset, band search, testbench decks |
 | `tests/` | unit tests of the measurement code, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review record and the design failures met |
+| `doc/` | datasheet, `ilot_cfg` description, design review record, the design failures met, and the curves with their script |
 
 ## 6 Pending
 
-`signoff/pending` lists every row not met with its figure and reason, and every part of the specification that is not built yet: the loop model with the `trim` and `jitter` benches, `ilot_cfg`, the drawn charge pump and the four planted faults.
+`signoff/pending` lists every row and design target not met, each with its figure and reason. Every part of the specification is built. The rows that stay open are the trimmed offset at ss_cold, ss_hot and ff_cold and in mismatch samples, and the model's agreement with the locked transistors, all of which follow from the pump drive's pattern dependence, together with the design targets of the drive, the detector's drift and the crossed corners.
