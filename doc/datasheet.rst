@@ -295,7 +295,8 @@ so that one run gives every phase, and the DN charge that the faster clock
 removes is added back.
 
 The figure shows q(theta) at code 16 at each corner's trim condition (its
-process, 27 C and 1.2 V), from ``make trim CORNER=...``. ss_cold and ss_hot
+process, 27 C and 1.2 V), from the run without mismatch at each corner of
+``make trim-sweep``. ss_cold and ss_hot
 share their trim condition and lie on one curve. The steps along the ramp
 come from the pump's drive, whose charge per transition depends on the bits
 before it.
@@ -424,7 +425,12 @@ outside +-0.03 UI after trim.
 
 The figure shows every corner with its ten mismatch samples from
 ``make trim-sweep``, the 40 runs of the recorded sweep, before and after
-trim.
+trim. Of the 40 mismatch runs, 30 ran to the end and 10 stopped, five at
+ss_cold and the same five at ss_hot, which share their trim condition. In
+four of them the wrap search did not see both sides of the latch's decision
+point, and in one the code-16 lock point fell just outside the partial
+slip. Of the 30 that ran, the trimmed offset lies within +-0.03 UI in 6 at
+tt, 3 at ss_cold, 3 at ss_hot and 1 at ff_cold.
 
 .. image:: spo_trim.png
 

@@ -97,7 +97,8 @@ def charge_per_transition(folder_of):
     axes.set_xlim(0, 1)
     axes.set_xlabel("Clock delay after the data crossing (UI)")
     axes.set_ylabel("q per transition (fC)")
-    axes.set_title("q(theta), code 16, each corner's trim condition, 1% slip", fontsize=9)
+    axes.set_title("q(theta) at code 16, each corner's trim condition, 1% slip\n"
+                   "schematic detector, extracted pump, make trim-sweep", fontsize=8)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
     save(figure, "q_theta.png")
@@ -109,7 +110,15 @@ def trimmed_offsets(folder_of):
         logs = sorted(Path(folder_of(corner)).glob(f"spec/trim/{corner}_sample_*/command.log"))
         if len(logs) != 10:
             raise figures.FigureError(f"{folder_of(corner)}: {len(logs)} samples, 10 expected (make trim-sweep)")
+
+        # A sample whose bench stopped is a recorded failure, counted under its corner
+        failed = [log for log in logs if "trim bench failed" in log.read_text(errors="replace")]
+        if failed:
+            axes.text(position, 0.03, f"{len(failed)} failed", transform=axes.get_xaxis_transform(),
+                      ha="center", fontsize=7, color="tab:red")
         for log in logs:
+            if log in failed:
+                continue
             untrimmed, trimmed = figures.need(figures.read(log), ["spo_untrimmed_ui", "spo_trimmed_ui"], str(log))
             axes.plot([position - 0.12], [untrimmed], "o", color="tab:gray", markersize=4, fillstyle="none")
             axes.plot([position + 0.12], [trimmed], "o", color="tab:blue", markersize=4)
@@ -119,7 +128,7 @@ def trimmed_offsets(folder_of):
         axes.axhline(limit, color="black", linewidth=0.8, linestyle="--")
     axes.set_xticks(range(len(CORNERS)), CORNERS)
     axes.set_ylabel("Static phase offset (UI)")
-    axes.set_title("Offset per corner and mismatch sample, model, make trim-sweep", fontsize=9)
+    axes.set_title("Offset per corner and sample, model, make trim-sweep", fontsize=9)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3, axis="y")
     save(figure, "spo_trim.png")
@@ -128,7 +137,7 @@ def trimmed_offsets(folder_of):
 def main():
     band_tuning(RUNS / "tuning_tt")
     jitter_transfer(lambda corner: RUNS / f"jitter_{corner}")
-    charge_per_transition(lambda corner: RUNS / f"trim_{corner}")
+    charge_per_transition(lambda corner: RUNS / f"trim_sweep_{corner}")
     trimmed_offsets(lambda corner: RUNS / f"trim_sweep_{corner}")
 
 

@@ -49,3 +49,19 @@ exactly 1.25 GHz converged on a step of q(theta) from the data pattern at
 one step fell on the same side. The search now moves its bracket past a
 one-sided result before it halves it, with a unit test of that case. The
 sample was not rerun outside CI.
+
+5 Wrap search and partial slip failed in the recorded sweep
+===========================================================
+
+``make trim-sweep`` stopped in 5 of the 10 mismatch samples at ss_cold and
+in the same 5 at ss_hot, which share their trim condition. In samples 1, 6,
+8 and 9 the wrap search saw one kind of edge on one side of the decision
+point only, after its five short runs, so no wrap was found. The brackets
+of the two kinds lay up to 0.03 UI apart, wider than at tt, where the CI run
+found the wrap in every sample. In sample 5 the partial slip at the corner
+held the lock point of the kept code, but the code-16 lock point that the
+bench derives from the same samples, with the DAC step undone, fell
+0.0002 UI outside them, so the untrimmed offset could not be printed.
+Neither is mended. The search needs more decision runs where a kind's
+bracket has not closed, and the partial slip must reach far enough to hold
+both lock points.

@@ -190,7 +190,7 @@ The design-review runs are make targets outside sign-off, recorded in `doc/desig
 | `make jitter CORNER=...` | `jitter` at one corner |
 | `make cfg-sim`, `make cfg-flow` | the logic benches alone |
 | `make tuning` | `vco_tune` at tt for every band code |
-| `make plots` | the datasheet's curves in `doc/` from the runs of `make tuning`, `make jitter` at each corner, `make trim` at each corner and `make trim-sweep` |
+| `make plots` | the datasheet's curves in `doc/` from the runs of `make tuning`, `make jitter` at each corner and `make trim-sweep` |
 
 ### 3.1 Crossed corners
 
