@@ -46,9 +46,10 @@ that covers it.
      - Slip current from q(theta) integrated in phase from a wrap located
        by bisection to 0.001 UI on short runs at exactly 1.25 GHz.
      - Unit test with a known wrap and the start phase swept in 0.005 UI
-       steps: within +-0.001 UI. ``make trim-shift-check`` moved the
-       trimmed offset by 0.0037 UI against 0.002 UI on an earlier version
-       of the bench, and was not rerun (pending ``trim_start_shift``).
+       steps: within +-0.001 UI. ``make trim-shift-check`` on the final
+       bench moved the trimmed offset at tt by 0.0002 UI, but both runs
+       keep code 31, and the slip current at code 16 moved by 47 nA, about
+       1.7 codes (pending ``trim_start_shift``).
    * - R3
      - The loop bench ends inside its settling tail, 0.004 to 0.0075 UI off,
        plus 0.0057 UI for each mV of preset error.
@@ -152,6 +153,10 @@ that covers it.
        its trim condition (``make detector-drift``): -0.0020 UI (ss_cold),
        +0.0093 UI (ss_hot) and -0.0097 UI (ff_cold), against 0.005 UI
        (open after three attempts, ``doc/failures/ilot_pd.rst``).
+       ``trim`` in CI: the kept code leaves the part within about
+       0.02 UI at its trim condition, and the corner moves it by -0.03 to
+       -0.08 UI, so the trimmed offset is met at tt only (pending
+       ``spo_trimmed``).
    * - R13
      - A mid-rail gate crossing breaks before it makes, so both switches
        of a pair are off for 16 to 27 ps at ss_cold and 0.3 to 0.55 fC
@@ -195,7 +200,9 @@ that covers it.
        and 0.88 at the ss and ff trim conditions. Missed with the pump
        drive of R13, whose charge per transition depends on the pattern.
        On the schematic pump with the drive's second sizing the same
-       bench gave 1.27, 0.89, 1.02 and 1.08.
+       bench gave 1.27, 0.89, 1.02 and 1.08. ``jitter`` prints Kpd and
+       Kvco at every corner; the filter was re-centred on the measured
+       slope of 1.56 to 2.31 (see R5), and both jitter rows are met.
    * - R17
      - A drive that passes nothing narrower than 80 ps lowers the slip
        mean by 0.0025 to 0.005 UI.
