@@ -4,7 +4,6 @@
 # ============================================================================
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ilot import band, lockpoint, spice, stimulus, tester, waves  # noqa: E402
+from ilot import band, figures, lockpoint, spice, stimulus, tester, waves  # noqa: E402
 from model import lockin, noise, transfer  # noqa: E402
 
 ABOVE = ("ilot_pd", "ilot_vco")
@@ -58,18 +57,10 @@ class BenchError(RuntimeError):
 
 def echoed(text, names, deck):
     """Values the deck echoed as 'name = number'."""
-    found = {}
-    for name in names:
-        match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
-        if not match:
-            raise BenchError(f"{deck}: no value of {name} in the log")
-        try:
-            found[name] = float(match.group(1))
-        except ValueError:
-            raise BenchError(f"{deck}: {name} = {match.group(1)} is not a number") from None
-        if not math.isfinite(found[name]):
-            raise BenchError(f"{deck}: {name} is not finite")
-    return found
+    try:
+        return dict(zip(names, figures.need(figures.parse(text, deck), names, deck)))
+    except figures.FigureError as error:
+        raise BenchError(str(error)) from None
 
 
 def noise_control(body):

@@ -1,6 +1,7 @@
 # ============================================================================
 # figures.py  --  printed bench figures read back for the datasheet
 # ============================================================================
+import math
 import re
 from pathlib import Path
 
@@ -40,10 +41,13 @@ def read(path):
 
 
 def need(figures, names, source="run"):
-    """The named figures, in order; a missing one is an error."""
+    """The named figures, in order; a missing or non-finite one is an error."""
     missing = [name for name in names if name not in figures]
     if missing:
         raise FigureError(f"{source}: {', '.join(missing)} not printed")
+    bad = [name for name in names if not math.isfinite(figures[name])]
+    if bad:
+        raise FigureError(f"{source}: {', '.join(bad)} not finite")
     return [figures[name] for name in names]
 
 

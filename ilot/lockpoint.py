@@ -2,13 +2,12 @@
 # lockpoint.py  --  lock point of the detector driving the pump
 # ============================================================================
 import math
-import re
 
 import numpy as np
 
 from model import slip
 
-from . import band, prbs, spice, stimulus, tester, waves
+from . import band, figures, prbs, spice, stimulus, tester, waves
 
 UI = stimulus.UI
 PUMP_CURRENT = stimulus.PUMP_CURRENT
@@ -177,19 +176,15 @@ def dac_currents(header, netlist, folder, vdd, vctrl, name, codes=range(32)):
 
 
 def parse_dac_log(log, codes):
-    found = {}
-    for code, value in re.findall(r"^iup_(\d+) = (\S+)\s*$", log, re.MULTILINE):
-        try:
-            found[int(code)] = float(value)
-        except ValueError:
-            raise LockPointError(f"code {code}: UP current {value!r}") from None
-    missing = [code for code in codes if code not in found]
-    if missing:
-        raise LockPointError(f"no UP current for codes {missing}")
-    for code in codes:
-        if not (math.isfinite(found[code]) and found[code] > 0):
-            raise LockPointError(f"code {code}: UP current {found[code]!r}")
-    return {code: found[code] for code in codes}
+    names = [f"iup_{code}" for code in codes]
+    try:
+        currents = figures.need(figures.parse(log, "DAC log"), names, "DAC log")
+    except figures.FigureError as error:
+        raise LockPointError(str(error)) from None
+    for code, current in zip(codes, currents):
+        if current <= 0:
+            raise LockPointError(f"code {code}: UP current {current!r}")
+    return dict(zip(codes, currents))
 
 
 # ----------------------------------------------------------------------------

@@ -76,3 +76,8 @@ def test_header_alone_fails(tmp_path):
     table.write_text("theta_ui,charge_fc\n")
     with pytest.raises(figures.FigureError, match="no rows"):
         figures.read_columns(table, ["theta_ui"])
+
+
+def test_need_non_finite_fails():
+    with pytest.raises(figures.FigureError, match="not finite"):
+        figures.need(figures.parse("gain = nan\n"), ["gain"])
