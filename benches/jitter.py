@@ -35,9 +35,9 @@ MAX_RUNS = 6
 KVCO_STEP = 0.02
 KVCO_SPAN = 0.005
 
-# One slip samples every phase once, which is enough for the slope. The
-# lock point, which needs more, is not used here.
-SLIPS = 1.0
+# Kpd is the slope of the mean charge per transition at the lock point, from
+# runs at exactly one UI, so it needs the lock point only roughly
+LOCK_TOLERANCE = 0.01
 
 # Stage noise is taken where the thermal floor is flat, below the stage's pole
 WHITE_BAND = (100e6, 1e9)
@@ -348,8 +348,9 @@ def main():
                                                                         folder, vdd, vctrl)
 
     # slope of the detector driving the pump
-    figures = lockpoint.characterise(header, netlist, includes, folder, vdd, BAL_CODE, vctrl, "slip",
-                                     slips=SLIPS)
+    shape = lockpoint.ring_shape(ring_wave["time"], ring_wave["v(vck_p)"], ring_wave["v(vck_n)"], tester.SETTLE)
+    figures = lockpoint.locked_point(header, netlist, includes, folder, vdd, BAL_CODE, vctrl, "locked",
+                                     tolerance=LOCK_TOLERANCE, clock=shape)
     slope = figures["gain_ratio"] * stimulus.PUMP_CURRENT * UI
     kpd = transfer.detector_gain(slope, UI)
     cpu = spice.cpu_seconds() - cpu_start
@@ -393,12 +394,13 @@ def main():
     print(f"band_code = {code}")
     print(f"vctrl_v = {vctrl:.5f}")
 
-    # Icp as the loop sees it is the slope of q(theta) per UI, which the
-    # drive makes larger than the static currents below
+    # Icp as the loop sees it is the slope of the mean charge per UI at the
+    # lock point, which the drive makes differ from the static currents below
     print(f"icp_ua = {stimulus.PUMP_CURRENT * figures['gain_ratio'] * 1e6:.3f}")
     print(f"icp_up_ua = {up_current * 1e6:.3f}")
     print(f"icp_dn_ua = {down_current * 1e6:.3f}")
     print(f"gain_ratio = {figures['gain_ratio']:.4f}")
+    print(f"locked_runs = {figures['runs']}")
     print(f"kpd_ua_per_rad = {kpd * 1e6:.4f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"r_kohm = {r / 1e3:.4f}")

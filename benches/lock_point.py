@@ -21,19 +21,23 @@ def main():
     temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     cpu_start = spice.cpu_seconds()
 
-    # band, lock voltage and slip run at the trim condition
+    # band, lock voltage and runs at exactly one UI at the trim condition
     code, frequencies = tester.band_search(header, netlist, includes, folder)
     guess = tester.SEARCH_VCTRL + (band.TARGET_HZ - frequencies[code]) / 1.6e9
     trim_header = tester.at_trim_condition(header)
-    vctrl_trim, _, _ = lockpoint.ring_vctrl(trim_header, netlist, includes, folder, 1.2, code, guess, "ring_trim")
-    trim = lockpoint.characterise(trim_header, netlist, includes, folder, 1.2, BAL_CODE, vctrl_trim, "slip_trim")
+    vctrl_trim, _, runs = lockpoint.ring_vctrl(trim_header, netlist, includes, folder, 1.2, code, guess, "ring_trim")
+    shape = lockpoint.ring_run_shape(folder, f"ring_trim{runs - 1}")
+    trim = lockpoint.locked_point(trim_header, netlist, includes, folder, 1.2, BAL_CODE, vctrl_trim, "locked_trim",
+                                  clock=shape)
 
     # A corner at 27 C and 1.2 V is the trim condition itself, so its runs are not repeated.
     if temp == 27 and vdd == 1.2:
         vctrl, corner = vctrl_trim, trim
     else:
-        vctrl, _, _ = lockpoint.ring_vctrl(header, netlist, includes, folder, vdd, code, vctrl_trim, "ring_corner")
-        corner = lockpoint.characterise(header, netlist, includes, folder, vdd, BAL_CODE, vctrl, "slip_corner")
+        vctrl, _, runs = lockpoint.ring_vctrl(header, netlist, includes, folder, vdd, code, vctrl_trim, "ring_corner")
+        shape = lockpoint.ring_run_shape(folder, f"ring_corner{runs - 1}")
+        corner = lockpoint.locked_point(header, netlist, includes, folder, vdd, BAL_CODE, vctrl, "locked_corner",
+                                        guess=trim["lock_ui"], delays=trim["delays"], clock=shape)
     cpu = spice.cpu_seconds() - cpu_start
 
     print(f"band_code = {code}")
@@ -44,13 +48,8 @@ def main():
     print(f"lock_trim_ui = {trim['lock_ui']:.5f}")
     print(f"gain_ratio_trim = {trim['gain_ratio']:.4f}")
     print(f"drift_ui = {corner['lock_ui'] - trim['lock_ui']:.5f}")
-    for name, figures in (("", corner), ("_trim", trim)):
-        print(f"lock{name}_error_ui = {figures['lock_error_ui']:.5f}")
-        print(f"wrap{name}_ui = {figures['wrap_ui']:.4f}")
-        print(f"transitions{name} = {figures['transitions']}")
-        print(f"idle{name}_na = {figures['idle_na']:.3f}")
-        print(f"up_lead{name}_ps = {figures['up_lead_ps']:.1f}")
-        print(f"dn_lag{name}_ps = {figures['dn_lag_ps']:.1f}")
+    print(f"runs = {corner['runs']}")
+    print(f"runs_trim = {trim['runs']}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -20,25 +20,35 @@ STARTUP = 4e-9
 IDLE_STOP = 20e-9
 DATA_TIME = 600e-9
 WINDOWS = 8
+
+# The ring runs about 0.2% slow at 10 ps against 5 ps, the same in the idle
+# and locked runs, so the preset still holds.
+MAX_STEP = 10e-12
 ABOVE = ("ilot_pd", "ilot_vco", "ilot_core")
 
 CLOCK = ("v(xcore.xpd.ckl_p)", "v(xcore.xpd.ckl_n)")
 DATA = ("v(xcore.xpd.dbuf_p)", "v(xcore.xpd.dbuf_n)")
 OUTPUTS = ("v(rdata_p)", "v(rdata_n)", "v(rclk_p)", "v(rclk_n)")
 FILTER = ("v(vctrl)", "v(xcore.xlf.nz)")
+RING = ("v(xcore.vck_p)", "v(xcore.vck_n)")
 
 
 def differential(wave, pair):
     return wave[pair[0]] - wave[pair[1]]
 
 
-def idle_run(header, netlist, includes, folder, vdd, code, preset, index):
-    """Core with idle data from a preset, one data edge at the end for the input delay."""
+def idle_run(header, netlist, includes, folder, vdd, code, preset, index, max_step):
+    """Core with idle data from a preset, one data edge at the end for the input delay.
+
+    Returns RCLK's frequency, the sampling edges, the input delay and the
+    shape of the ring's output pair for the model's clock source.
+    """
     edge_time = IDLE_STOP - 2e-9
     data = stimulus.data_pwl(vdd, edge_time, [1])
     name = f"idle{index}"
     deck = stimulus.core_deck(header, netlist, includes, vdd, code, BAL_CODE, stop=IDLE_STOP, preset=preset,
-                              data=data, saves=CLOCK + DATA + OUTPUTS + FILTER + ("v(din_p)", "v(din_n)"),
+                              data=data, max_step=max_step,
+                              saves=CLOCK + DATA + OUTPUTS + FILTER + RING + ("v(din_p)", "v(din_n)"),
                               output=f"{name}.txt")
     spice.run(deck, folder, name)
     wave = waves.read_wrdata(folder / f"{name}.txt")
@@ -56,19 +66,22 @@ def idle_run(header, netlist, includes, folder, vdd, code, preset, index):
     drift = waves.sample(time, wave["v(vctrl)"], [edge_time - 1e-9])[0] - waves.sample(time, wave["v(vctrl)"], [STARTUP + 4e-9])[0]
     spice.note(f"preset {preset:.6f} V: RCLK {freq / 1e9:.6f} GHz, input delay {delay * 1e12:.1f} ps, "
                f"VCTRL drift {drift * 1e3:.3f} mV")
-    return freq, clock_edges[clock_edges < edge_time - 1e-9], delay
+    shape = lockpoint.ring_shape(time, wave[RING[0]], wave[RING[1]], STARTUP + 4e-9)
+    return freq, clock_edges[clock_edges < edge_time - 1e-9], delay, shape
 
 
-def bracket_preset(header, netlist, includes, folder, vdd, code, guess):
+def bracket_preset(header, netlist, includes, folder, vdd, code, guess, max_step):
     def measure(preset, index):
-        freq, clock_edges, delay = idle_run(header, netlist, includes, folder, vdd, code, preset, index)
-        return freq, (clock_edges, delay)
+        freq, clock_edges, delay, shape = idle_run(header, netlist, includes, folder, vdd, code, preset, index,
+                                                   max_step)
+        return freq, (clock_edges, delay, shape)
 
     try:
-        preset, (clock_edges, delay), presets = band.secant_search(measure, guess, FREQUENCY_TOLERANCE, MAX_PRESETS)
+        preset, (clock_edges, delay, shape), presets = band.secant_search(measure, guess, FREQUENCY_TOLERANCE,
+                                                                          MAX_PRESETS)
     except ValueError as error:
         raise spice.SpiceError(f"RCLK {error}") from None
-    return preset, clock_edges, delay, presets
+    return preset, clock_edges, delay, shape, presets
 
 
 def analyse(wave, vdd):
@@ -120,17 +133,19 @@ def main():
     header, netlist, folder = spice.environment()
     includes = spice.levels_above(*ABOVE)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    max_step = float(os.environ.get("LOOP_MAX_STEP", "5e-12"))
+    max_step = float(os.environ.get("LOOP_MAX_STEP", MAX_STEP))
     preset_shift = float(os.environ.get("LOOP_PRESET_SHIFT", "0"))
     cpu_start = spice.cpu_seconds()
 
     code, frequencies = tester.band_search(header, netlist, includes, folder)
     guess = tester.SEARCH_VCTRL + (TARGET - frequencies[code]) / 1.6e9
-    preset, clock_edges, delay, presets = bracket_preset(header, netlist, includes, folder, vdd, code, guess)
+    preset, clock_edges, delay, shape, presets = bracket_preset(header, netlist, includes, folder, vdd, code,
+                                                                guess, max_step)
     preset += preset_shift
 
-    # model's lock point at the same corner, code and VCTRL
-    model = lockpoint.characterise(header, netlist, includes, folder, vdd, BAL_CODE, preset, "slip")
+    # model's lock point at the same corner, code and VCTRL, clocked like the ring
+    model = lockpoint.locked_point(header, netlist, includes, folder, vdd, BAL_CODE, preset, "locked",
+                                   clock=shape)
 
     start = stimulus.data_start(clock_edges, delay, STARTUP + 8e-9, lock_phase=model["lock_ui"])
     count = int(DATA_TIME / stimulus.UI)
@@ -152,6 +167,7 @@ def main():
         print(f"{name} = {value:.6g}")
     print(f"model_lock_ui = {model['lock_ui']:.6g}")
     print(f"model_gain_ratio = {model['gain_ratio']:.4f}")
+    print(f"model_runs = {model['runs']}")
     print(f"spo_gap_ui = {abs(figures['spo_ui'] - model['lock_ui']):.6g}")
     print(f"cpu_s = {cpu:.1f}")
 

@@ -5,24 +5,43 @@ import math
 
 import numpy as np
 
-from model import slip
-
-from . import band, figures, prbs, spice, stimulus, tester, waves
+from . import band, figures, offset, prbs, spice, stimulus, tester, waves
 
 UI = stimulus.UI
 PUMP_CURRENT = stimulus.PUMP_CURRENT
 SLIP = 0.01
-SLIPS = 1.25
 LEAD_IN = 3e-9
 FIRST_EDGE = 4e-9
 FREQUENCY_TOLERANCE = 0.5e6
 MAX_RUNS = 6
 SECANT_STEP = 0.02
 VCTRL_LIMITS = (0.3, 0.8)
-FIT_HALF_WIDTH = 0.2
-DENSITY = 64 / 127
 
-# CML clock source like the ring's output
+# Runs at exactly one UI: a lead-in for the pump's reservoir, a window of
+# PRBS7 with quiet ends, and a tail for the drive's delay. Delays of data
+# and clock to the latch at tt place the first run.
+LOCKED_LEAD = 16
+LOCKED_WINDOW = 40
+LOCKED_TAIL = 3
+QUIET_BITS = 4
+LOCKED_STEP = 10e-12
+LOCKED_RUNS = 4
+LOCKED_TOLERANCE = 0.003
+LOCKED_MAX_STEP = 0.06
+
+# Near its lock point the drawn pump gives about half the nominal slope
+FIRST_SLOPE = 0.6
+NOMINAL_DELAYS = (33e-12, 151e-12)
+
+# Clock source replaying the ring's own output pair at the corner, as a
+# Fourier series of its mean period from sources in series, which set no
+# breakpoints. The series is driven through a low resistance, because the
+# measured pair already carries the clock buffer's load.
+RING_HARMONICS = 5
+RING_GRID = 64
+RING_SOURCE = 10
+
+# CML clock source at the ring's nominal levels, where no ring run is at hand
 CLOCK_DROP = 0.2
 CLOCK_SWING = 0.3
 CLOCK_EDGE = 80e-12
@@ -39,6 +58,7 @@ CLOCK = ("v(xpd.ckl_p)", "v(xpd.ckl_n)")
 DATA = ("v(xpd.dbuf_p)", "v(xpd.dbuf_n)")
 FORCE = "i(vforce)"
 RETIMED = ("v(q1_p)", "v(q1_n)")
+RING_PAIR = ("v(vck_p)", "v(vck_n)")
 
 
 class LockPointError(ValueError):
@@ -51,18 +71,16 @@ class LockPointError(ValueError):
 
 def pump_deck(header, netlist, includes, vdd, bal_code, vctrl, bits, data_start, period, stop,
               max_step=5e-12, output="slip.txt", title="ilot-clock detector driving the pump",
-              data=None, saves=CLOCK + DATA + (FORCE,)):
+              data=None, saves=CLOCK + DATA + (FORCE,), clock=None):
     """Deck of ilot_pd driving ilot_cp with VCTRL forced through 20 Ohm.
 
-    The clock comes from a CML source through the detector's own clock
-    buffer, and the data is PRBS from 50 Ohm, or the PWL pair data. The bias
-    is ilot_bias fed with 20 uA, its ring output loaded by the ring's input
+    The clock comes from the ring's own output pair (clock, see ring_shape)
+    or else from a CML source, through the detector's own clock buffer, and
+    the data is PRBS from 50 Ohm, or the PWL pair data. The bias is
+    ilot_bias fed with 20 uA, its ring output loaded by the ring's input
     diode.
     """
     din_p, din_n = data if data is not None else stimulus.data_pwl(vdd, data_start, bits)
-    high = vdd - CLOCK_DROP + CLOCK_SWING / 2
-    low = vdd - CLOCK_DROP - CLOCK_SWING / 2
-    width = period / 2 - CLOCK_EDGE
     pins = stimulus.static_pins(("bal4", "bal3", "bal2", "bal1", "bal0"), bal_code)
     return stimulus.preamble(title, header, netlist, includes, vdd) + f"""vdrv  vdrive 0 {vdd}
 
@@ -97,17 +115,78 @@ cw_nbias  nbias  0 10f
 {pins}
 
 {stimulus.data_source(din_p, din_n)}
-* clock source at the ring's levels, 400 Ohm per side
-vckp  sckp 0 pulse({low:.4f} {high:.4f} {CLOCK_DELAY:.3e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.6e} {period:.6e})
-vckn  sckn 0 pulse({high:.4f} {low:.4f} {CLOCK_DELAY:.3e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.6e} {period:.6e})
-rckp  sckp vck_p {CLOCK_SOURCE}
-rckn  sckn vck_n {CLOCK_SOURCE}
+{clock_source(clock, period, vdd)}
 
 * VCTRL forced by the tester line
 vforce force 0 {vctrl:.6f}
 rforce force vctrl 20
 
 """ + stimulus.transient(stop, max_step, saves, output)
+
+
+def clock_source(shape, period, vdd):
+    """Clock pair into vck_p and vck_n, rising through zero at CLOCK_DELAY + CLOCK_EDGE / 2 + k period."""
+    if shape is None:
+        high = vdd - CLOCK_DROP + CLOCK_SWING / 2
+        low = vdd - CLOCK_DROP - CLOCK_SWING / 2
+        width = period / 2 - CLOCK_EDGE
+        return f"""* clock source at the ring's nominal levels, {CLOCK_SOURCE} Ohm per side
+vckp  sckp 0 pulse({low:.4f} {high:.4f} {CLOCK_DELAY:.3e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.6e} {period:.6e})
+vckn  sckn 0 pulse({high:.4f} {low:.4f} {CLOCK_DELAY:.3e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.6e} {period:.6e})
+rckp  sckp vck_p {CLOCK_SOURCE}
+rckn  sckn vck_n {CLOCK_SOURCE}
+"""
+    zero = CLOCK_DELAY + CLOCK_EDGE / 2
+    lines = [f"* clock pair replaying the ring's output, {RING_SOURCE} Ohm per side"]
+    for side in ("p", "n"):
+        mean, terms = shape[side]
+        lines.append(f"vck{side}0 sck{side}0 0 dc {mean:.6f}")
+        for order, (amplitude, phase) in enumerate(terms, start=1):
+            degrees = math.degrees(phase - 2 * math.pi * order * zero / period + math.pi / 2) % 360
+            lines.append(f"vck{side}{order} sck{side}{order} sck{side}{order - 1} "
+                         f"sin(0 {amplitude:.6f} {order / period:.6e} 0 0 {degrees:.4f})")
+        lines.append(f"rck{side}  sck{side}{len(terms)} vck_{side} {RING_SOURCE}")
+    return "\n".join(lines) + "\n"
+
+
+def ring_shape(time, positive, negative, start, harmonics=RING_HARMONICS, grid=RING_GRID,
+               hysteresis=stimulus.HYSTERESIS):
+    """Fourier series of the ring's output pair over its mean period after start.
+
+    Phase 0 is a rising crossing of the difference. Returns, for "p" and
+    "n", the mean and a list of (amplitude, phase in radians) of the
+    cosine terms from the first harmonic up.
+    """
+    time = np.asarray(time, dtype=float)
+    positive = np.asarray(positive, dtype=float)
+    negative = np.asarray(negative, dtype=float)
+    if not (positive.shape == negative.shape == time.shape) or not (
+            np.all(np.isfinite(positive)) and np.all(np.isfinite(negative))):
+        raise LockPointError("the ring's pair must be finite waves on the same time points")
+    rises = waves.crossings(time, positive - negative, 0.0, "rise", hysteresis)
+    rises = rises[rises >= start]
+    if rises.size < 3:
+        raise LockPointError(f"{rises.size} rising clock crossings after {start:g} s, too few for the ring's shape")
+    phases = np.arange(grid) / grid
+    shape = {}
+    for side, wave in (("p", positive), ("n", negative)):
+        mean_period = np.zeros(grid)
+        for first, second in zip(rises[:-1], rises[1:]):
+            mean_period += np.interp(first + phases * (second - first), time, wave)
+        mean_period /= rises.size - 1
+        spectrum = np.fft.rfft(mean_period) / grid
+        shape[side] = (float(spectrum[0].real),
+                       [(float(2 * abs(spectrum[k])), float(np.angle(spectrum[k]))) for k in range(1, harmonics + 1)])
+    return shape
+
+
+def ring_run_shape(folder, name, start=tester.SETTLE):
+    """Shape of the ring's output in a ring run written by tester.ring_frequency."""
+    wave = waves.read_wrdata(folder / f"{name}.txt")
+    for column in RING_PAIR:
+        if column not in wave:
+            raise waves.WaveError(f"{name}: no column {column}")
+    return ring_shape(wave["time"], wave[RING_PAIR[0]], wave[RING_PAIR[1]], start)
 
 
 def dac_deck(header, netlist, vdd, vctrl, codes, title="ilot-clock pump DAC currents"):
@@ -226,8 +305,8 @@ def ring_vctrl(header, netlist, includes, folder, vdd, code, guess, name, target
 # Slip run
 # ----------------------------------------------------------------------------
 
-def slip_run(header, netlist, includes, folder, vdd, bal_code, vctrl, name, slips=SLIPS, slip=SLIP,
-             data_start=LEAD_IN, max_step=5e-12, tail=2, first_bit=0):
+def slip_run(header, netlist, includes, folder, vdd, bal_code, vctrl, name, slips, slip=SLIP,
+             data_start=LEAD_IN, max_step=5e-12, tail=2, first_bit=0, clock=None):
     """Detector and pump with the clock fast by slip; returns the waves and the clock period.
 
     The pattern is PRBS7 from its first_bit, and the run goes on for tail
@@ -239,14 +318,14 @@ def slip_run(header, netlist, includes, folder, vdd, bal_code, vctrl, name, slip
     stop = data_start + (count + tail) * UI
     deck = pump_deck(header, netlist, includes, vdd, bal_code, vctrl, bits, data_start, period, stop,
                      max_step=max_step, output=f"{name}.txt",
-                     title=f"ilot-clock detector driving the pump, {name}")
+                     title=f"ilot-clock detector driving the pump, {name}", clock=clock)
     spice.run(deck, folder, name, timeout=3 * 3600)
     return waves.read_wrdata(folder / f"{name}.txt"), period
 
 
-def slip_samples(header, netlist, includes, folder, vdd, bal_code, vctrl, name, slips=SLIPS, slip=SLIP,
+def slip_samples(header, netlist, includes, folder, vdd, bal_code, vctrl, name, slips, slip=SLIP,
                  start_phase=None, delays=None, max_step=5e-12, tail=2, data_start=LEAD_IN, timing=None,
-                 first_bit=0):
+                 first_bit=0, clock=None):
     """q(theta) of one slip run as the slip gives it, DN not corrected.
 
     The data starts at data_start, or, with start_phase and the path delays
@@ -261,7 +340,8 @@ def slip_samples(header, netlist, includes, folder, vdd, bal_code, vctrl, name, 
     if start_phase is not None:
         data_start = placed_start(start_phase, bits, period, delays)
     wave, period = slip_run(header, netlist, includes, folder, vdd, bal_code, vctrl, name, slips, slip,
-                            data_start=data_start, max_step=max_step, tail=tail, first_bit=first_bit)
+                            data_start=data_start, max_step=max_step, tail=tail, first_bit=first_bit,
+                            clock=clock)
     for column in CLOCK + DATA + (FORCE,):
         if column not in wave:
             raise waves.WaveError(f"{name}: no column {column}")
@@ -274,27 +354,169 @@ def slip_samples(header, netlist, includes, folder, vdd, bal_code, vctrl, name, 
     return samples
 
 
-def characterise(header, netlist, includes, folder, vdd, bal_code, vctrl, name, slips=SLIPS, max_step=5e-12):
-    """Lock point and slope of q(theta) from one slip run.
+# ----------------------------------------------------------------------------
+# Lock point at exactly one UI
+# ----------------------------------------------------------------------------
 
-    The charge is q at exactly one UI, with each transition's share of the
-    idle current added, because the loop integrates that current too.
+def quiet_window(length, period=prbs.PERIOD, quiet=QUIET_BITS):
+    """First PRBS7 position whose stretch of length bits starts and ends inside long runs.
+
+    Both ends lie at a bit boundary with quiet equal bits round it (two
+    before, two after for four), where no pump current flows, so the window
+    cuts no transition's charge in two.
     """
-    samples = slip_samples(header, netlist, includes, folder, vdd, bal_code, vctrl, name, slips,
-                           max_step=max_step)
-    charge = samples["charge"] + dn_correction(samples["period"]) + samples["idle"] * UI / DENSITY
-    lock, slope, wrap = lock_point(samples["theta"], charge)
+    if not 0 < length < period:
+        raise LockPointError(f"window of {length} bits is not shorter than one PRBS7 period")
+    bits = prbs.prbs7(3 * period)
+    before = quiet // 2
+
+    def calm(index):
+        return len(set(bits[index - before:index - before + quiet])) == 1
+
+    for position in range(period):
+        if calm(period + position) and calm(period + position + length):
+            return position
+    raise LockPointError(f"no {length}-bit stretch of PRBS7 has quiet ends")
+
+
+def locked_run(header, netlist, includes, folder, vdd, bal_code, vctrl, offset_ui, delays, name,
+               max_step=LOCKED_STEP, window=LOCKED_WINDOW, clock=None):
+    """Mean charge per transition over window bits with the clock at exactly one UI.
+
+    The data is placed offset_ui late of the eye centre with the path delays
+    of an earlier run, and the offset that the run itself gives is returned,
+    taken over the window's sampling edges as the loop bench takes it. Every
+    transition sits at the same phase, so the pattern dependence of the pump
+    averages as it does in the locked loop: exactly over a whole PRBS7
+    period, and within about 0.02 fC per transition over a shorter stretch
+    with quiet ends (quiet_window), because what a whole period adds is
+    mostly the charge that a cut through a pulse would misplace.
+    """
+    position = 0 if window >= prbs.PERIOD else quiet_window(window)
+    first = (position - LOCKED_LEAD) % prbs.PERIOD
+    bits = prbs.prbs7(first + LOCKED_LEAD + window + LOCKED_TAIL)[first:]
+    data_start = placed_start(0.5 + offset_ui, bits, UI, delays)
+    stop = data_start + bits.size * UI + UI
+    deck = pump_deck(header, netlist, includes, vdd, bal_code, vctrl, bits, data_start, UI, stop,
+                     max_step=max_step, output=f"{name}.txt",
+                     title=f"ilot-clock detector driving the pump at one UI, {name}", clock=clock)
+    spice.run(deck, folder, name, timeout=3 * 3600)
+    wave = waves.read_wrdata(folder / f"{name}.txt")
+    for column in CLOCK + DATA + (FORCE,):
+        if column not in wave:
+            raise waves.WaveError(f"{name}: no column {column}")
+    time = wave["time"]
+    data = wave[DATA[0]] - wave[DATA[1]]
+    clock = wave[CLOCK[0]] - wave[CLOCK[1]]
+    measured = path_delays(time, data, clock, source_edges(bits, data_start), UI)
+    start = data_start + (LOCKED_LEAD + 0.5) * UI + measured[0]
+    result = period_charge(time, data, clock, wave[FORCE], start, start + window * UI)
+    result["delays"] = measured
+    return result
+
+
+def period_charge(time, data, clock, current, start, stop, ui=UI, hysteresis=stimulus.HYSTERESIS):
+    """Offset and mean net charge per data transition in the window [start, stop).
+
+    The charge is the mean current into VCTRL over the window times its
+    length, idle current included, shared over the data crossings in it.
+    """
+    data_edges = waves.crossings(time, data, 0.0, "both", hysteresis)
+    clock_edges = waves.crossings(time, clock, 0.0, "rise", hysteresis)
+    transitions = int(np.count_nonzero((data_edges >= start) & (data_edges < stop)))
+    if transitions == 0:
+        raise LockPointError("no data transition in the window")
+    try:
+        centre = offset.window_offset(clock_edges, data_edges, ui, start, stop)
+    except offset.OffsetError as error:
+        raise LockPointError(str(error)) from None
+    charge = waves.window_mean(time, np.asarray(current, dtype=float), start, stop) * (stop - start)
+    return {"offset_ui": centre, "charge": charge / transitions, "transitions": transitions}
+
+
+def secant_lock(points):
+    """Zero of the mean charge by linear interpolation between two of the (offset, charge) points.
+
+    Where points lie on both sides of zero, the pair is the nearest on each
+    side, so a kink in the charge between them cannot throw the estimate
+    outside; otherwise it is the two with the smallest charge. Returns
+    (lock, slope) with the slope in coulombs per UI.
+    """
+    if len(points) < 2:
+        raise LockPointError("two runs are needed for a lock point")
+    if not all(math.isfinite(v) for point in points for v in point):
+        raise LockPointError("a run's offset or charge is not finite")
+    below = [point for point in points if point[1] < 0]
+    above = [point for point in points if point[1] >= 0]
+    if below and above:
+        pair = (max(below), min(above))
+    else:
+        pair = sorted(points, key=lambda point: abs(point[1]))[:2]
+    (x0, q0), (x1, q1) = pair
+    if abs(x1 - x0) < 1e-4:
+        raise LockPointError(f"two runs at the same offset ({x0:.5f} and {x1:.5f} UI)")
+    slope = (q1 - q0) / (x1 - x0)
+    if slope <= 0:
+        raise LockPointError(f"mean charge does not rise with the offset ({slope:g} C/UI)")
+    return x1 - q1 / slope, slope
+
+
+def next_offset(points, estimate, max_step=LOCKED_MAX_STEP):
+    """Offset of the next run: the estimate, kept inside the middle half of a bracket.
+
+    A charge with a kink between the runs either side of zero would let a
+    plain secant creep up on the lock point from one side, so once the
+    points bracket zero each run shrinks the bracket by a quarter at least.
+    Without a bracket the step from the nearest run is held to max_step.
+    """
+    if not points or not math.isfinite(estimate):
+        raise LockPointError("the next run needs earlier runs and a finite estimate")
+    below = [x for x, q in points if q < 0]
+    above = [x for x, q in points if q >= 0]
+    if below and above:
+        low, high = max(below), min(above)
+        if low > high:
+            raise LockPointError(f"mean charge falls between {high:.4f} and {low:.4f} UI")
+        quarter = (high - low) / 4
+        return float(np.clip(estimate, low + quarter, high - quarter))
+    nearest = min((x for x, _ in points), key=lambda x: abs(x - estimate))
+    return float(nearest + np.clip(estimate - nearest, -max_step, max_step))
+
+
+def locked_point(header, netlist, includes, folder, vdd, bal_code, vctrl, name, guess=0.0,
+                 delays=NOMINAL_DELAYS, max_step=LOCKED_STEP, runs=LOCKED_RUNS, tolerance=LOCKED_TOLERANCE,
+                 window=LOCKED_WINDOW, clock=None):
+    """Lock point and slope of the mean charge per transition, by a secant on offset.
+
+    The first step assumes FIRST_SLOPE times the nominal slope. The search
+    stops once the estimate lies within tolerance UI of a run, or after
+    runs runs.
+    """
+    if runs < 2:
+        raise LockPointError("a secant needs two runs or more")
+    points = []
+    target = guess
+    for index in range(runs):
+        run = locked_run(header, netlist, includes, folder, vdd, bal_code, vctrl, target, delays,
+                         f"{name}{index}", max_step=max_step, window=window, clock=clock)
+        delays = run["delays"]
+        points.append((run["offset_ui"], run["charge"]))
+        spice.note(f"{name}{index}: offset {run['offset_ui']:+.4f} UI, "
+                   f"{run['charge'] * 1e15:+.3f} fC per transition")
+        if len(points) == 1:
+            step = -run["charge"] / (FIRST_SLOPE * PUMP_CURRENT * UI)
+            target = run["offset_ui"] + float(np.clip(step, -LOCKED_MAX_STEP, LOCKED_MAX_STEP))
+            continue
+        lock, slope = secant_lock(points)
+        if min(abs(lock - x) for x, _ in points) < tolerance:
+            break
+        target = next_offset(points, lock)
     return {
         "lock_ui": lock,
-        "lock_error_ui": lock_error(samples["theta"], charge, lock, slope, wrap),
         "gain_ratio": slope / (PUMP_CURRENT * UI),
-        "wrap_ui": wrap,
-        "transitions": samples["theta"].size,
-        "idle_na": samples["idle"] * 1e9,
-        "up_lead_ps": samples["lead"] * 1e12,
-        "dn_lag_ps": samples["lag"] * 1e12,
-        "theta": samples["theta"],
-        "charge": charge,
+        "runs": len(points),
+        "points": points,
+        "delays": delays,
     }
 
 
@@ -384,7 +606,7 @@ def edge_pwl(vdd, edges):
 # ----------------------------------------------------------------------------
 
 def decision_run(header, netlist, includes, folder, vdd, bal_code, vctrl, phases, delays, name,
-                 max_step=5e-12, ui=UI, lead_in=DECISION_LEAD_IN):
+                 max_step=5e-12, ui=UI, lead_in=DECISION_LEAD_IN, clock=None):
     """Which side of FF1's decision point data edges at given phases fall on.
 
     The clock runs at exactly one UI, and one data edge, rising and falling
@@ -405,7 +627,7 @@ def decision_run(header, netlist, includes, folder, vdd, bal_code, vctrl, phases
     stop = targets[-1] + 3 * ui
     deck = pump_deck(header, netlist, includes, vdd, bal_code, vctrl, None, None, ui, stop,
                      max_step=max_step, output=f"{name}.txt", data=(din_p, din_n),
-                     saves=CLOCK + DATA + RETIMED, title=f"ilot-clock decision point, {name}")
+                     saves=CLOCK + DATA + RETIMED, title=f"ilot-clock decision point, {name}", clock=clock)
     spice.run(deck, folder, name)
     wave = waves.read_wrdata(folder / f"{name}.txt")
     for column in CLOCK + DATA + RETIMED:
@@ -602,77 +824,3 @@ def _last_crossing(time, value, start, stop, level):
     # DN ends where the current rises back through level, half the DN current
     found = waves.crossings(time[inside], value[inside], level, "rise")
     return found[-1] if found.size else None
-
-
-# ----------------------------------------------------------------------------
-# Lock point and slope
-# ----------------------------------------------------------------------------
-
-def lock_point(theta, charge, half_width=FIT_HALF_WIDTH, minimum=4):
-    """Zero crossing and slope of q(theta), and where q wraps.
-
-    theta is in UI (any real, taken modulo 1) and charge in coulombs. q is a
-    sawtooth that rises through zero at the lock point and falls by about
-    one UI of pump charge at the wrap, which lies at the retiming latch's
-    decision point near 0 or 1 UI. The wrap is the largest fall between
-    neighbours in phase, taken round the circle. A line through the middle
-    of the ramp (0.2 to 0.8 UI from the wrap) gives a first zero crossing,
-    which pattern-dependent scatter could not shift much. A line is then
-    fitted to the samples within half_width UI of it, twice, and its slope
-    is the slope at the lock point.
-
-    Returns (lock, slope, wrap): lock is the zero crossing less 0.5, the
-    offset of the sampling edge from the eye centre in UI (positive late),
-    slope is in coulombs per UI and wrap in UI within [0, 1).
-    """
-    theta = np.asarray(theta, dtype=float)
-    charge = np.asarray(charge, dtype=float)
-    if theta.ndim != 1 or theta.shape != charge.shape:
-        raise LockPointError("theta and charge must be flat lists of equal length")
-    if theta.size < 2 * minimum:
-        raise LockPointError(f"{theta.size} samples, too few for a lock point")
-    if not (np.all(np.isfinite(theta)) and np.all(np.isfinite(charge))):
-        raise LockPointError("a sample of q(theta) is not finite")
-
-    # wrap: largest fall between neighbours, round the circle
-    phase = np.mod(theta, 1.0)
-    order = np.argsort(phase, kind="stable")
-    phase, charge = phase[order], charge[order]
-    falls = charge - np.roll(charge, -1)
-    index = int(np.argmax(falls))
-    following = (index + 1) % phase.size
-    gap = phase[following] - phase[index]
-    if gap < 0:
-        gap += 1.0
-    wrap = float(np.mod(phase[index] + gap / 2, 1.0))
-    if falls[index] <= 0:
-        raise LockPointError("q(theta) has no wrap")
-
-    # ramp fitted from the wrap, as the model does
-    try:
-        crossing, slope = slip.zero_crossing(phase, charge, wrap, half_width, minimum, margin=0.0)
-        lock = slip.static_offset(crossing)
-    except slip.SlipError as error:
-        raise LockPointError(str(error)) from None
-    return lock, float(slope), wrap
-
-
-def lock_error(theta, charge, lock, slope, wrap, half_width=FIT_HALF_WIDTH):
-    """Standard error in UI of the zero crossing of the line that lock_point fits.
-
-    The scatter about the line is mostly the pump's pattern dependence, so
-    this says how far another PRBS phase could move the lock point.
-    """
-    theta = np.asarray(theta, dtype=float)
-    charge = np.asarray(charge, dtype=float)
-    rotated = np.mod(theta - wrap, 1.0)
-    zero = np.mod(lock + 0.5 - wrap, 1.0)
-    near = np.abs(rotated - zero) <= half_width
-    count = np.count_nonzero(near)
-    if count < 3 or slope <= 0:
-        raise LockPointError("too few samples near the lock point for its error")
-    residual = charge[near] - slope * (rotated[near] - zero)
-    spread = np.sqrt(np.sum(residual ** 2) / (count - 2))
-    centre = rotated[near].mean()
-    leverage = 1 / count + (zero - centre) ** 2 / np.sum((rotated[near] - centre) ** 2)
-    return float(spread / slope * np.sqrt(leverage))

@@ -248,28 +248,6 @@ def zero_crossing(theta, charge, wrap=None, half_width=0.2, minimum=4, margin=0.
     return float(np.mod(crossing, 1.0)), float(slope)
 
 
-def crossing_error(theta, charge, crossing, slope, wrap=None, half_width=0.2):
-    """Standard error in UI of the zero crossing of the line that zero_crossing fits.
-
-    The scatter about the line is mostly the pump's pattern dependence, so
-    this says how far another PRBS phase could move the crossing.
-    """
-    theta, charge = samples(theta, charge, 3)
-    if not (math.isfinite(crossing) and math.isfinite(slope) and slope > 0):
-        raise SlipError(f"crossing {crossing!r} and slope {slope!r}")
-    phase = theta if wrap is None else from_wrap(theta, wrap)
-    zero = crossing if wrap is None else float(np.mod(crossing - wrap, 1.0))
-    near = np.abs(phase - zero) <= half_width
-    count = int(np.count_nonzero(near))
-    if count < 3:
-        raise SlipError(f"{count} samples near the crossing for its error")
-    residual = charge[near] - slope * (phase[near] - zero)
-    spread = math.sqrt(float(np.sum(residual ** 2)) / (count - 2))
-    centre = float(phase[near].mean())
-    leverage = 1 / count + (zero - centre) ** 2 / float(np.sum((phase[near] - centre) ** 2))
-    return spread / slope * math.sqrt(leverage)
-
-
 def static_offset(crossing):
     """Sampling edge less the midpoint of the data crossings around it, in UI.
 

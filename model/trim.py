@@ -18,7 +18,7 @@ CODES = 32
 # 1% fast clock shortens. The pump's charge per transition lies well below
 # that ramp over the first half of the UI after the wrap, which takes the
 # figure to -698 nA.
-TARGET_NA = -697.5
+TARGET_NA = -1616.0
 
 
 class TrimError(ValueError):
@@ -47,40 +47,17 @@ def code_charge(theta, charge, wrap, step, gain=1.0):
     return charge + gain * step * up_width(theta, wrap)
 
 
-def dac_gain(theta, charge, reference, wrap, step, minimum=4):
-    """Charge a DAC step moves per unit of step times UP width.
+def locked_code_charge(offset, charge, step, gain=1.0, ui=slip.UI):
+    """Mean charge per transition at a fixed offset with the UP current moved by step amperes.
 
-    charge and reference are q of the same transitions (same pattern and
-    phase) at two codes step amperes apart. The gain is the slope of a line
-    through the origin of their difference against step times UP width.
+    Every transition sits at the same phase, so UP lasts half a UI plus the
+    offset for each.
     """
-    theta, charge = slip.samples(theta, charge, minimum)
-    _, reference = slip.samples(theta, reference, minimum)
-    if not (math.isfinite(step) and step != 0):
-        raise TrimError(f"DAC step {step!r}")
-    moved = step * up_width(theta, wrap)
-    scale = float(np.sum(moved ** 2))
-    if scale == 0:
-        raise TrimError("no UP width to scale the DAC step by")
-    gain = float(np.sum(moved * (charge - reference)) / scale)
-    if not gain > 0:
-        raise TrimError(f"the DAC step moves q against its sign (gain {gain:.3g})")
-    return gain
-
-
-def paired(edges, reference, tolerance=2e-12):
-    """Indices of the edges that match one of reference within tolerance, and of their matches."""
-    edges = np.asarray(edges, dtype=float)
-    reference = np.asarray(reference, dtype=float)
-    if edges.ndim != 1 or reference.ndim != 1 or reference.size == 0:
-        raise TrimError("edges must be flat lists, the reference not empty")
-    if np.any(np.diff(reference) <= 0):
-        raise TrimError("reference edges must rise")
-    right = np.clip(np.searchsorted(reference, edges), 0, reference.size - 1)
-    left = np.clip(right - 1, 0, reference.size - 1)
-    nearest = np.where(np.abs(reference[left] - edges) < np.abs(reference[right] - edges), left, right)
-    match = np.abs(reference[nearest] - edges) <= tolerance
-    return np.nonzero(match)[0], nearest[match]
+    if not all(math.isfinite(x) for x in (offset, charge, step, gain)) or gain <= 0:
+        raise TrimError(f"offset {offset!r}, charge {charge!r}, step {step!r} and gain {gain!r}")
+    if not -0.5 < offset < 0.5:
+        raise TrimError(f"offset {offset!r} UI is not within half a UI of the eye centre")
+    return charge + gain * step * (0.5 + offset) * ui
 
 
 def dac_steps(up_currents, code=MIDDLE_CODE):
@@ -126,11 +103,16 @@ def centring_step(crossing, slope, ui=slip.UI):
     return 2 * slope * slip.static_offset(crossing) / ui
 
 
-def centred_current(theta, charge, wrap, idle, crossing, slope):
+def centred_current(theta, charge, wrap, idle, crossing, slope, step=0.0, gain=1.0):
     """Slip current of this part with its UP current set so that it locks centred.
 
-    charge is q as the slip gives it, and crossing and slope are those of q
-    at exactly one UI. The tester's target is this figure at tt.
+    charge is q as the slip gives it at one code. crossing and slope are
+    those of the mean charge per transition at exactly one UI for the code
+    step amperes of UP current away from it, and gain is the charge a DAC
+    step really moves (see code_charge). The tester's target is this figure
+    at tt.
     """
-    step = centring_step(crossing, slope)
-    return slip.slip_current(theta, code_charge(theta, charge, wrap, step), wrap, idle)
+    if not (math.isfinite(gain) and gain > 0):
+        raise TrimError(f"DAC gain {gain!r}")
+    moved = step + centring_step(crossing, slope) / gain
+    return slip.slip_current(theta, code_charge(theta, charge, wrap, moved, gain), wrap, idle)

@@ -22,94 +22,6 @@ def sawtooth(theta, zero, slope, wrap):
 
 
 # ----------------------------------------------------------------------------
-# Lock point from samples
-# ----------------------------------------------------------------------------
-
-@pytest.mark.parametrize("zero, wrap", [(0.5, 0.0), (0.52, 0.03), (0.47, 0.97), (0.6, 0.1)])
-def test_known_zero_and_slope(zero, wrap):
-    slope = 0.8 * ICP * UI
-    theta = np.mod(np.arange(120) * 0.0093 + 0.004, 1.0)
-    lock, fitted, found = lockpoint.lock_point(theta, sawtooth(theta, zero, slope, wrap))
-    assert lock == pytest.approx(zero - 0.5, abs=1e-9)
-    assert fitted == pytest.approx(slope, rel=1e-9)
-    assert min(abs(found - wrap), 1 - abs(found - wrap)) < 0.01
-
-
-def test_wrap_near_one_with_late_lock():
-    # wrap at 0.99 UI: samples just above it belong to the bottom of the ramp
-    theta = np.linspace(0.001, 0.999, 90)
-    charge = sawtooth(theta, 0.48, ICP * UI, 0.99)
-    assert charge[theta > 0.99].max() < 0
-    lock, _, wrap = lockpoint.lock_point(theta, charge)
-    assert lock == pytest.approx(-0.02, abs=1e-9)
-    assert wrap == pytest.approx(0.99, abs=0.01)
-
-
-def test_lock_follows_the_sign_of_the_offset():
-    theta = np.linspace(0.01, 0.99, 80)
-    early, _, _ = lockpoint.lock_point(theta, sawtooth(theta, 0.45, ICP * UI, 0.0))
-    late, _, _ = lockpoint.lock_point(theta, sawtooth(theta, 0.55, ICP * UI, 0.0))
-    assert early == pytest.approx(-0.05, abs=1e-9)
-    assert late == pytest.approx(0.05, abs=1e-9)
-
-
-@pytest.mark.parametrize("big, small", [(0.03, 0.8), (0.8, 0.03)])
-def test_wrap_is_the_larger_fall(big, small):
-    # a full-UI fall at big and a third of one at small
-    theta = np.linspace(0.005, 0.995, 100)
-    charge = sawtooth(theta, np.mod(big + 0.5, 1.0), ICP * UI, big)
-    charge = charge - ICP * UI / 3 * (np.mod(theta - small, 1.0) < np.mod(big - small, 1.0))
-    _, _, wrap = lockpoint.lock_point(theta, charge)
-    assert min(abs(wrap - big), 1 - abs(wrap - big)) < 0.01
-
-
-def test_lock_error_grows_with_the_scatter():
-    rng = np.random.default_rng(3)
-    theta = np.linspace(0.005, 0.995, 100)
-    clean = sawtooth(theta, 0.52, ICP * UI, 0.02)
-    errors = []
-    for scatter in (0.0, 0.02, 0.08):
-        charge = clean + scatter * ICP * UI * rng.standard_normal(theta.size)
-        lock, slope, wrap = lockpoint.lock_point(theta, charge)
-        errors.append(lockpoint.lock_error(theta, charge, lock, slope, wrap))
-    assert errors[0] < 1e-9
-    assert 0.001 < errors[1] < errors[2] < 0.05
-
-
-def test_order_of_samples_does_not_matter():
-    rng = np.random.default_rng(7)
-    theta = rng.uniform(0, 1, 100)
-    charge = sawtooth(theta, 0.53, ICP * UI, 0.02)
-    first = lockpoint.lock_point(theta, charge)
-    order = rng.permutation(theta.size)
-    second = lockpoint.lock_point(theta[order], charge[order])
-    assert first == pytest.approx(second, abs=1e-12)
-
-
-def test_slope_is_local_to_the_lock_point():
-    # steeper away from the lock point, as near the narrow pulses
-    theta = np.linspace(0.005, 0.995, 100)
-    charge = ICP * UI * (theta - 0.5) + 3 * ICP * UI * np.clip(np.abs(theta - 0.5) - 0.3, 0, None) * np.sign(theta - 0.5)
-    lock, slope, _ = lockpoint.lock_point(theta, charge)
-    assert lock == pytest.approx(0.0, abs=1e-9)
-    assert slope == pytest.approx(ICP * UI, rel=1e-6)
-
-
-@pytest.mark.parametrize("theta, charge", [
-    ([], []),
-    (np.linspace(0, 1, 5), np.linspace(-1, 1, 5) * 1e-15),
-    (np.linspace(0, 1, 50), np.linspace(-1, 1, 49) * 1e-15),
-    (np.linspace(0, 1, 50), np.r_[np.nan, np.linspace(-1, 1, 49)] * 1e-15),
-    (np.linspace(0, 1, 50), -np.ones(50) * 1e-15),
-    (np.linspace(0, 1, 50), np.linspace(1, -1, 50) * 1e-15),
-    ("garbled", "input"),
-])
-def test_garbled_or_missing_samples_fail(theta, charge):
-    with pytest.raises((lockpoint.LockPointError, ValueError)):
-        lockpoint.lock_point(theta, charge)
-
-
-# ----------------------------------------------------------------------------
 # Charge per transition from waves
 # ----------------------------------------------------------------------------
 
@@ -172,17 +84,6 @@ def test_unequal_currents_in_both_orders():
         found = lockpoint.transition_charges(time, data, clock, current, period, start=1e-9, pump=ICP)
         results.append(np.mean(found["charge"]))
     assert results[0] > results[1] + 0.1 * ICP * 0.3 * UI
-
-
-def test_lock_point_of_an_ideal_detector_at_the_eye_centre():
-    # a 1% fast clock over 1.25 slips; the DN correction puts the lock at 0
-    bits = prbs.prbs7(127)
-    time, data, clock, current, period, *_ = synthetic_run(bits, 0.93, lag=LEAD)
-    found = lockpoint.transition_charges(time, data, clock, current, period, start=1e-9, pump=ICP)
-    charge = found["charge"] + lockpoint.dn_correction(period)
-    lock, slope, _ = lockpoint.lock_point(found["theta"], charge)
-    assert lock == pytest.approx(0.0, abs=0.0005)
-    assert slope / (ICP * UI) == pytest.approx(1.0, abs=0.02)
 
 
 def test_dn_correction_known_answer():
@@ -322,3 +223,180 @@ def test_charges_with_timing_from_another_run():
     assert found["charge"] == pytest.approx(charges[index], abs=0.01 * ICP * UI)
     with pytest.raises(lockpoint.LockPointError):
         lockpoint.transition_charges(time, data, clock, current, period, start=1e-9, timing=(np.nan, LAG))
+
+
+# ----------------------------------------------------------------------------
+# Mean charge at exactly one UI
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("phase", [0.6, 0.4, 0.53])
+def test_period_charge_of_an_ideal_detector(phase):
+    bits = prbs.prbs7(16 + 127 + 3)
+    time, data, clock, current, *_ = synthetic_run(bits, phase, slip=False, lag=LEAD)
+    start = 2e-9 + 15.9 * UI
+    found = lockpoint.period_charge(time, data, clock, current, start, start + 127 * UI)
+    assert found["transitions"] == 64
+    assert found["offset_ui"] == pytest.approx(phase - 0.5, abs=0.002)
+    idle_share = 3e-9 * 127 * UI / 64
+    assert found["charge"] == pytest.approx(ICP * UI * (phase - 0.5) + idle_share, abs=0.005 * ICP * UI)
+
+
+def test_period_charge_follows_unequal_currents_in_both_orders():
+    bits = prbs.prbs7(16 + 127 + 3)
+    start = 2e-9 + 15.9 * UI
+    found = []
+    for up, dn in ((1.1 * ICP, ICP), (ICP, 1.1 * ICP)):
+        time, data, clock, current, *_ = synthetic_run(bits, 0.5, up=up, dn=dn, slip=False, lag=LEAD)
+        found.append(lockpoint.period_charge(time, data, clock, current, start, start + 127 * UI)["charge"])
+    assert found[0] == pytest.approx(0.05 * ICP * UI, abs=0.005 * ICP * UI)
+    assert found[1] == pytest.approx(-0.05 * ICP * UI, abs=0.005 * ICP * UI)
+
+
+def test_period_charge_without_transitions_fails():
+    bits = prbs.prbs7(16 + 127 + 3)
+    time, data, clock, current, *_ = synthetic_run(bits, 0.5, slip=False)
+    with pytest.raises(lockpoint.LockPointError):
+        lockpoint.period_charge(time, np.full(time.size, 0.3), clock, current, 3e-9, 50e-9)
+    with pytest.raises((lockpoint.LockPointError, waves.WaveError)):
+        lockpoint.period_charge(time, data, clock, current, 3e-9, time[-1] + 1e-9)
+
+
+@pytest.mark.parametrize("points", [[(-0.1, -2e-15), (0.1, 2e-15)], [(0.1, 2e-15), (-0.1, -2e-15)]])
+def test_secant_lock_known_answer_in_both_orders(points):
+    lock, slope = lockpoint.secant_lock(points)
+    assert lock == pytest.approx(0.0, abs=1e-9)
+    assert slope == pytest.approx(20e-15, rel=1e-9)
+
+
+def test_secant_lock_takes_the_nearest_runs_on_each_side():
+    lock, slope = lockpoint.secant_lock([(0.3, 9e-15), (0.0, -1e-15), (0.1, 3e-15), (-0.2, -5e-15)])
+    assert lock == pytest.approx(0.025, abs=1e-9)
+    assert slope == pytest.approx(40e-15, rel=1e-9)
+
+
+def test_secant_lock_across_a_kink():
+    # flat below -0.02 UI, steep above: the last two runs alone would give +0.003 UI
+    points = [(0.0063, 0.714e-15), (-0.0386, -0.361e-15), (-0.0234, -0.230e-15)]
+    lock, _ = lockpoint.secant_lock(points)
+    assert -0.0234 < lock < 0.0063
+    assert lock == pytest.approx(-0.0234 + 0.230 * 0.0297 / 0.944, abs=1e-6)
+
+
+def test_secant_lock_on_one_side_takes_the_smallest_charges():
+    lock, slope = lockpoint.secant_lock([(0.0, 4e-15), (0.05, 6e-15), (-0.05, 2e-15)])
+    assert lock == pytest.approx(-0.1, abs=1e-9)
+    assert slope == pytest.approx(40e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("points", [
+    [(0.0, 1e-15)],
+    [(0.0, -1e-15), (0.0, 1e-15)],
+    [(-0.1, 2e-15), (0.1, -2e-15)],
+    [(-0.1, float("nan")), (0.1, 2e-15)],
+])
+def test_secant_lock_garbled_points_fail(points):
+    with pytest.raises(lockpoint.LockPointError):
+        lockpoint.secant_lock(points)
+
+
+@pytest.mark.parametrize("length, position", [(32, 26), (40, 85), (64, 58)])
+def test_quiet_window_known_positions(length, position):
+    assert lockpoint.quiet_window(length) == position
+    bits = prbs.prbs7(3 * 127)
+    for end in (127 + position, 127 + position + length):
+        assert len(set(bits[end - 2:end + 2])) == 1
+
+
+@pytest.mark.parametrize("length", [0, 127, 200])
+def test_quiet_window_outside_one_period_fails(length):
+    with pytest.raises(lockpoint.LockPointError):
+        lockpoint.quiet_window(length)
+
+
+# ----------------------------------------------------------------------------
+# Clock source from the ring's own output
+# ----------------------------------------------------------------------------
+
+def ring_pair(period=UI, stop=20e-9, step=1e-12, offset=0.0):
+    """Ring-like pair whose difference rises through zero at whole periods where offset is 0."""
+    time = np.arange(0.0, stop, step)
+    x = 2 * np.pi * time / period
+    positive = 1.0 + 0.15 * np.sin(x) + 0.01 * np.sin(3 * x)
+    negative = 1.0 - offset - 0.15 * np.sin(x) - 0.01 * np.sin(3 * x) + 0.01 * np.sin(2 * x)
+    return time, positive, negative
+
+
+def source_values(text, side, time):
+    """Value of one side of clock_source's series sources at the given times."""
+    value = np.zeros_like(time)
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].startswith(f"vck{side}"):
+            continue
+        if words[3] == "dc":
+            value += float(words[4])
+        else:
+            _, amplitude, frequency, _, _, degrees = line[line.index("sin(") + 4:-1].split()
+            value += float(amplitude) * np.sin(2 * np.pi * float(frequency) * time + np.radians(float(degrees)))
+    return value
+
+
+def test_ring_shape_known_harmonics_on_each_side():
+    time, positive, negative = ring_pair()
+    shape = lockpoint.ring_shape(time, positive, negative, start=2e-9)
+    mean, terms = shape["p"]
+    assert mean == pytest.approx(1.0, abs=1e-4)
+    assert terms[0][0] == pytest.approx(0.15, abs=1e-3)
+    assert terms[0][1] == pytest.approx(-np.pi / 2, abs=0.01)
+    assert terms[2][0] == pytest.approx(0.01, abs=1e-3)
+    assert terms[1][0] < 1e-3
+    assert shape["n"][0] == pytest.approx(1.0, abs=1e-4)
+    assert shape["n"][1][0][1] == pytest.approx(np.pi / 2, abs=0.01)
+    assert shape["n"][1][1][0] == pytest.approx(0.01, abs=1e-3)
+
+
+@pytest.mark.parametrize("period", [UI, UI / 1.01])
+def test_clock_source_rises_where_the_placement_expects(period):
+    time, positive, negative = ring_pair(offset=0.02)
+    shape = lockpoint.ring_shape(time, positive, negative, start=2e-9)
+    text = lockpoint.clock_source(shape, period, 1.2)
+    grid = np.arange(0.0, 12 * period, 0.2e-12)
+    difference = source_values(text, "p", grid) - source_values(text, "n", grid)
+    rises = waves.crossings(grid, difference, 0.0, "rise", 0.05)
+    expected = lockpoint.clock_sources(period, 10e-9)
+    assert rises.size >= 10
+    assert rises[:10] == pytest.approx(expected[:10], abs=0.5e-12)
+    assert source_values(text, "n", grid).mean() == pytest.approx(0.98, abs=2e-3)
+
+
+def test_ring_shape_missing_or_garbled_fails():
+    time, positive, negative = ring_pair()
+    with pytest.raises(lockpoint.LockPointError):
+        lockpoint.ring_shape(time, positive, negative, start=19e-9)
+    bad = positive.copy()
+    bad[100] = np.nan
+    with pytest.raises(lockpoint.LockPointError):
+        lockpoint.ring_shape(time, bad, negative, start=2e-9)
+    with pytest.raises(lockpoint.LockPointError):
+        lockpoint.ring_shape(time, positive[:-1], negative, start=2e-9)
+
+
+def test_next_offset_stays_inside_the_middle_of_a_bracket():
+    points = [(-0.12, -5e-15), (0.0, 1.2e-15)]
+    assert lockpoint.next_offset(points, -0.023) == pytest.approx(-0.03)
+    assert lockpoint.next_offset(points, -0.06) == pytest.approx(-0.06)
+    assert lockpoint.next_offset(points[::-1], -0.11) == pytest.approx(-0.09)
+
+
+def test_next_offset_without_a_bracket_limits_the_step():
+    assert lockpoint.next_offset([(0.0, 1e-15), (-0.02, 0.5e-15)], -0.2, max_step=0.06) == pytest.approx(-0.08)
+    assert lockpoint.next_offset([(0.0, -1e-15)], 0.03, max_step=0.06) == pytest.approx(0.03)
+
+
+def test_next_offset_garbled_fails():
+    with pytest.raises(lockpoint.LockPointError):
+        lockpoint.next_offset([], 0.0)
+    with pytest.raises(lockpoint.LockPointError):
+        lockpoint.next_offset([(0.0, 1e-15)], float("nan"))
+    with pytest.raises(lockpoint.LockPointError):
+        lockpoint.next_offset([(0.1, -1e-15), (0.0, 1e-15)], 0.05)

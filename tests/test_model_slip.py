@@ -288,23 +288,6 @@ def test_zero_crossing_garbled_input_fails(theta, charge):
         slip.zero_crossing(theta, charge)
 
 
-def test_crossing_error_grows_with_the_scatter():
-    rng = np.random.default_rng(5)
-    theta = slip_phases(0.73, bits=50)
-    clean = sawtooth(theta, 0.52, 0.98)
-    errors = []
-    for scatter in (0.0, 0.02, 0.08):
-        charge = clean + scatter * SLOPE * rng.standard_normal(theta.size)
-        crossing, slope = slip.zero_crossing(theta, charge)
-        errors.append(slip.crossing_error(theta, charge, crossing, slope))
-    assert errors[0] < 1e-9
-    assert 0.002 < errors[1] < errors[2] < 0.1
-    with pytest.raises(slip.SlipError):
-        slip.crossing_error(theta, clean, 0.52, -SLOPE)
-    with pytest.raises(slip.SlipError):
-        slip.crossing_error(theta, clean, 0.1, SLOPE, half_width=0.01)
-
-
 @pytest.mark.parametrize("crossing, offset", [(0.5, 0.0), (0.53, 0.03), (0.47, -0.03), (0.98, 0.48), (0.02, -0.48)])
 def test_static_offset_sign(crossing, offset):
     assert slip.static_offset(crossing) == pytest.approx(offset, abs=1e-12)

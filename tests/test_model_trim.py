@@ -116,6 +116,21 @@ def test_centred_current_with_an_early_decision_point():
     assert trim.centred_current(theta, charge, 0.98, 0.0, 0.53, SLOPE) == pytest.approx(expected, rel=2e-3)
 
 
+def test_centred_current_from_another_code_with_a_gain():
+    # a part centred at the corner on a code 1 uA above the slip's needs that
+    # code's slip current, and a late one 0.03 UI needs a step that the gain divides
+    theta = slip_phases(0.2)
+    charge = sawtooth(theta, 0.5, 0.0)
+    kept = slip.slip_current(theta, trim.code_charge(theta, charge, 0.0, 1e-6, 1.2), 0.0)
+    assert trim.centred_current(theta, charge, 0.0, 0.0, 0.5, SLOPE, 1e-6, 1.2) == pytest.approx(kept, rel=1e-9)
+    moved = 1e-6 + 2 * SLOPE * 0.03 / UI / 1.2
+    late = slip.slip_current(theta, trim.code_charge(theta, charge, 0.0, moved, 1.2), 0.0)
+    assert trim.centred_current(theta, charge, 0.0, 0.0, 0.53, SLOPE, 1e-6, 1.2) == pytest.approx(late, rel=1e-9)
+    assert late > kept
+    with pytest.raises(trim.TrimError):
+        trim.centred_current(theta, charge, 0.0, 0.0, 0.53, SLOPE, 1e-6, 0.0)
+
+
 @pytest.mark.parametrize("lock", [0.035, -0.035])
 def test_kept_code_centres_the_part(lock):
     # the target of a centred nominal part picks the code nearest the centre
@@ -143,39 +158,21 @@ def test_centring_step_garbled_input_fails():
 # DAC gain from two codes on the same transitions
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("gain, step", [(1.7, 1.4e-6), (0.8, -0.6e-6)])
-def test_dac_gain_known_answer(gain, step):
-    theta = slip_phases(0.93, bits=30)
-    reference = sawtooth(theta, 0.52, 0.99)
-    charge = reference + gain * step * trim.up_width(theta, 0.99)
-    assert trim.dac_gain(theta, charge, reference, 0.99, step) == pytest.approx(gain, rel=1e-9)
-
-
 def test_dac_gain_scales_the_slip_current_per_code():
     theta = slip_phases(0.42)
     currents = trim.code_currents(theta, sawtooth(theta, 0.52, 0.0), 0.0, 0.0, linear_dac(), gain=1.7)
     assert currents[17] - currents[16] == pytest.approx(1.7 * 25.20e-9, rel=2e-3)
 
 
-def test_dac_gain_against_its_sign_fails():
-    theta = slip_phases(0.93, bits=30)
-    reference = sawtooth(theta, 0.52, 0.99)
-    charge = reference - 1e-6 * trim.up_width(theta, 0.99)
-    with pytest.raises(trim.TrimError):
-        trim.dac_gain(theta, charge, reference, 0.99, 1e-6)
-    with pytest.raises(trim.TrimError):
-        trim.dac_gain(theta, charge, reference, 0.99, 0.0)
-    with pytest.raises((trim.TrimError, slip.SlipError)):
-        trim.dac_gain(theta, charge[:-1], reference, 0.99, 1e-6)
+def test_locked_code_charge_known_answer_and_sign():
+    # 1 uA more UP for 0.6 UI at +0.1 UI, 1.05 times as effective
+    assert trim.locked_code_charge(0.1, 2e-15, 1e-6, 1.05) == pytest.approx(2e-15 + 1.05 * 1e-6 * 0.6 * 800e-12)
+    assert trim.locked_code_charge(-0.1, 2e-15, -1e-6) == pytest.approx(2e-15 - 1e-6 * 0.4 * 800e-12)
+    assert trim.locked_code_charge(0.1, 2e-15, 1e-6) > trim.locked_code_charge(-0.1, 2e-15, 1e-6)
 
 
-def test_paired_edges_known_answer():
-    reference = np.array([1.0, 2.0, 3.0, 4.0]) * 1e-9
-    edges = np.array([0.5e-9, 2.0e-9 + 1e-12, 3.0e-9 - 1.5e-12, 3.5e-9, 4.0e-9, 9e-9])
-    mine, theirs = trim.paired(edges, reference)
-    assert list(mine) == [1, 2, 4]
-    assert list(theirs) == [1, 2, 3]
+@pytest.mark.parametrize("args", [(0.6, 0.0, 1e-6, 1.0), (0.0, float("nan"), 1e-6, 1.0),
+                                  (0.0, 0.0, 1e-6, 0.0), (0.0, 0.0, float("inf"), 1.0)])
+def test_locked_code_charge_garbled_fails(args):
     with pytest.raises(trim.TrimError):
-        trim.paired(edges, [])
-    with pytest.raises(trim.TrimError):
-        trim.paired(edges, reference[::-1])
+        trim.locked_code_charge(*args)

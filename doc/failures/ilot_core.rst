@@ -94,3 +94,18 @@ one, by -0.013 UI at tt, -0.054 UI at ss_cold,
 carry 9 to 17 fF of wiring where the schematic estimates 1 to 3 fF, and its
 charge per transition then depends on the data pattern, so the loop's
 balance of UP and DN moves. This stays open with the drive.
+
+7 Loop bench over its CPU budget
+================================
+
+At a 5 ps maximum step the loop bench took 1576 to 1780 s of CPU a corner,
+against 900 s. A profile of an idle run showed three Newton iterations per
+time point at 2.8 ms each, almost all in the PSP103 transistors, and the
+step limit, not the truncation error, set the number of points: the 613 ns
+lock run had 124,866 points, and the truncation error alone allowed 20 ps.
+Looser tolerances did not lower the iterations per point. The idle runs and
+the lock run now take a 10 ps step. At tt the lock run gave -0.0343 UI
+against -0.0325 UI at 5 ps, zero bit errors and 7.834 mW in both. The ring
+runs about 0.2% slow at 10 ps, and the preset takes that up (0.5416 against
+0.5400 V). With five other runs on the machine the bench took 1177 s
+against 1899 s of CPU.

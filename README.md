@@ -160,13 +160,13 @@ Each row of the locked limits is measured by one bench. Benches hold the blocks 
 | `cfg_sim` | command, `benches/cfg_sim.py`, Icarus testbench against a reference model | `ilot_cfg`, RTL and gates | cfg_bench, cfg_reset |
 | `cfg_flow` | command, `benches/cfg_flow.py`, the kit's stock OpenROAD flow | `ilot_cfg` | cfg_route, cfg_setup_slack, cfg_hold_slack |
 
-The `loop` bench follows the tester. It searches the band at 27 C and 1.2 V with VCTRL forced to 0.55 V through 20 Ohm and keeps the code nearest 1.25 GHz. The frequency rises with the code, so a bisection finds that code in three or four ring runs. It then runs the whole core with idle data from an operating point in which VCTRL is preset on the filter, and brackets the preset until RCLK is within 0.25 MHz of 1.25 GHz. While the data is idle the pump is idle and VCTRL holds. A single data edge at the end of each idle run gives the input delay, so the PRBS7 data can start with its crossings at the retiming latch half a UI from the sampling edge. The locked run lasts 600 ns at a 5 ps maximum step. The retimed data is sampled between sampling edges and its last 127 bits are aligned to PRBS7 and counted. The static phase offset is the rising clock crossing at FF1 minus the midpoint of the data crossings around it. It is taken over eight 127-bit windows a quarter period apart, and the lock point is fitted from their offsets and net filter charges. Power is read from the core's own supply over the last window.
+The `loop` bench follows the tester. It searches the band at 27 C and 1.2 V with VCTRL forced to 0.55 V through 20 Ohm and keeps the code nearest 1.25 GHz. The frequency rises with the code, so a bisection finds that code in three or four ring runs. It then runs the whole core with idle data from an operating point in which VCTRL is preset on the filter, and brackets the preset until RCLK is within 0.25 MHz of 1.25 GHz. While the data is idle the pump is idle and VCTRL holds. A single data edge at the end of each idle run gives the input delay, so the PRBS7 data can start with its crossings at the retiming latch half a UI from the sampling edge. The locked run lasts 600 ns at a 10 ps maximum step, as do the idle runs. At tt a run at 5 ps gave an offset 0.0018 UI later (-0.0325 against -0.0343 UI), the same zero errors and power within 0.001 mW, at 1.6 times the CPU time. The retimed data is sampled between sampling edges and its last 127 bits are aligned to PRBS7 and counted. The static phase offset is the rising clock crossing at FF1 minus the midpoint of the data crossings around it. It is taken over eight 127-bit windows a quarter period apart, and the lock point is fitted from their offsets and net filter charges. Power is read from the core's own supply over the last window.
 
-The `loop` bench also runs the model's characterisation at its corner, code 16 and preset VCTRL before the lock run: the schematic detector drives the extracted pump with the clock 1% fast and VCTRL forced through 20 Ohm, and the zero crossing of q(theta), the net charge per data transition against phase, is the model's lock point. The data starts with its crossings at that phase, and `spo_gap_ui` is the distance between the locked offset and that lock point. The core carries 4 pF on VCTRL, the largest pin load.
+The `loop` bench also runs the model at its corner, code 16 and preset VCTRL before the lock run. The schematic detector drives the extracted pump with VCTRL forced through 20 Ohm, clocked at exactly 1.25 GHz by a source that replays the ring's own output pair, taken from the last idle run as the Fourier series of its mean period up to the fifth harmonic. Each run places the PRBS7 data at one phase and gives the mean net charge per data transition over 40 bits of the pattern whose ends lie inside runs of four equal bits, so that no pump pulse is cut in two. A secant on the phase, held inside the bracket once the charge changes sign, finds the zero, which is the model's lock point. The data of the lock run starts at that phase, and `spo_gap_ui` is the distance between the locked offset and the model's lock point. The core carries 4 pF on VCTRL, the largest pin load.
 
-The `trim` bench follows the tester at the corner's process, 27 C and 1.2 V with the same mismatch sample. It searches the band, finds the VCTRL that sets the ring 1% fast, and runs the detector into the pump at code 16 with the clock 1% fast. The wrap of q(theta) is bisected to 0.001 UI on short runs at exactly 1.25 GHz, and the tester's mean current of every code comes from q(theta), the DAC's current per code from operating points of the pump alone, and a short slip at a second code that scales it by the charge the drive really moves. The code nearest the target is kept. The bench then finds the ring's lock voltage at the corner's own supply and temperature and takes the lock point there from a 0.4 UI partial slip at the kept code. It prints `spo_trimmed_ui`, and `spo_untrimmed_ui` from the same samples with the DAC step undone.
+The `trim` bench follows the tester at the corner's process, 27 C and 1.2 V with the same mismatch sample. It searches the band, finds the VCTRL that sets the ring 1% fast, and runs the detector into the pump at code 16 with a clock that replays that ring's output, so the clock slips through every phase of the data. The wrap of q(theta), the net charge per transition against phase, is bisected to 0.001 UI on short runs at exactly 1.25 GHz, and the tester's mean current of every code comes from q(theta), the DAC's current per code from operating points of the pump alone, and a short slip at a second code that scales it by the charge the drive really moves. The code nearest the target is kept. The bench then finds the ring's lock voltage at the corner's own supply and temperature and takes the lock point of the kept code there from runs at exactly 1.25 GHz, as the `loop` bench does. It prints `spo_trimmed_ui`, and `spo_untrimmed_ui` from the same runs with the DAC step undone.
 
-The `jitter` bench takes Kvco from the ring at its lock voltage, Kpd from the slope of q(theta) at code 16, and R, C1 and C2 from an AC run of `ilot_lf` at the corner. It computes H = L / (1 + L) with L = Kpd Z(s) 2 pi Kvco / s at 0.5 and 4 pF on the pin, and prints the worse peaking and bandwidth of the two. Jitter generation is an estimate, because ngspice has no periodic noise analysis. The ring's phase noise comes from the delay stage's `.noise` through the random-walk relation of Hajimiri, Limotyrakis and Lee, "Jitter and Phase Noise in Ring Oscillators", section II, shaped by 1 - H, and the pump's noise from its own `.noise` is shaped by H. Both are integrated from 10 kHz to 100 MHz.
+The `jitter` bench takes Kvco from the ring at its lock voltage, Kpd from the slope of the mean charge per transition at the lock point at code 16 (runs at exactly 1.25 GHz, as in `loop`), and R, C1 and C2 from an AC run of `ilot_lf` at the corner. It computes H = L / (1 + L) with L = Kpd Z(s) 2 pi Kvco / s at 0.5 and 4 pF on the pin, and prints the worse peaking and bandwidth of the two. Jitter generation is an estimate, because ngspice has no periodic noise analysis. The ring's phase noise comes from the delay stage's `.noise` through the random-walk relation of Hajimiri, Limotyrakis and Lee, "Jitter and Phase Noise in Ring Oscillators", section II, shaped by 1 - H, and the pump's noise from its own `.noise` is shaped by H. Both are integrated from 10 kHz to 100 MHz.
 
 The `band` bench repeats the band search and then reads the ring at VCTRL 0.35 and 0.75 V at the row's supply and temperature with the code held. Its margin is the room left on the tighter side, in percent of 1.25 GHz.
 
