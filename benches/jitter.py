@@ -36,8 +36,11 @@ KVCO_STEP = 0.02
 KVCO_SPAN = 0.005
 
 # Kpd is the slope of the mean charge per transition at the lock point, from
-# runs at exactly one UI, so it needs the lock point only roughly
+# runs at exactly one UI. It needs the lock point only roughly, but the two
+# runs of the slope must be close, because the charge bends near the lock
+# point.
 LOCK_TOLERANCE = 0.01
+SLOPE_SPAN = 0.02
 
 # Stage noise is taken where the thermal floor is flat, below the stage's pole
 WHITE_BAND = (100e6, 1e9)
@@ -350,7 +353,7 @@ def main():
     # slope of the detector driving the pump
     shape = lockpoint.ring_shape(ring_wave["time"], ring_wave["v(vck_p)"], ring_wave["v(vck_n)"], tester.SETTLE)
     figures = lockpoint.locked_point(header, netlist, includes, folder, vdd, BAL_CODE, vctrl, "locked",
-                                     tolerance=LOCK_TOLERANCE, clock=shape)
+                                     tolerance=LOCK_TOLERANCE, span=SLOPE_SPAN, clock=shape)
     slope = figures["gain_ratio"] * stimulus.PUMP_CURRENT * UI
     kpd = transfer.detector_gain(slope, UI)
     cpu = spice.cpu_seconds() - cpu_start

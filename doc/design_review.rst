@@ -35,10 +35,15 @@ that covers it.
      - The detector is characterised at exactly 1.25 GHz with the data
        phase stepped, widths in absolute time from the data edge. The
        tester slip is 1% everywhere.
-     - ``pd_phase`` runs the detector at exactly 1.25 GHz. The model
-       takes q(theta) from the 1% slip and adds back the DN charge that
-       the faster clock removes, and its unit test with an ideal detector
-       gives 0 +- 0.0005 UI (``tests/test_model_slip.py``).
+     - ``pd_phase`` runs the detector at exactly 1.25 GHz. The model's
+       lock point comes from runs of the detector driving the pump at
+       exactly 1.25 GHz, clocked by the ring's own output, with every
+       transition at one phase (``doc/failures/trim.rst``, notes 6 and 7).
+       Its unit tests with an ideal detector give the offset within
+       0.002 UI and the charge within 0.5% of a UI of pump charge
+       (``tests/test_lockpoint.py``). The trim's slip current still adds
+       back the DN charge that the faster clock removes
+       (``tests/test_model_slip.py``).
    * - R2
      - A 100-bit PRBS7 slip cannot locate the wrap, so the slip mean errs
        by up to 0.039 UI.

@@ -434,6 +434,19 @@ def period_charge(time, data, clock, current, start, stop, ui=UI, hysteresis=sti
     return {"offset_ui": centre, "charge": charge / transitions, "transitions": transitions}
 
 
+def secant_pair(points):
+    """The two (offset, charge) points that secant_lock interpolates between."""
+    if len(points) < 2:
+        raise LockPointError("two runs are needed for a lock point")
+    if not all(math.isfinite(v) for point in points for v in point):
+        raise LockPointError("a run's offset or charge is not finite")
+    below = [point for point in points if point[1] < 0]
+    above = [point for point in points if point[1] >= 0]
+    if below and above:
+        return max(below), min(above)
+    return tuple(sorted(points, key=lambda point: abs(point[1]))[:2])
+
+
 def secant_lock(points):
     """Zero of the mean charge by linear interpolation between two of the (offset, charge) points.
 
@@ -442,17 +455,7 @@ def secant_lock(points):
     outside; otherwise it is the two with the smallest charge. Returns
     (lock, slope) with the slope in coulombs per UI.
     """
-    if len(points) < 2:
-        raise LockPointError("two runs are needed for a lock point")
-    if not all(math.isfinite(v) for point in points for v in point):
-        raise LockPointError("a run's offset or charge is not finite")
-    below = [point for point in points if point[1] < 0]
-    above = [point for point in points if point[1] >= 0]
-    if below and above:
-        pair = (max(below), min(above))
-    else:
-        pair = sorted(points, key=lambda point: abs(point[1]))[:2]
-    (x0, q0), (x1, q1) = pair
+    (x0, q0), (x1, q1) = secant_pair(points)
     if abs(x1 - x0) < 1e-4:
         raise LockPointError(f"two runs at the same offset ({x0:.5f} and {x1:.5f} UI)")
     slope = (q1 - q0) / (x1 - x0)
@@ -485,12 +488,15 @@ def next_offset(points, estimate, max_step=LOCKED_MAX_STEP):
 
 def locked_point(header, netlist, includes, folder, vdd, bal_code, vctrl, name, guess=0.0,
                  delays=NOMINAL_DELAYS, max_step=LOCKED_STEP, runs=LOCKED_RUNS, tolerance=LOCKED_TOLERANCE,
-                 window=LOCKED_WINDOW, clock=None):
+                 window=LOCKED_WINDOW, clock=None, span=None):
     """Lock point and slope of the mean charge per transition, by a secant on offset.
 
     The first step assumes FIRST_SLOPE times the nominal slope. The search
-    stops once the estimate lies within tolerance UI of a run, or after
-    runs runs.
+    stops once the estimate lies within tolerance UI of a run and, where
+    span is given, the two runs of the secant lie within span UI of each
+    other, so that the slope is the one at the lock point; or after runs
+    runs. A pair too far apart gets a run span / 2 beyond the estimate, on
+    the other side from the nearest run.
     """
     if runs < 2:
         raise LockPointError("a secant needs two runs or more")
@@ -508,9 +514,14 @@ def locked_point(header, netlist, includes, folder, vdd, bal_code, vctrl, name, 
             target = run["offset_ui"] + float(np.clip(step, -LOCKED_MAX_STEP, LOCKED_MAX_STEP))
             continue
         lock, slope = secant_lock(points)
-        if min(abs(lock - x) for x, _ in points) < tolerance:
+        nearest = min((x for x, _ in points), key=lambda x: abs(x - lock))
+        (first, _), (second, _) = secant_pair(points)
+        if abs(lock - nearest) >= tolerance:
+            target = next_offset(points, lock)
+        elif span is not None and abs(second - first) > span:
+            target = lock - span / 2 if nearest >= lock else lock + span / 2
+        else:
             break
-        target = next_offset(points, lock)
     return {
         "lock_ui": lock,
         "gain_ratio": slope / (PUMP_CURRENT * UI),

@@ -400,3 +400,11 @@ def test_next_offset_garbled_fails():
         lockpoint.next_offset([(0.0, 1e-15)], float("nan"))
     with pytest.raises(lockpoint.LockPointError):
         lockpoint.next_offset([(0.1, -1e-15), (0.0, 1e-15)], 0.05)
+
+
+def test_secant_pair_in_both_orders():
+    points = [(0.0, 1e-15), (-0.05, -2e-15), (0.03, 2e-15), (-0.1, -4e-15)]
+    assert lockpoint.secant_pair(points) == ((-0.05, -2e-15), (0.0, 1e-15))
+    assert lockpoint.secant_pair(points[::-1]) == ((-0.05, -2e-15), (0.0, 1e-15))
+    with pytest.raises(lockpoint.LockPointError):
+        lockpoint.secant_pair(points[:1])

@@ -65,3 +65,64 @@ bench derives from the same samples, with the DAC step undone, fell
 Neither is mended. The search needs more decision runs where a kind's
 bracket has not closed, and the partial slip must reach far enough to hold
 both lock points.
+
+6 Slip samples put the lock point 0.08 UI from the loop
+=======================================================
+
+The model first took the lock point from one slip with the clock 1% fast:
+a line through q(theta) within 0.2 UI of its zero crossing, each sample the
+charge of one transition. The drawn pump's charge per transition depends on
+the bits before it, and a slip gives each phase with one pattern only, so in
+the CI run of the previous design the line's zero crossing lay 0.080 UI from
+the locked transistors at tt (+0.040 against -0.040 UI) and 0.0125 UI at
+ff_cold. The lock point now comes from runs at exactly 1.25 GHz, in which
+every transition sits at one phase as in the locked loop. Each run gives
+the mean charge per transition over 40 bits of PRBS7 whose ends lie inside
+runs of four equal bits, so that no pulse is cut in two, and a secant on
+the phase finds the zero. In three whole-period runs at tt the 40-bit mean
+lay within 0.016 fC of the whole period's, about 0.002 UI at the slope there,
+while 64-bit stretches cut anywhere scattered by 0.09 fC. With this the
+``loop`` bench at a 10 ps step gave gaps of 0.0034 UI (tt) and 0.0047 UI
+(ff_cold), but still 0.0079 UI at ss_cold and 0.0156 UI at ss_hot.
+
+7 The model's clock was sharper than the ring's
+===============================================
+
+The model's clock was a 0.3 V trapezoid with 80 ps edges through 400 Ohm.
+At the latch its swing was 6 to 17% larger and its slew 5 to 18% faster
+than the ring's in the locked loop, most at ss_hot (0.421 against 0.360 V,
+3.13 against 2.65 V/ns). The decks now replay the ring's own output pair at
+the same corner and VCTRL, from the loop's last idle run, the trim's ring
+runs and the jitter bench's ring run, as the Fourier series of its mean
+period up to the fifth harmonic, through 10 Ohm. The gaps of the ``loop``
+bench then fell to 0.0040 UI (tt), 0.0001 UI (ss_cold), 0.0065 UI (ss_hot)
+and 0.0032 UI (ff_cold), against 0.01 UI, in runs outside CI.
+
+8 The second-code slip gave no steady DAC scale
+===============================================
+
+With the ring's clock the short slip at a second code, which scaled the
+DAC's current per code by the charge the drive really moves, gave 0.50 and
+3.22 on the nominal part at tt (probe codes 31 and 12) and 1.07 at ff_cold,
+against 1.055 with the old clock. It pairs single transitions of two slips,
+and their charges move with the pattern by more than one code's step. The
+scale is no longer taken, so a code moves the slip current by the DAC's
+static step times the UP width, and the target was set again at tt (note
+9). Runs at exactly one UI move the mean charge at the lock point by
+0.061 fC a code at tt, 1.6 times that product, so the model's slip current
+per code may be low by as much. A whole slip at a second code would settle
+it at about 90 s of CPU, which the bench's budget does not hold.
+
+9 Trimmed offset with the lock point at one UI
+==============================================
+
+The target is -1616 nA, the slip current of code 12, which centres the
+nominal part at tt in the runs at one UI. Outside CI the trim then gave
++0.0028 UI at tt (code 12), +0.0136 UI at ss_cold (code 0), +0.0259 UI at
+ss_hot (code 0) and -0.0549 UI at ff_cold (code 9), against +-0.03 UI. The
+slow corners sit at the lowest code, and ff_cold moves -0.06 UI from its
+trim condition to its corner at any code, as the lock point of the
+detector driving the pump does at code 16 (``lock_point_corners``). The
+untrimmed offset that the bench prints is derived from the kept code's
+runs with the DAC step undone at the static scale, so it is short of the
+code-16 lock point by the ratio of note 8 (-0.018 against -0.031 UI at tt).
