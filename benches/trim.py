@@ -34,7 +34,7 @@ FULL_BITS = 100
 # 0.75 ns, so each slip goes on 4 UI after its last bit to keep the last
 # transitions.
 TAIL = 4
-LOCK_RUNS = 3
+LOCK_RUNS = 4
 LOCK_TOLERANCE = 0.005
 
 

@@ -486,6 +486,20 @@ def next_offset(points, estimate, max_step=LOCKED_MAX_STEP):
     return float(nearest + np.clip(estimate - nearest, -max_step, max_step))
 
 
+def past_a_bump(points, max_step=LOCKED_MAX_STEP):
+    """Offset of the next run where the charge fell as the offset rose, with no zero between.
+
+    The run of smallest charge is stepped on by max_step, down from it while
+    the charge is positive and up while it is negative.
+    """
+    if not points or not all(math.isfinite(v) for point in points for v in point):
+        raise LockPointError("the next run needs earlier runs with finite offsets and charges")
+    if any(q < 0 for _, q in points) and any(q >= 0 for _, q in points):
+        raise LockPointError("the charge changes sign between the runs but falls with the offset")
+    offset, charge = min(points, key=lambda point: abs(point[1]))
+    return offset - math.copysign(max_step, charge)
+
+
 def locked_point(header, netlist, includes, folder, vdd, bal_code, vctrl, name, guess=0.0,
                  delays=NOMINAL_DELAYS, max_step=LOCKED_STEP, runs=LOCKED_RUNS, tolerance=LOCKED_TOLERANCE,
                  window=LOCKED_WINDOW, clock=None, span=None):
@@ -513,7 +527,11 @@ def locked_point(header, netlist, includes, folder, vdd, bal_code, vctrl, name, 
             step = -run["charge"] / (FIRST_SLOPE * PUMP_CURRENT * UI)
             target = run["offset_ui"] + float(np.clip(step, -LOCKED_MAX_STEP, LOCKED_MAX_STEP))
             continue
-        lock, slope = secant_lock(points)
+        try:
+            lock, slope = secant_lock(points)
+        except LockPointError:
+            target = past_a_bump(points)
+            continue
         nearest = min((x for x, _ in points), key=lambda x: abs(x - lock))
         (first, _), (second, _) = secant_pair(points)
         if abs(lock - nearest) >= tolerance:
@@ -522,6 +540,10 @@ def locked_point(header, netlist, includes, folder, vdd, bal_code, vctrl, name, 
             target = lock - span / 2 if nearest >= lock else lock + span / 2
         else:
             break
+    try:
+        lock, slope = secant_lock(points)
+    except LockPointError as error:
+        raise LockPointError(f"{name}: no lock point after {len(points)} runs: {error}") from None
     return {
         "lock_ui": lock,
         "gain_ratio": slope / (PUMP_CURRENT * UI),

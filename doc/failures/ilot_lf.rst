@@ -35,3 +35,24 @@ printing the raised peaking, so the planted fault would have been caught as a
 crash. The fit is now taken up to 100 MHz, where the parasitics that the fit
 leaves out do not yet matter, and the faulted filter fits within tolerance
 and gives 2.18 dB of peaking at tt.
+
+3 Detector slope taken across 0.4 UI of a slip
+==============================================
+
+Note 1 sized the filter for the detector slope that the model then gave:
+the line through q(theta) of one slip, 0.2 UI either side of its zero
+crossing, at 1.6 to 2.3 times the nominal 20 uA per UI. The model now takes
+Kpd from runs at exactly one UI round the lock point (``trim.rst``, notes 6
+and 7), and the mean charge per transition there bends: at tt it rises at
+only 0.46 times the nominal slope over the 0.04 UI round the lock point,
+while ss_cold, ss_hot and ff_cold give 2.2, 1.5 and 2.4 times. With the
+filter of note 1 the model then gives 1.92 dB and 1.75 MHz at tt, against
+1 dB and 4 MHz, and meets both rows at the other corners (0.40 to 0.68 dB,
+4.7 to 11.0 MHz), in runs outside CI. Kpd times Kvco spreads by about seven
+times over the corners, while the bandwidth window is three times wide. A
+grid search with the model's transfer functions (R 1 to 6 kOhm, C1 100 to
+350 pF, C2 0.5 to 3 pF, run outside the repository) found no filter that
+holds both rows at all four corners with these slopes: its best, 1.7 kOhm,
+280 pF and 1.5 pF, still gives 2.4 MHz at tt and 17 MHz at ss_cold. The filter stays as in
+note 1. The fix belongs to the pump's charge against phase near the lock
+point (``pump_drive`` and ``ilot_cp_drawn_drive`` in the pending list).
