@@ -137,10 +137,10 @@ mean current into VCTRL is read for each code over at least 20 us, and the
 code whose current is nearest the target is kept. Over a slip the UP width
 is a sawtooth that wraps at the retiming latch's decision point, so the
 mean current measures how far the lock point lies from the middle between
-two decision points. The target is -697.5 nA, the slip current of a part that
-locks at the eye centre in the model at tt. It is not zero, because the
-charge per transition of the drawn pump lies well below a straight ramp
-over the first half of the UI after the wrap.
+two decision points. The target is -1616 nA, the slip current of code 12,
+which centres the nominal part at tt in the model. It is far from zero,
+because the charge per transition of the drawn pump lies well below a
+straight ramp over the first half of the UI after the wrap.
 
 The table gives the trim figures that a test program needs.
 
@@ -152,11 +152,11 @@ The table gives the trim figures that a test program needs.
      - Value
      - Source
    * - Slip current target
-     - -697.5 nA
+     - -1616 nA
      - model at tt, ``make trim CORNER=tt``
    * - Slip current per balance code
-     - about 25 nA
-     - model at tt
+     - about 24 nA
+     - model at tt, from the DAC's static step
    * - Balance DAC step
      - 0.5% of 20 uA, code 16 nominal
      - design
@@ -287,19 +287,25 @@ come from the loop model fed by the same simulations at the same corner.
 
 The static phase offset is the rising clock crossing at the retiming latch
 less the midpoint of the data crossings around it, in UI, positive when the
-clock samples late. The model finds it as the zero crossing of q(theta), the
-net charge into VCTRL per data transition against the clock's delay after
-the data crossing. q(theta) is taken from the schematic detector driving
-the extracted pump with VCTRL forced through 20 Ohm and the clock 1% fast,
-so that one run gives every phase, and the DN charge that the faster clock
-removes is added back.
+clock samples late. The model finds it where the mean net charge into VCTRL
+per data transition is zero, with the schematic detector driving the
+extracted pump, VCTRL forced through 20 Ohm and the clock at exactly
+1.25 GHz. The clock replays the ring's own output at the same corner and
+VCTRL. In each run every transition sits at one phase, as in the locked
+loop, and the mean is taken over 40 bits of PRBS7 whose ends lie inside
+runs of four equal bits, so that no pump pulse is cut in two. A secant on
+the phase finds the zero in two to four runs.
 
-The figure shows q(theta) at code 16 at each corner's trim condition (its
-process, 27 C and 1.2 V), from the run without mismatch at each corner of
-``make trim-sweep``. ss_cold and ss_hot
-share their trim condition and lie on one curve. The steps along the ramp
-come from the pump's drive, whose charge per transition depends on the bits
-before it.
+The tester's reading is different. Its clock is 1% fast, so one slip of
+100 bits gives q(theta), the charge of each transition against its phase,
+once at every phase, and the mean current over the slip follows from q and
+the wrap at the latch's decision point. The figure shows q(theta) at code
+16 at each corner's trim condition (its process, 27 C and 1.2 V), from the
+run without mismatch at each corner of ``make trim-sweep``. ss_cold and
+ss_hot share their trim condition and lie on one curve. The scatter along
+the ramp comes from the pump's drive, whose charge per transition depends
+on the bits before it. For that reason a single slip does not give the
+lock point, and the runs at one UI are used for it.
 
 .. image:: q_theta.png
 
@@ -485,14 +491,20 @@ charge that the locked loop's own phases see.
 
 The loop is second order with a zero at 1/(2 pi R C1) and a ripple pole from
 C2 and the pin load. Its gain is set by Kpd, the slope of the mean pump
-current against phase at the lock point, and Kvco at the lock voltage. With
-the drawn pump's drive the detector's slope is 1.6 to 2.3 times the nominal
-20 uA per UI, so the filter is sized for that measured gain (1.1 kOhm,
-280 pF, 1 pF) rather than for the nominal one.
+current against phase at the lock point, and Kvco at the lock voltage. The
+filter (1.1 kOhm, 280 pF, 1 pF) was sized for a detector slope of 1.6 to
+2.3 times the nominal 20 uA per UI, taken from a line through a slip's
+q(theta). Taken at the lock point from runs at exactly one UI, the slope
+of the drawn pump is only about half the nominal one at tt, where the
+mean charge bends near the lock point, and 1.5 to 2.4 times nominal at the
+other corners. No filter holds both jitter-transfer rows across that
+spread, so tt misses them and the rows jtran_peaking and jtran_bandwidth
+stand open with the pump's drive.
 
 The table gives the model's figures at each corner from the ``jitter`` bench
 of the CI run. Kpd comes from the schematic detector driving the extracted
-pump at code 16, Kvco from the schematic ring, and R, C1 and C2 from an AC
+pump at code 16, as the slope between two runs at one UI within 0.02 UI of
+the lock point, Kvco from the schematic ring, and R, C1 and C2 from an AC
 run of ``ilot_lf`` at the corner. Peaking and bandwidth are the worse of the
 two pin loads, 0.5 and 4 pF, against the limits (at most 1 dB, 4 to
 12 MHz). Jitter generation is an estimate from ``.noise``, because ngspice

@@ -86,14 +86,18 @@ that covers it.
      - can block jtran rows
      - Loop re-centred on 2.2 kOhm, 150 pF, 3 pF and 1.6 GHz/V, with a
        window for each corner. The detector driving the drawn pump then
-       measured 1.6 to 2.3 times the nominal slope, which put the
-       bandwidth at 17.6 MHz and the peaking at 2.09 dB at tt, so the
-       filter was moved to 1.1 kOhm, 280 pF and 1 pF.
+       measured 1.6 to 2.3 times the nominal slope on a line through a
+       slip's q(theta), which put the bandwidth at 17.6 MHz and the
+       peaking at 2.09 dB at tt, so the filter was moved to 1.1 kOhm,
+       280 pF and 1 pF. The slope at the lock point itself, from runs at
+       one UI, is 0.46 times nominal at tt and 1.5 to 2.4 times at the
+       other corners, which no filter covers.
      - ``make jitter`` at each corner (model, extracted pump) prints Icp,
-       Kpd, Kvco, R, C1 and C2. With the new filter the peaking is 0.43 to
-       0.81 dB and the bandwidth 5.9 to 10.1 MHz over the corners and pin
-       loads. A first retune to 1.3 kOhm, 200 pF and 1 pF gave
-       12.4 MHz at ss_cold and was not kept.
+       Kpd, Kvco, R, C1 and C2. With the slip's slope the peaking was 0.43
+       to 0.81 dB and the bandwidth 5.9 to 10.1 MHz. With the slope at the
+       lock point tt gives 1.92 dB and 1.75 MHz, and the other corners
+       meet both rows (pending ``jtran_peaking`` and
+       ``jtran_bandwidth``, ``doc/failures/ilot_lf.rst``, note 3).
    * - R6
      - The VCO stage stack does not fit at ss and 1.08 V with short
        channels.
@@ -189,25 +193,27 @@ that covers it.
    * - R15
      - A trim bench of 11 PRBS7 periods takes 15 CPU minutes a run.
      - blocks the 30-minute CI aim
-     - ``lock_point`` takes q(theta) from one run of 1.25 slips with the
-       clock 1% fast, at the corner and at its trim condition.
-     - ``make lock-point`` on the extracted pump: 147 CPU s at tt (one
-       condition) and 346 to 384 CPU s at the other corners (two
-       conditions). ``trim`` adds a wrap bisection, a short slip at a
-       second code and a 0.4 UI partial slip at the corner: 266 to 321 CPU
-       s a run outside CI.
+     - The tester's slip is one run of 100 bits with the clock 1% fast.
+       The lock point comes from two to four runs of 59 bits at exactly
+       one UI, a 40-bit window with quiet ends after a 16-bit lead-in.
+     - ``make lock-point`` on the extracted pump (runs at one UI at the
+       corner and at its trim condition): 175 CPU s at tt and 413 to
+       491 CPU s at the other corners. ``trim`` adds the slip, a wrap
+       bisection and the DAC's operating points: 312 to 366 CPU s a run
+       outside CI with four runs on the machine, over its 300 s.
    * - R16
      - A slope tolerance of 0.85 to 1.15 breaks the jitter windows.
      - can block jtran rows
      - Slope of the detector driving the pump held to 0.9 to 1.1.
-     - ``make lock-point`` at code 16 on the extracted pump: gain_ratio
-       2.26 (tt), 1.99 (ss_cold), 1.76 (ss_hot), 1.76 (ff_cold), and 1.24
-       and 0.88 at the ss and ff trim conditions. Missed with the pump
-       drive of R13, whose charge per transition depends on the pattern.
-       On the schematic pump with the drive's second sizing the same
-       bench gave 1.27, 0.89, 1.02 and 1.08. ``jitter`` prints Kpd and
-       Kvco at every corner; the filter was re-centred on the measured
-       slope of 1.56 to 2.31 (see R5), and both jitter rows are met.
+     - ``make lock-point`` at code 16 on the extracted pump, slope at the
+       lock point from runs at one UI: gain_ratio 0.49 (tt), 2.18
+       (ss_cold), 1.08 (ss_hot) and 2.46 (ff_cold). Missed with the pump
+       drive of R13, whose mean charge per transition bends near the lock
+       point. ``jitter`` prints Kpd and Kvco at every corner. The filter
+       had been re-centred on the slope of a line through a slip's
+       q(theta), 1.56 to 2.31 times nominal (see R5); with the slope at
+       the lock point tt misses both jitter rows and no filter holds
+       them at all four corners (``doc/failures/ilot_lf.rst``, note 3).
    * - R17
      - A drive that passes nothing narrower than 80 ps lowers the slip
        mean by 0.0025 to 0.005 UI.

@@ -489,15 +489,16 @@ def next_offset(points, estimate, max_step=LOCKED_MAX_STEP):
 def past_a_bump(points, max_step=LOCKED_MAX_STEP):
     """Offset of the next run where the charge fell as the offset rose, with no zero between.
 
-    The run of smallest charge is stepped on by max_step, down from it while
-    the charge is positive and up while it is negative.
+    The zero lies beyond the runs: max_step below the lowest offset while
+    the charge is positive, and above the highest while it is negative.
     """
     if not points or not all(math.isfinite(v) for point in points for v in point):
         raise LockPointError("the next run needs earlier runs with finite offsets and charges")
     if any(q < 0 for _, q in points) and any(q >= 0 for _, q in points):
         raise LockPointError("the charge changes sign between the runs but falls with the offset")
-    offset, charge = min(points, key=lambda point: abs(point[1]))
-    return offset - math.copysign(max_step, charge)
+    if points[0][1] >= 0:
+        return min(x for x, _ in points) - max_step
+    return max(x for x, _ in points) + max_step
 
 
 def locked_point(header, netlist, includes, folder, vdd, bal_code, vctrl, name, guess=0.0,

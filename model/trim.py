@@ -10,14 +10,14 @@ from . import slip
 MIDDLE_CODE = 16
 CODES = 32
 
-# Slip current, in nA, of a part whose lock point sits at the eye centre,
-# read at the trim condition: the centred_na figure of "make trim
-# CORNER=tt" on the extracted pump without mismatch. There the decision
-# point sits at the clock crossing (wrap 0.9998 UI), and a straight ramp
-# would give about +120 nA from the idle current and the DN pulses that the
-# 1% fast clock shortens. The pump's charge per transition lies well below
-# that ramp over the first half of the UI after the wrap, which takes the
-# figure to -698 nA.
+# Slip current, in nA, of the code that centres the nominal part at tt,
+# read at the trim condition from "make trim CORNER=tt" on the extracted
+# pump: code 12 puts the lock point of the runs at one UI at +0.003 UI,
+# and its slip current is -1619 nA, with -1595 nA at code 13. A straight
+# ramp of q(theta) would give about +120 nA from the idle current and the
+# DN pulses that the 1% fast clock shortens. The pump's charge per
+# transition lies well below that ramp over the first half of the UI after
+# the wrap, which takes the figure far below zero.
 TARGET_NA = -1616.0
 
 

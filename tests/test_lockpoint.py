@@ -411,8 +411,9 @@ def test_secant_pair_in_both_orders():
 
 
 def test_past_a_bump_steps_towards_the_sign_change():
-    assert lockpoint.past_a_bump([(0.0008, 1.259e-15), (-0.0596, 1.383e-15)], 0.06) == pytest.approx(-0.0592)
-    assert lockpoint.past_a_bump([(0.0, -1.2e-15), (0.05, -1.4e-15)], 0.06) == pytest.approx(0.06)
+    assert lockpoint.past_a_bump([(0.0008, 1.259e-15), (-0.0596, 1.383e-15)], 0.06) == pytest.approx(-0.1196)
+    assert lockpoint.past_a_bump([(-0.0596, 1.383e-15), (0.0008, 1.259e-15)], 0.06) == pytest.approx(-0.1196)
+    assert lockpoint.past_a_bump([(0.0, -1.2e-15), (0.05, -1.4e-15)], 0.06) == pytest.approx(0.11)
     with pytest.raises(lockpoint.LockPointError):
         lockpoint.past_a_bump([(0.0, 1e-15), (0.05, -1e-15)])
     with pytest.raises(lockpoint.LockPointError):

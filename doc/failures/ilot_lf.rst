@@ -44,15 +44,15 @@ the line through q(theta) of one slip, 0.2 UI either side of its zero
 crossing, at 1.6 to 2.3 times the nominal 20 uA per UI. The model now takes
 Kpd from runs at exactly one UI round the lock point (``trim.rst``, notes 6
 and 7), and the mean charge per transition there bends: at tt it rises at
-only 0.46 times the nominal slope over the 0.04 UI round the lock point,
-while ss_cold, ss_hot and ff_cold give 2.2, 1.5 and 2.4 times. With the
-filter of note 1 the model then gives 1.92 dB and 1.75 MHz at tt, against
-1 dB and 4 MHz, and meets both rows at the other corners (0.40 to 0.68 dB,
-4.7 to 11.0 MHz), in runs outside CI. Kpd times Kvco spreads by about seven
-times over the corners, while the bandwidth window is three times wide. A
-grid search with the model's transfer functions (R 1 to 6 kOhm, C1 100 to
-350 pF, C2 0.5 to 3 pF, run outside the repository) found no filter that
-holds both rows at all four corners with these slopes: its best, 1.7 kOhm,
-280 pF and 1.5 pF, still gives 2.4 MHz at tt and 17 MHz at ss_cold. The filter stays as in
+only 0.49 times the nominal slope round the lock point, while ss_cold,
+ss_hot and ff_cold give 1.33, 1.53 and 2.37 times. With the filter of note
+1 the CI run of the model then gave 1.82 dB and 1.85 MHz at tt, against
+1 dB and 4 MHz, and met both rows at the other corners (0.58 to 0.68 dB,
+4.7 to 10.1 MHz). Kpd times Kvco spreads by about six times over the
+corners, while the bandwidth window is three times wide. A grid search with
+the model's transfer functions (R 1 to 6 kOhm, C1 100 to 350 pF, C2 0.5 to
+3 pF, run outside the repository) found no filter that holds both rows at
+all four corners with these slopes: its best, 1.7 kOhm, 280 pF and 3 pF,
+still gives 2.7 MHz at tt and 16 MHz at ff_cold. The filter stays as in
 note 1. The fix belongs to the pump's charge against phase near the lock
 point (``pump_drive`` and ``ilot_cp_drawn_drive`` in the pending list).

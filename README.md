@@ -133,14 +133,14 @@ The bias copies are measured by `make bias` into the real detector, pump and rin
 
 The detector's own lock point is measured by `make detector-drift` against its trim condition (the corner's process at 27 C and 1.2 V) on the schematic. It moves by -0.0020 UI at ss_cold, +0.0093 UI at ss_hot and -0.0097 UI at ff_cold, against 0.005 UI (`doc/failures/ilot_pd.rst`, notes 4 to 6).
 
-`make lock-point` runs the detector into the pump at code 16 with the clock 1% fast. The table gives its figures on the extracted pump. With the present drive its charge per transition depends on the data pattern, so a single slip samples q(theta) with a scatter that the printed fit error shows, and the lock point disagrees with the locked loop by far more than 0.01 UI.
+`make lock-point` runs the detector into the pump at code 16 at exactly 1.25 GHz, clocked by the ring's own output, at the corner's trim condition and at the corner, and finds each lock point as the `loop` bench's model does. The table gives its figures on the extracted pump, from runs outside CI, with the loop's locked offset of the CI run beside them. The architecture budgets 0.012 UI for the drift and 0.9 to 1.1 for the slope.
 
-| Corner | lock_ui, fit error | gain_ratio | lock_trim_ui | gain_ratio_trim | drift_ui | Loop offset, extracted | CPU time |
+| Corner | lock_ui | gain_ratio | lock_trim_ui | gain_ratio_trim | drift_ui | Loop offset, extracted | CPU time |
 |---|---|---|---|---|---|---|---|
-| tt | +0.042, 0.014 | 2.26 | (the corner is its trim condition) | | 0 | -0.035 | 147 s |
-| ss_cold | +0.032, 0.019 | 1.99 | +0.088 | 1.24 | -0.056 | -0.011 | 364 s |
-| ss_hot | +0.045, 0.024 | 1.76 | +0.088 | 1.24 | -0.044 | -0.002 | 384 s |
-| ff_cold | -0.051, 0.007 | 1.76 | +0.058 | 0.88 | -0.109 | -0.060 | 346 s |
+| tt | -0.031 | 0.49 | (the corner is its trim condition) | | 0 | LOOPTT | 175 s |
+| ss_cold | -0.001 | 2.18 | -0.033 | 2.58 | +0.032 | LOOPSSC | 473 s |
+| ss_hot | +0.004 | 1.08 | -0.033 | 2.58 | +0.037 | LOOPSSH | 491 s |
+| ff_cold | -0.063 | 2.46 | -0.022 | 0.62 | -0.041 | LOOPFF | 413 s |
 
 `make lock-point-mismatch` at tt on the extracted pump put 6 of its 10 samples outside the DAC's reach of +-0.035 UI: +0.003, +0.121, +0.021, +0.069, -0.034, -0.064, +0.126, -0.033, +0.045 and +0.045 UI (sigma 0.064 UI), with gain_ratio from 1.22 to 2.01. The mismatch of the drive moves its UP and DN delays apart.
 
