@@ -183,17 +183,17 @@ come from the loop model fed by the same simulations at the same corner.
      - Status
    * - spo_trimmed
      - +-0.03 UI
-     - +0.007 (tt), -0.031 (ss_cold), -0.030 (ss_hot), -0.084 UI (ff_cold)
+     - +0.003 (tt), +0.014 (ss_cold), +0.028 (ss_hot), -0.054 UI (ff_cold)
      - model
      - missed
    * - spo_trimmed_mismatch
      - +-0.03 UI, 10 samples at tt
-     - -0.044 to +0.060 UI, 4 of 10 outside
+     - -0.099 to +0.103 UI, 7 of 10 outside
      - model
      - missed
    * - spo_untrimmed
      - printed
-     - +0.029 (tt), -0.021 (ss_cold), -0.020 (ss_hot), -0.061 UI (ff_cold)
+     - -0.018 (tt), +0.004 (ss_cold), +0.013 (ss_hot), -0.060 UI (ff_cold), derived
      - model
      - stretch
    * - cp_mismatch_span
@@ -213,14 +213,14 @@ come from the loop model fed by the same simulations at the same corner.
      - met
    * - power
      - at most 12 mW at tt
-     - 7.84 mW
+     - 7.83 mW
      - transistors
      - met
    * - spo_agreement
      - at most 0.01 UI
-     - 0.080 (tt), 0.0036 (ss_cold), 0.0003 (ss_hot), 0.0125 UI (ff_cold)
+     - 0.0040 (tt), 0.0014 (ss_cold), 0.0077 (ss_hot), 0.0019 UI (ff_cold)
      - model and transistors
-     - missed
+     - met
    * - band_margin
      - at least 8%
      - 14.8% (tt), 9.7% (ss_cold), 17.3% (ff_cold), worst supply and temperature
@@ -238,17 +238,17 @@ come from the loop model fed by the same simulations at the same corner.
      - met
    * - jtran_peaking
      - at most 1 dB
-     - 0.57 (tt), 0.43 (ss_cold), 0.52 (ss_hot), 0.81 dB (ff_cold)
+     - 1.82 (tt), 0.60 (ss_cold), 0.68 (ss_hot), 0.58 dB (ff_cold)
      - model
-     - met
+     - missed
    * - jtran_bandwidth
      - 4 to 12 MHz
-     - 7.25 (tt), 10.05 (ss_cold), 6.46 (ss_hot), 5.87 MHz (ff_cold)
+     - 1.85 (tt), 5.54 (ss_cold), 4.71 (ss_hot), 10.10 MHz (ff_cold)
      - model
-     - met
+     - missed
    * - jitter_generation
      - at most 10 mUI (stretch)
-     - 2.64 (tt), 2.21 (ss_cold), 3.14 (ss_hot), 2.63 mUI (ff_cold), estimate
+     - 5.65 (tt), 2.69 (ss_cold), 3.63 (ss_hot), 2.16 mUI (ff_cold), estimate
      - model
      - met
    * - cfg_bench
@@ -311,7 +311,7 @@ lock point, and the runs at one UI are used for it.
 
 The table gives the offsets of the CI run at each corner without mismatch.
 The code is chosen at the trim condition and held at the corner's own supply
-and temperature.
+and temperature, where the lock point is found from runs at one UI.
 
 .. list-table::
    :header-rows: 1
@@ -328,115 +328,102 @@ and temperature.
      - 7
      - 2
    * - Balance code kept
-     - 31
-     - 24
-     - 24
-     - 31
-   * - Offset at code 16 (UI)
-     - +0.029
-     - -0.021
-     - -0.020
-     - -0.061
+     - 12
+     - 0
+     - 0
+     - 9
+   * - Offset at code 16 (UI), derived
+     - -0.018
+     - +0.004
+     - +0.013
+     - -0.060
    * - Offset after trim (UI), limit +-0.03
-     - +0.007
-     - -0.031
-     - -0.030
-     - -0.084
-   * - Offset with the kept code at the trim condition (UI)
-     - +0.015
-     - +0.021
-     - +0.021
-     - -0.002
+     - +0.003
+     - +0.014
+     - +0.028
+     - -0.054
    * - Slip current per code (nA)
-     - 25.5
-     - 29.3
-     - 29.3
-     - 25.4
-   * - Slip current of a centred part (nA)
-     - -698
-     - -389
-     - -389
-     - -835
-   * - Decision band of the latch (UI)
-     - 0.0014
-     - 0.0010
-     - 0.0010
-     - 0.0016
+     - 24.2
+     - 24.2
+     - 24.2
+     - 23.8
+   * - Runs at one UI
+     - 2
+     - 4
+     - 4
+     - 4
    * - CPU time of the run (s)
-     - 292
-     - 315
-     - 313
-     - 285
+     - 264
+     - 364
+     - 372
+     - 323
 
-The codes that the trim keeps centre each part at its trim condition to
-within about 0.02 UI, but the lock point of the detector driving the pump
-then moves by -0.03 to -0.08 UI between 27 C, 1.2 V and the corner, and the
-balance DAC runs out of codes at tt and ff_cold. Both follow from the pump's
-drive, whose charge per transition depends on the data pattern, the bias and
-the corner. The trimmed offset is therefore met at tt only, and the rows
-spo_trimmed and spo_trimmed_mismatch stand open.
+The target centres the nominal part at tt. The slow corners keep code 0,
+the end of the DAC, and would need less UP current still. At ff_cold the
+lock point of the detector driving the pump moves by about -0.04 UI from
+the trim condition to the corner at any code, which a code chosen at 27 C
+cannot undo, so the trimmed offset is missed there and the rows spo_trimmed
+and spo_trimmed_mismatch stand open. The offset at code 16 is derived from
+the kept code's runs with the DAC step undone at its static size, which at
+one UI moves the charge by less than a code really does (0.061 fC a code at
+tt, 1.6 times the static step times the UP width), so it lies short of the
+code-16 lock point of the ``loop`` bench's model (-0.031 UI at tt).
 
 The table gives the ten fixed-seed mismatch samples at tt from the same CI
-run. Seven of them end at a rail of the DAC (code 0 or 31), and four lie
-outside +-0.03 UI after trim.
+run. Seven lie outside +-0.03 UI after trim, and five end at code 0.
 
 .. list-table::
    :header-rows: 1
    :widths: 16 28 28 28
 
    * - Sample
-     - Offset at code 16 (UI)
+     - Offset at code 16 (UI), derived
      - Code kept
      - Offset after trim (UI)
    * - 1
-     - -0.010
-     - 13
-     - -0.006
+     - -0.079
+     - 0
+     - -0.000
    * - 2
-     - +0.084
-     - 31
-     - +0.058
+     - +0.004
+     - 28
+     - -0.003
    * - 3
-     - -0.021
-     - 31
-     - -0.040
+     - -0.030
+     - 4
+     - +0.038
    * - 4
-     - +0.025
-     - 31
-     - -0.007
+     - +0.039
+     - 8
+     - +0.087
    * - 5
-     - -0.037
+     - -0.104
      - 0
-     - -0.012
+     - -0.099
    * - 6
-     - -0.070
+     - -0.092
      - 0
-     - -0.044
+     - -0.083
    * - 7
-     - +0.098
-     - 31
-     - +0.060
+     - +0.007
+     - 30
+     - -0.014
    * - 8
-     - -0.036
+     - -0.092
      - 0
-     - -0.022
+     - -0.085
    * - 9
-     - +0.013
-     - 15
-     - +0.015
+     - -0.044
+     - 0
+     - +0.041
    * - 10
-     - +0.001
-     - 31
-     - -0.021
+     - +0.025
+     - 4
+     - +0.103
 
 The figure shows every corner with its ten mismatch samples from
 ``make trim-sweep``, the 40 runs of the recorded sweep, before and after
-trim. Of the 40 mismatch runs, 30 ran to the end and 10 stopped, five at
-ss_cold and the same five at ss_hot, which share their trim condition. In
-four of them the wrap search did not see both sides of the latch's decision
-point, and in one the code-16 lock point fell just outside the partial
-slip. Of the 30 that ran, the trimmed offset lies within +-0.03 UI in 6 at
-tt, 3 at ss_cold, 3 at ss_hot and 1 at ff_cold.
+trim. SWEEPTEXT
 
 .. image:: spo_trim.png
 
@@ -456,35 +443,35 @@ pin. The specification allows 0.01 UI between them.
      - ss_hot
      - ff_cold
    * - Locked offset, transistors (UI)
-     - -0.040
-     - -0.003
+     - -0.035
+     - -0.005
      - -0.004
-     - -0.060
+     - -0.061
    * - Lock point, model (UI)
-     - +0.040
-     - -0.006
-     - -0.004
-     - -0.047
+     - -0.031
+     - -0.003
+     - +0.004
+     - -0.063
    * - Gap (UI)
-     - 0.080
      - 0.004
-     - 0.000
-     - 0.013
+     - 0.001
+     - 0.008
+     - 0.002
    * - Bit errors, last PRBS7 period
      - 0
      - 0
      - 0
      - 0
    * - Power (mW)
-     - 7.84
+     - 7.83
      - 6.32
      - 6.31
      - 9.80
 
-The model and the transistors agree at ss_cold and ss_hot. At tt and
-ff_cold they do not, because the pump's charge per transition depends on
-the bits before it, so the phases that a slip samples do not carry the
-charge that the locked loop's own phases see.
+The model and the transistors agree within 0.01 UI at every corner. The
+model reached this agreement once its lock point came from runs at one UI
+clocked by the ring's own output instead of from a line through a slip's
+q(theta), which had missed by 0.080 UI at tt.
 
 7 Loop dynamics and jitter
 ==========================
@@ -520,30 +507,30 @@ has no periodic noise analysis.
      - ss_hot
      - ff_cold
    * - Peaking (dB), 0.5 / 4 pF
-     - 0.52 / 0.57
-     - 0.39 / 0.43
-     - 0.48 / 0.52
-     - 0.75 / 0.81
+     - 1.75 / 1.82
+     - 0.56 / 0.60
+     - 0.63 / 0.68
+     - 0.53 / 0.58
    * - Bandwidth (MHz), 0.5 / 4 pF
-     - 7.25 / 8.27
-     - 8.57 / 10.05
-     - 6.46 / 7.37
-     - 5.87 / 6.43
+     - 1.85 / 1.89
+     - 5.54 / 6.20
+     - 4.71 / 5.18
+     - 8.79 / 10.10
    * - Jitter generation (mUI rms, estimate)
-     - 2.64
-     - 2.21
-     - 3.14
-     - 2.63
+     - 5.65
+     - 2.69
+     - 3.63
+     - 2.16
    * - Kpd (uA/rad)
-     - 3.70
-     - 3.29
-     - 3.40
-     - 2.51
-   * - Detector slope (times 20 uA per UI)
-     - 2.31
-     - 2.05
-     - 2.12
-     - 1.56
+     - 0.79
+     - 2.13
+     - 2.46
+     - 3.81
+   * - Detector slope at the lock point (times 20 uA per UI)
+     - 0.49
+     - 1.33
+     - 1.53
+     - 2.37
    * - Kvco (GHz/V)
      - 1.55
      - 1.89
@@ -560,20 +547,22 @@ has no periodic noise analysis.
      - -92.5
      - -94.7
    * - Lock-in range (MHz), formula / model run
-     - 19.8 / 21.7
-     - 23.3 / 24.6
-     - 17.7 / 19.4
-     - 15.8 / 18.3
+     - 4.3 / 6.0
+     - 15.2 / 16.9
+     - 12.8 / 14.6
+     - 24.0 / 26.2
 
 The ring's phase noise is taken from the delay stage's ``.noise`` through
 the random-walk relation of Hajimiri, Limotyrakis and Lee, "Jitter and Phase
 Noise in Ring Oscillators", section II, and shaped by 1 - H. The pump's
 noise from its own ``.noise`` is shaped by H. Both are integrated from
-10 kHz to 100 MHz. The ring dominates (2.1 to 3.1 mUI) and the pump adds
-0.5 to 0.8 mUI.
+10 kHz to 100 MHz. The ring dominates (2.1 to 5.2 mUI) and the pump adds
+0.6 to 2.1 mUI. Both are largest at tt, where the loop's bandwidth is
+lowest and tracks less of the ring's noise.
 
 The lock-in range is the frequency step that the loop takes without a cycle
-slip. It is 1.26% of the data rate at ff_cold and more elsewhere. The macro
+slip. It is 0.34% of the data rate at tt, where the loop gain is lowest,
+and 1.0% or more elsewhere. The macro
 has no frequency detector, so after power-up VCTRL must be brought within
 this range of the lock voltage, for example by the tester's preset, before
 data arrives.
@@ -622,9 +611,11 @@ end, and the steering pairs are interdigitated. The figure is made by
 ======================
 
 Every figure in sections 5 to 7 comes from one ``.ci/run`` on a clean clone
-of this revision, on 8 cores, which ran ``signoff run`` on both
-configurations (50.9 minutes of wall time and 249.5 CPU minutes, user and system, with the last 10 minutes shared with the recorded trim sweep). The curves come from the make targets named
-with each figure, run on the same revision outside CI. Transistor figures
+on 8 cores, which ran ``signoff run`` on both configurations (36.4 minutes
+of wall time and 200.6 CPU minutes, user and system). Later revisions change
+only the documents and the wording of the pending list. The curves come
+from the make targets named with each figure, run on the same circuits and
+benches outside CI. Transistor figures
 are from the schematic of every block with the pump extracted from its drawn
 layout, and model figures from the loop model fed by the same blocks.
 
@@ -641,17 +632,22 @@ and reason.
    * - Row or target
      - State
    * - spo_trimmed, spo_trimmed_mismatch
-     - Met at tt only. The lock point of the detector driving the pump moves
-       by -0.03 to -0.08 UI between the trim condition and the corner, and
-       the DAC runs out of codes in 7 of 10 mismatch samples.
-   * - spo_agreement
-     - Met at ss_cold and ss_hot, missed at tt (0.080 UI) and ff_cold
-       (0.0125 UI).
+     - Met at tt, ss_cold and ss_hot, missed at ff_cold (-0.054 UI), where
+       the lock point of the detector driving the pump moves by about
+       -0.04 UI between the trim condition and the corner. Seven of ten
+       mismatch samples at tt lie outside +-0.03 UI, and five end at
+       code 0.
+   * - jtran_peaking, jtran_bandwidth
+     - Met at ss_cold, ss_hot and ff_cold, missed at tt (1.82 dB,
+       1.85 MHz), where the slope of the mean charge at the lock point is
+       only 0.49 times nominal. No filter holds both rows over the slopes
+       of all four corners. The planted fault on C2 cannot be counted as
+       caught while tt misses the peaking row without it.
    * - Pump drive
      - The drive's targets (make-before-break within 10 mV, 1010 run
        within 2% of an isolated transition, UP and DN offsets within 5 ps)
-       are missed. This is the common cause of the rows above and of the
-       detector slope of 1.6 to 2.3 times nominal.
+       are missed. This is the common cause of the rows above: the charge
+       per transition bends near the lock point and moves with the corner.
    * - CPU time of CI
      - The loop, trim and jitter benches run over their budgets (section
        2.1 of the README).

@@ -136,12 +136,17 @@ that covers it.
      - CI far over its time.
      - blocks CI
      - Faults aimed at short benches, 5 ps maximum step with a 60-minute
-       limit on ``loop``, mismatch of the trimmed offset at tt only.
-     - ``loop`` prints its own CPU time, 806 to 842 s a corner. The first
-       whole ``.ci/run`` on a clean clone took 872 s of wall time on 8
+       limit on ``loop``, mismatch of the trimmed offset at tt only. The
+       loop now runs at a 10 ps step (``doc/failures/ilot_core.rst``,
+       note 7).
+     - ``loop`` prints its own CPU time, 867 to 985 s a corner in the last
+       CI run. The first whole ``.ci/run`` on a clean clone took 872 s of wall time on 8
        cores, against the 30-minute aim. With the model, trim, jitter and
-       logic benches it took 50.9 minutes and 249.5 CPU minutes, over both
-       the aim and the 200 CPU minutes (pending ``bench_budgets``).
+       logic benches it took 50.9 minutes and 249.5 CPU minutes at a 5 ps
+       step. With the loop at a 10 ps step and the model's lock point from
+       runs at one UI it took 36.4 minutes and 200.6 CPU minutes, still
+       over the aim and just over the 200 CPU minutes (pending
+       ``bench_budgets``).
    * - R11
      - Swapping two DAC bits only permutes the codes, so a DAC fault cannot
        be caught.

@@ -96,7 +96,9 @@ the same corner and VCTRL, from the loop's last idle run, the trim's ring
 runs and the jitter bench's ring run, as the Fourier series of its mean
 period up to the fifth harmonic, through 10 Ohm. The gaps of the ``loop``
 bench then fell to 0.0040 UI (tt), 0.0001 UI (ss_cold), 0.0065 UI (ss_hot)
-and 0.0032 UI (ff_cold), against 0.01 UI, in runs outside CI.
+and 0.0032 UI (ff_cold), against 0.01 UI, in runs outside CI, and to
+0.0040, 0.0014, 0.0077 and 0.0019 UI in the CI run with the search of the
+final bench.
 
 8 The second-code slip gave no steady DAC scale
 ===============================================
@@ -117,12 +119,14 @@ it at about 90 s of CPU, which the bench's budget does not hold.
 ==============================================
 
 The target is -1616 nA, the slip current of code 12, which centres the
-nominal part at tt in the runs at one UI. Outside CI the trim then gave
-+0.0028 UI at tt (code 12), +0.0136 UI at ss_cold (code 0), +0.0259 UI at
-ss_hot (code 0) and -0.0549 UI at ff_cold (code 9), against +-0.03 UI. The
-slow corners sit at the lowest code, and ff_cold moves -0.06 UI from its
-trim condition to its corner at any code, as the lock point of the
-detector driving the pump does at code 16 (``lock_point_corners``). The
+nominal part at tt in the runs at one UI. In the CI run the trim then
+gave +0.0028 UI at tt (code 12), +0.0145 UI at ss_cold (code 0), +0.0282 UI
+at ss_hot (code 0) and -0.0544 UI at ff_cold (code 9), against +-0.03 UI,
+and 7 of the 10 mismatch samples at tt lay outside. The slow corners sit
+at the lowest code. At ff_cold the lock point moves by about -0.04 to
+-0.05 UI from the trim condition to the corner, as the lock point of the
+detector driving the pump does at code 16 (-0.041 UI, ``make lock-point``,
+pending ``lock_point_corners``), and no code chosen at 27 C can undo it. The
 untrimmed offset that the bench prints is derived from the kept code's
 runs with the DAC step undone at the static scale, so it is short of the
 code-16 lock point by the ratio of note 8 (-0.018 against -0.031 UI at tt).

@@ -65,40 +65,40 @@ xcore vdd vss din_p din_n rdata_p rdata_n rclk_p rclk_n iref vctrl
 
 The datasheet, `doc/datasheet.rst`, gives every row of the specification with its figure, the trim and loop figures per corner and sample, and the main curves. This section keeps the figures of the CI run and the design records.
 
-The figures were made by `signoff run` on `signoff/ilot_clock.toml` and `signoff/ilot_cp.toml` in one `.ci/run` on a clean clone of this revision, on 8 cores (50.9 minutes of wall time and 249.5 CPU minutes, user and system, with the last 10 minutes shared with the recorded trim sweep). Every bench that holds `ilot_cp` simulates the drawn pump as extracted, and every other block is a schematic. `ilot_clock` ended in SIGNOFF OPEN with 14 of 17 spec items passed and every open item on the pending list, and `ilot_cp` in SIGNOFF PASS. Mismatch rows ran 10 fixed-seed samples.
+The figures were made by `signoff run` on `signoff/ilot_clock.toml` and `signoff/ilot_cp.toml` in one `.ci/run` on a clean clone on 8 cores, before the last changes to the documents and the wording of `signoff/pending` (36.4 minutes of wall time and 200.6 CPU minutes, user and system). Every bench that holds `ilot_cp` simulates the drawn pump as extracted, and every other block is a schematic. `ilot_clock` ended in SIGNOFF OPEN with 13 of 17 spec items passed and every open item on the pending list, and `ilot_cp` in SIGNOFF PASS. Mismatch rows ran 10 fixed-seed samples.
 
 | Row | Limit | Figure | Bench | Source |
 |---|---|---|---|---|
 | lock_typical, lock | 0 bit errors | 0 at every corner | `loop` | schematic with the pump extracted |
-| power | at most 12 mW at tt | 7.84 mW | `loop` | schematic with the pump extracted |
-| spo_agreement | at most 0.01 UI | 0.080 (tt), 0.0036 (ss_cold), 0.0003 (ss_hot), 0.0125 UI (ff_cold), missed | `loop` | model and transistors |
-| spo_trimmed | within 0.03 UI | +0.007 (tt), -0.031 (ss_cold), -0.030 (ss_hot), -0.084 UI (ff_cold), missed | `trim` | model |
-| spo_trimmed_mismatch | within 0.03 UI | -0.044 to +0.060 UI, 4 of 10 samples outside, missed | `trim` | model |
-| spo_untrimmed | printed | +0.029 (tt), -0.021 (ss_cold), -0.020 (ss_hot), -0.061 UI (ff_cold) | `trim` | model |
+| power | at most 12 mW at tt | 7.83 mW | `loop` | schematic with the pump extracted |
+| spo_agreement | at most 0.01 UI | 0.0040 (tt), 0.0014 (ss_cold), 0.0077 (ss_hot), 0.0019 UI (ff_cold) | `loop` | model and transistors |
+| spo_trimmed | within 0.03 UI | +0.003 (tt), +0.014 (ss_cold), +0.028 (ss_hot), -0.054 UI (ff_cold), missed | `trim` | model |
+| spo_trimmed_mismatch | within 0.03 UI | -0.099 to +0.103 UI, 7 of 10 samples outside, missed | `trim` | model |
+| spo_untrimmed | printed | -0.018 (tt), +0.004 (ss_cold), +0.013 (ss_hot), -0.060 UI (ff_cold), derived from the kept code | `trim` | model |
 | cp_mismatch_span, cp_mismatch_span_drawn | at most 3% | 0.72% (tt), 0.46% (ss_cold), 1.45% (ss_hot), 0.76% (ff_cold), worst sample | `cp_match` | extracted |
 | band_margin | at least 8% | 14.8% (tt), 9.7% (ss_cold), 17.3% (ff_cold) | `band` | schematic |
 | buffer_stability | at least 45 deg | 73.1 deg or more | `buffer_ac` | schematic |
 | vco_startup | at most 50 ns | 27.8 ns or less | `vco_start` | schematic |
-| jtran_peaking | at most 1 dB | 0.57 (tt), 0.43 (ss_cold), 0.52 (ss_hot), 0.81 dB (ff_cold) | `jitter` | model |
-| jtran_bandwidth | 4 to 12 MHz | 7.25 (tt), 10.05 (ss_cold), 6.46 (ss_hot), 5.87 MHz (ff_cold) | `jitter` | model |
-| jitter_generation (stretch) | at most 10 mUI | 2.2 to 3.1 mUI, an estimate from `.noise` | `jitter` | model |
+| jtran_peaking | at most 1 dB | 1.82 (tt), 0.60 (ss_cold), 0.68 (ss_hot), 0.58 dB (ff_cold), missed at tt | `jitter` | model |
+| jtran_bandwidth | 4 to 12 MHz | 1.85 (tt), 5.54 (ss_cold), 4.71 (ss_hot), 10.10 MHz (ff_cold), missed at tt | `jitter` | model |
+| jitter_generation (stretch) | at most 10 mUI | 2.2 to 5.7 mUI, an estimate from `.noise` | `jitter` | model |
 | cfg_bench, cfg_reset | 0 failures, 0 unknowns | 0, 0 | `cfg_sim` | RTL and gates |
 | cfg_route, cfg_setup_slack, cfg_hold_slack | 0, at least 0 ns | 0 violations, 6.84 ns, 0.123 ns | `cfg_flow` | routed |
 | DRC, LVS, extraction of `ilot_cp` | zero errors, match | clean, matched, 90 transistors, 4.47 pF of wiring | `signoff/ilot_cp.toml` | layout |
 
-The four planted faults are caught in the same run: `fault_vco_latch` by vco_startup, `fault_c2_22pf` by jtran_peaking, `fault_bal_reset` by cfg_bench and `fault_dac_bit_open` by LVS.
+Three planted faults are caught in the same run: `fault_vco_latch` by vco_startup, `fault_bal_reset` by cfg_bench and `fault_dac_bit_open` by LVS. `fault_c2_22pf` raises jtran_peaking to 1.68 to 2.34 dB and fails it at every corner, but signoff does not count it as caught, because the row already fails at tt without it. It stands in `signoff/pending`.
 
 ### 2.1 CPU time
 
-Each command bench prints its CPU time. The table gives it from the CI run, with eight runs side by side on the machine. The whole `.ci/run` used 249.5 CPU minutes, over the 200 CPU minutes that a 2-core machine allows within CI's 120-minute limit, and its wall time of 50.9 minutes is over the 30-minute aim. Both stand in `signoff/pending` (`bench_budgets`).
+Each command bench prints its CPU time. The table gives it from the CI run, with eight runs side by side on the machine. The whole `.ci/run` used 200.6 CPU minutes, just over the 200 CPU minutes that a 2-core machine allows within CI's 120-minute limit, and its wall time of 36.4 minutes is over the 30-minute aim. Both stand in `signoff/pending` (`bench_budgets`). The model's lock point from runs at one UI costs two to four runs of about 45 s each in `loop`, `trim` and `jitter`.
 
 | Bench | Runs | CPU a run | Budget a run |
 |---|---|---|---|
-| `loop` | 4 | 1678 to 1780 s | 900 s |
-| `trim` | 14 | 285 to 369 s | 300 s |
-| `jitter` | 4, and 4 for its fault | 211 to 241 s without the fault | 180 s |
-| `band` | 18 | 46 to 55 s | 67 s (20 minutes in all) |
-| `cfg_sim`, `cfg_flow` | 1 each | 7.5 s, 103 s | 60 s, 300 s |
+| `loop` | 4 | 867 to 985 s | 900 s |
+| `trim` | 14 | 264 to 395 s | 300 s |
+| `jitter` | 4, and 4 for its fault | 203 to 261 s | 180 s |
+| `band` | 18 | 40 to 52 s | 67 s (20 minutes in all) |
+| `cfg_sim`, `cfg_flow` | 1 each | 7.4 s, 98 s | 60 s, 300 s |
 
 ### 2.2 Static phase offset of the locked loop
 
@@ -106,12 +106,12 @@ The `loop` bench prints the static phase offset of the locked transistors at bal
 
 | Corner | Band code | Lock VCTRL | Locked offset | Model lock point | Gap | Last two windows differ by | Power |
 |---|---|---|---|---|---|---|---|
-| tt | 5 | 0.540 V | -0.0398 UI | +0.0402 UI | 0.0800 UI | 0.0009 UI | 7.84 mW |
-| ss_cold | 7 | 0.595 V | -0.0026 UI | -0.0062 UI | 0.0036 UI | 0.0005 UI | 6.32 mW |
-| ss_hot | 7 | 0.615 V | -0.0039 UI | -0.0042 UI | 0.0003 UI | 0.0001 UI | 6.31 mW |
-| ff_cold | 2 | 0.543 V | -0.0600 UI | -0.0475 UI | 0.0125 UI | 0.0005 UI | 9.80 mW |
+| tt | 5 | 0.541 V | -0.0349 UI | -0.0309 UI | 0.0040 UI | 0.0006 UI | 7.83 mW |
+| ss_cold | 7 | 0.597 V | -0.0048 UI | -0.0034 UI | 0.0014 UI | 0.0002 UI | 6.32 mW |
+| ss_hot | 7 | 0.617 V | -0.0038 UI | +0.0038 UI | 0.0077 UI | 0.0001 UI | 6.31 mW |
+| ff_cold | 2 | 0.544 V | -0.0607 UI | -0.0625 UI | 0.0019 UI | 0.0005 UI | 9.80 mW |
 
-The model agrees with the transistors at ss_cold and ss_hot and misses by 0.080 UI at tt and 0.0125 UI at ff_cold. The drawn pump's charge per transition depends on the bits before it, so the q(theta) of a slip is not the charge that the locked loop's own phases see.
+The model agrees with the transistors within 0.01 UI at every corner. Its lock point comes from runs of the detector driving the pump at exactly 1.25 GHz, clocked by the ring's own output, with every transition at one phase as in the locked loop. A line through one slip's q(theta) had missed by 0.080 UI at tt, because the drawn pump's charge per transition depends on the bits before it and a slip gives each phase with one pattern only (`doc/failures/trim.rst`, notes 6 and 7).
 
 ### 2.3 Design records
 
@@ -137,12 +137,12 @@ The detector's own lock point is measured by `make detector-drift` against its t
 
 | Corner | lock_ui | gain_ratio | lock_trim_ui | gain_ratio_trim | drift_ui | Loop offset, extracted | CPU time |
 |---|---|---|---|---|---|---|---|
-| tt | -0.031 | 0.49 | (the corner is its trim condition) | | 0 | LOOPTT | 175 s |
-| ss_cold | -0.001 | 2.18 | -0.033 | 2.58 | +0.032 | LOOPSSC | 473 s |
-| ss_hot | +0.004 | 1.08 | -0.033 | 2.58 | +0.037 | LOOPSSH | 491 s |
-| ff_cold | -0.063 | 2.46 | -0.022 | 0.62 | -0.041 | LOOPFF | 413 s |
+| tt | -0.031 | 0.49 | (the corner is its trim condition) | | 0 | -0.035 | 175 s |
+| ss_cold | -0.001 | 2.18 | -0.033 | 2.58 | +0.032 | -0.005 | 473 s |
+| ss_hot | +0.004 | 1.08 | -0.033 | 2.58 | +0.037 | -0.004 | 491 s |
+| ff_cold | -0.063 | 2.46 | -0.022 | 0.62 | -0.041 | -0.061 | 413 s |
 
-`make lock-point-mismatch` at tt on the extracted pump put 6 of its 10 samples outside the DAC's reach of +-0.035 UI: +0.003, +0.121, +0.021, +0.069, -0.034, -0.064, +0.126, -0.033, +0.045 and +0.045 UI (sigma 0.064 UI), with gain_ratio from 1.22 to 2.01. The mismatch of the drive moves its UP and DN delays apart.
+`make lock-point-mismatch` at tt on the extracted pump, last run with the lock point of a slip's q(theta) and not yet with the runs at one UI, put 6 of its 10 samples outside the DAC's reach of +-0.035 UI: +0.003, +0.121, +0.021, +0.069, -0.034, -0.064, +0.126, -0.033, +0.045 and +0.045 UI (sigma 0.064 UI), with gain_ratio from 1.22 to 2.01. The mismatch of the drive moves its UP and DN delays apart.
 
 ## 3 Verification
 
@@ -164,7 +164,7 @@ The `loop` bench follows the tester. It searches the band at 27 C and 1.2 V with
 
 The `loop` bench also runs the model at its corner, code 16 and preset VCTRL before the lock run. The schematic detector drives the extracted pump with VCTRL forced through 20 Ohm, clocked at exactly 1.25 GHz by a source that replays the ring's own output pair, taken from the last idle run as the Fourier series of its mean period up to the fifth harmonic. Each run places the PRBS7 data at one phase and gives the mean net charge per data transition over 40 bits of the pattern whose ends lie inside runs of four equal bits, so that no pump pulse is cut in two. A secant on the phase, held inside the bracket once the charge changes sign, finds the zero, which is the model's lock point. The data of the lock run starts at that phase, and `spo_gap_ui` is the distance between the locked offset and the model's lock point. The core carries 4 pF on VCTRL, the largest pin load.
 
-The `trim` bench follows the tester at the corner's process, 27 C and 1.2 V with the same mismatch sample. It searches the band, finds the VCTRL that sets the ring 1% fast, and runs the detector into the pump at code 16 with a clock that replays that ring's output, so the clock slips through every phase of the data. The wrap of q(theta), the net charge per transition against phase, is bisected to 0.001 UI on short runs at exactly 1.25 GHz, and the tester's mean current of every code comes from q(theta), the DAC's current per code from operating points of the pump alone, and a short slip at a second code that scales it by the charge the drive really moves. The code nearest the target is kept. The bench then finds the ring's lock voltage at the corner's own supply and temperature and takes the lock point of the kept code there from runs at exactly 1.25 GHz, as the `loop` bench does. It prints `spo_trimmed_ui`, and `spo_untrimmed_ui` from the same runs with the DAC step undone.
+The `trim` bench follows the tester at the corner's process, 27 C and 1.2 V with the same mismatch sample. It searches the band, finds the VCTRL that sets the ring 1% fast, and runs the detector into the pump at code 16 with a clock that replays that ring's output, so the clock slips through every phase of the data. The wrap of q(theta), the net charge per transition against phase, is bisected to 0.001 UI on short runs at exactly 1.25 GHz, and the tester's mean current of every code comes from q(theta) and the DAC's current per code from operating points of the pump alone, moved by each transition's UP width. The code nearest the target is kept. The bench then finds the ring's lock voltage at the corner's own supply and temperature and takes the lock point of the kept code there from runs at exactly 1.25 GHz, as the `loop` bench does. It prints `spo_trimmed_ui`, and `spo_untrimmed_ui` from the same runs with the DAC step undone.
 
 The `jitter` bench takes Kvco from the ring at its lock voltage, Kpd from the slope of the mean charge per transition at the lock point at code 16 (runs at exactly 1.25 GHz, as in `loop`), and R, C1 and C2 from an AC run of `ilot_lf` at the corner. It computes H = L / (1 + L) with L = Kpd Z(s) 2 pi Kvco / s at 0.5 and 4 pF on the pin, and prints the worse peaking and bandwidth of the two. Jitter generation is an estimate, because ngspice has no periodic noise analysis. The ring's phase noise comes from the delay stage's `.noise` through the random-walk relation of Hajimiri, Limotyrakis and Lee, "Jitter and Phase Noise in Ring Oscillators", section II, shaped by 1 - H, and the pump's noise from its own `.noise` is shaped by H. Both are integrated from 10 kHz to 100 MHz.
 
