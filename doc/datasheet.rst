@@ -423,7 +423,14 @@ run. Seven lie outside +-0.03 UI after trim, and five end at code 0.
 
 The figure shows every corner with its ten mismatch samples from
 ``make trim-sweep``, the 40 runs of the recorded sweep, before and after
-trim. SWEEPTEXT
+trim. The offsets at code 16 are derived from the kept code's runs, as in
+the table above. Of the 40 mismatch runs, 32 ran to the end and 8 stopped:
+samples 5, 8 and 9 at ss_cold and at ss_hot, which share their trim
+condition, and sample 9 at ff_cold, where the wrap search saw one kind of
+edge on one side of the latch's decision point only, and sample 10 at
+ff_cold, whose first run at one UI found no operating point. Of the 32 that
+ran, the trimmed offset lies within +-0.03 UI in 3 at tt, 4 at ss_cold, 3 at
+ss_hot and 1 at ff_cold.
 
 .. image:: spo_trim.png
 

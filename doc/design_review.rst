@@ -51,10 +51,12 @@ that covers it.
      - Slip current from q(theta) integrated in phase from a wrap located
        by bisection to 0.001 UI on short runs at exactly 1.25 GHz.
      - Unit test with a known wrap and the start phase swept in 0.005 UI
-       steps: within +-0.001 UI. ``make trim-shift-check`` on the final
-       bench moved the trimmed offset at tt by 0.0002 UI, but both runs
-       keep code 31, and the slip current at code 16 moved by 47 nA, about
-       1.7 codes (pending ``trim_start_shift``).
+       steps: within +-0.001 UI. ``make trim-shift-check`` on the bench
+       with the slip-based lock point moved the trimmed offset at tt by
+       0.0002 UI, both runs at code 31, and the slip current at code 16 by
+       47 nA, about 1.7 codes. On the present bench the shifted run stopped
+       in its wrap search, which saw one kind of edge on one side only
+       (pending ``trim_start_shift``).
    * - R3
      - The loop bench ends inside its settling tail, 0.004 to 0.0075 UI off,
        plus 0.0057 UI for each mV of preset error.

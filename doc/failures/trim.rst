@@ -130,3 +130,13 @@ pending ``lock_point_corners``), and no code chosen at 27 C can undo it. The
 untrimmed offset that the bench prints is derived from the kept code's
 runs with the DAC step undone at the static scale, so it is short of the
 code-16 lock point by the ratio of note 8 (-0.018 against -0.031 UI at tt).
+
+10 Recorded sweep on the present trim
+=====================================
+
+``make trim-sweep`` on the present bench ran 32 of its 40 mismatch runs.
+Samples 5, 8 and 9 at ss_cold and at ss_hot, and sample 9 at ff_cold, stopped
+in the wrap search of note 5, which still sees one kind of edge on one side
+of the decision point only after its five short runs. Sample 10 at ff_cold
+stopped because the operating point of its first run at one UI failed. Of
+the 32 that ran, 11 lie within +-0.03 UI after trim. Neither stop is mended.

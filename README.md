@@ -179,7 +179,7 @@ The design-review runs are make targets outside sign-off, recorded in `doc/desig
 | `make detector-drift` | the same at ss_cold, ss_hot and ff_cold and at each one's trim condition (its process, 27 C, 1.2 V) |
 | `make pump-charge` | pump driven through two `cml_xor` gates at VCTRL 0.35, 0.55 and 0.75 V at the four corners, printing the idle-switch current, the source-node step at each edge, the charge against pulse width from 50 to 400 ps with its UP and DN offsets, an isolated transition against one in a 1010 run, and the dummy node's excursion |
 | `make bias` | `.op` of `ilot_bias` into the real detector, pump and ring at the four corners, printing each copy's error from IREF over 1.08 to 1.32 V |
-| `make lock-point CORNER=...` | the detector driving the pump with VCTRL forced through 20 Ohm at the ring's lock voltage and the clock 1% fast, at the corner and at its trim condition, printing `lock_ui`, `gain_ratio` and `drift_ui` |
+| `make lock-point CORNER=...` | the detector driving the pump with VCTRL forced through 20 Ohm at the ring's lock voltage, in runs at exactly 1.25 GHz clocked by the ring's own output, at the corner and at its trim condition, printing `lock_ui`, `gain_ratio` and `drift_ui` |
 | `make lock-point-mismatch` | `lock_point` at tt with 10 fixed-seed samples |
 | `make crossed` | each block's shortest bench at the crossed corners of `benches/crossed.toml` (`make -j6 crossed`) |
 | `make preset-check` | `loop` at tt with the preset 2 mV off its bracketed value |
