@@ -305,6 +305,14 @@ def ring_vctrl(header, netlist, includes, folder, vdd, code, guess, name, target
 # Slip run
 # ----------------------------------------------------------------------------
 
+def latch_waves(wave, name):
+    """Time, data and clock at the retiming latch (differential) and the current into VCTRL of a pump deck's run."""
+    for column in CLOCK + DATA + (FORCE,):
+        if column not in wave:
+            raise waves.WaveError(f"{name}: no column {column}")
+    return (wave["time"], wave[DATA[0]] - wave[DATA[1]], wave[CLOCK[0]] - wave[CLOCK[1]], wave[FORCE])
+
+
 def slip_run(header, netlist, includes, folder, vdd, bal_code, vctrl, name, slips, slip=SLIP,
              data_start=LEAD_IN, max_step=5e-12, tail=2, first_bit=0, clock=None):
     """Detector and pump with the clock fast by slip; returns the waves and the clock period.
@@ -342,15 +350,10 @@ def slip_samples(header, netlist, includes, folder, vdd, bal_code, vctrl, name, 
     wave, period = slip_run(header, netlist, includes, folder, vdd, bal_code, vctrl, name, slips, slip,
                             data_start=data_start, max_step=max_step, tail=tail, first_bit=first_bit,
                             clock=clock)
-    for column in CLOCK + DATA + (FORCE,):
-        if column not in wave:
-            raise waves.WaveError(f"{name}: no column {column}")
-    time = wave["time"]
-    clock = wave[CLOCK[0]] - wave[CLOCK[1]]
-    data = wave[DATA[0]] - wave[DATA[1]]
-    samples = transition_charges(time, data, clock, wave[FORCE], period, start=LEAD_IN, timing=timing)
+    time, data, latch_clock, current = latch_waves(wave, name)
+    samples = transition_charges(time, data, latch_clock, current, period, start=LEAD_IN, timing=timing)
     samples["period"] = period
-    samples["delays"] = path_delays(time, data, clock, source_edges(bits, data_start), period)
+    samples["delays"] = path_delays(time, data, latch_clock, source_edges(bits, data_start), period)
     return samples
 
 
@@ -401,16 +404,10 @@ def locked_run(header, netlist, includes, folder, vdd, bal_code, vctrl, offset_u
                      max_step=max_step, output=f"{name}.txt",
                      title=f"ilot-clock detector driving the pump at one UI, {name}", clock=clock)
     spice.run(deck, folder, name, timeout=3 * 3600)
-    wave = waves.read_wrdata(folder / f"{name}.txt")
-    for column in CLOCK + DATA + (FORCE,):
-        if column not in wave:
-            raise waves.WaveError(f"{name}: no column {column}")
-    time = wave["time"]
-    data = wave[DATA[0]] - wave[DATA[1]]
-    clock = wave[CLOCK[0]] - wave[CLOCK[1]]
-    measured = path_delays(time, data, clock, source_edges(bits, data_start), UI)
+    time, data, latch_clock, current = latch_waves(waves.read_wrdata(folder / f"{name}.txt"), name)
+    measured = path_delays(time, data, latch_clock, source_edges(bits, data_start), UI)
     start = data_start + (LOCKED_LEAD + 0.5) * UI + measured[0]
-    result = period_charge(time, data, clock, wave[FORCE], start, start + window * UI)
+    result = period_charge(time, data, latch_clock, current, start, start + window * UI)
     result["delays"] = measured
     return result
 

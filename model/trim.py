@@ -35,29 +35,25 @@ def up_width(theta, wrap, ui=slip.UI):
     return np.maximum(slip.captured_phase(theta, wrap), 0.0) * ui
 
 
-def code_charge(theta, charge, wrap, step, gain=1.0):
-    """q(theta) with the UP current moved by step amperes.
-
-    gain is the charge the step really moves per unit of step times UP
-    width, 1 for a pump whose switches pass the DAC's current alone.
-    """
-    if not (math.isfinite(step) and math.isfinite(gain) and gain > 0):
-        raise TrimError(f"DAC step {step!r} with gain {gain!r}")
+def code_charge(theta, charge, wrap, step):
+    """q(theta) with the UP current moved by step amperes for each transition's UP width."""
+    if not math.isfinite(step):
+        raise TrimError(f"DAC step {step!r}")
     theta, charge = slip.samples(theta, charge)
-    return charge + gain * step * up_width(theta, wrap)
+    return charge + step * up_width(theta, wrap)
 
 
-def locked_code_charge(offset, charge, step, gain=1.0, ui=slip.UI):
+def locked_code_charge(offset, charge, step, ui=slip.UI):
     """Mean charge per transition at a fixed offset with the UP current moved by step amperes.
 
     Every transition sits at the same phase, so UP lasts half a UI plus the
     offset for each.
     """
-    if not all(math.isfinite(x) for x in (offset, charge, step, gain)) or gain <= 0:
-        raise TrimError(f"offset {offset!r}, charge {charge!r}, step {step!r} and gain {gain!r}")
+    if not all(math.isfinite(x) for x in (offset, charge, step)):
+        raise TrimError(f"offset {offset!r}, charge {charge!r} and step {step!r}")
     if not -0.5 < offset < 0.5:
         raise TrimError(f"offset {offset!r} UI is not within half a UI of the eye centre")
-    return charge + gain * step * (0.5 + offset) * ui
+    return charge + step * (0.5 + offset) * ui
 
 
 def dac_steps(up_currents, code=MIDDLE_CODE):
@@ -72,9 +68,9 @@ def dac_steps(up_currents, code=MIDDLE_CODE):
     return {key: value - up_currents[code] for key, value in up_currents.items()}
 
 
-def code_currents(theta, charge, wrap, idle, up_currents, code=MIDDLE_CODE, gain=1.0):
+def code_currents(theta, charge, wrap, idle, up_currents, code=MIDDLE_CODE):
     """Tester's slip current at every code, from one slip at code."""
-    return {key: slip.slip_current(theta, code_charge(theta, charge, wrap, step, gain), wrap, idle)
+    return {key: slip.slip_current(theta, code_charge(theta, charge, wrap, step), wrap, idle)
             for key, step in sorted(dac_steps(up_currents, code).items())}
 
 
@@ -103,16 +99,13 @@ def centring_step(crossing, slope, ui=slip.UI):
     return 2 * slope * slip.static_offset(crossing) / ui
 
 
-def centred_current(theta, charge, wrap, idle, crossing, slope, step=0.0, gain=1.0):
+def centred_current(theta, charge, wrap, idle, crossing, slope, step=0.0):
     """Slip current of this part with its UP current set so that it locks centred.
 
     charge is q as the slip gives it at one code. crossing and slope are
     those of the mean charge per transition at exactly one UI for the code
-    step amperes of UP current away from it, and gain is the charge a DAC
-    step really moves (see code_charge). The tester's target is this figure
-    at tt.
+    step amperes of UP current away from it. The tester's target is this
+    figure at tt.
     """
-    if not (math.isfinite(gain) and gain > 0):
-        raise TrimError(f"DAC gain {gain!r}")
-    moved = step + centring_step(crossing, slope) / gain
-    return slip.slip_current(theta, code_charge(theta, charge, wrap, moved, gain), wrap, idle)
+    moved = step + centring_step(crossing, slope)
+    return slip.slip_current(theta, code_charge(theta, charge, wrap, moved), wrap, idle)

@@ -116,19 +116,17 @@ def test_centred_current_with_an_early_decision_point():
     assert trim.centred_current(theta, charge, 0.98, 0.0, 0.53, SLOPE) == pytest.approx(expected, rel=2e-3)
 
 
-def test_centred_current_from_another_code_with_a_gain():
+def test_centred_current_from_another_code():
     # a part centred at the corner on a code 1 uA above the slip's needs that
-    # code's slip current, and a late one 0.03 UI needs a step that the gain divides
+    # code's slip current, and a late one 0.03 UI needs more UP current still
     theta = slip_phases(0.2)
     charge = sawtooth(theta, 0.5, 0.0)
-    kept = slip.slip_current(theta, trim.code_charge(theta, charge, 0.0, 1e-6, 1.2), 0.0)
-    assert trim.centred_current(theta, charge, 0.0, 0.0, 0.5, SLOPE, 1e-6, 1.2) == pytest.approx(kept, rel=1e-9)
-    moved = 1e-6 + 2 * SLOPE * 0.03 / UI / 1.2
-    late = slip.slip_current(theta, trim.code_charge(theta, charge, 0.0, moved, 1.2), 0.0)
-    assert trim.centred_current(theta, charge, 0.0, 0.0, 0.53, SLOPE, 1e-6, 1.2) == pytest.approx(late, rel=1e-9)
+    kept = slip.slip_current(theta, trim.code_charge(theta, charge, 0.0, 1e-6), 0.0)
+    assert trim.centred_current(theta, charge, 0.0, 0.0, 0.5, SLOPE, 1e-6) == pytest.approx(kept, rel=1e-9)
+    moved = 1e-6 + 2 * SLOPE * 0.03 / UI
+    late = slip.slip_current(theta, trim.code_charge(theta, charge, 0.0, moved), 0.0)
+    assert trim.centred_current(theta, charge, 0.0, 0.0, 0.53, SLOPE, 1e-6) == pytest.approx(late, rel=1e-9)
     assert late > kept
-    with pytest.raises(trim.TrimError):
-        trim.centred_current(theta, charge, 0.0, 0.0, 0.53, SLOPE, 1e-6, 0.0)
 
 
 @pytest.mark.parametrize("lock", [0.035, -0.035])
@@ -155,24 +153,17 @@ def test_centring_step_garbled_input_fails():
 
 
 # ----------------------------------------------------------------------------
-# DAC gain from two codes on the same transitions
+# DAC step at one UI
 # ----------------------------------------------------------------------------
 
-def test_dac_gain_scales_the_slip_current_per_code():
-    theta = slip_phases(0.42)
-    currents = trim.code_currents(theta, sawtooth(theta, 0.52, 0.0), 0.0, 0.0, linear_dac(), gain=1.7)
-    assert currents[17] - currents[16] == pytest.approx(1.7 * 25.20e-9, rel=2e-3)
-
-
 def test_locked_code_charge_known_answer_and_sign():
-    # 1 uA more UP for 0.6 UI at +0.1 UI, 1.05 times as effective
-    assert trim.locked_code_charge(0.1, 2e-15, 1e-6, 1.05) == pytest.approx(2e-15 + 1.05 * 1e-6 * 0.6 * 800e-12)
+    # 1 uA more UP for 0.6 UI at +0.1 UI
+    assert trim.locked_code_charge(0.1, 2e-15, 1e-6) == pytest.approx(2e-15 + 1e-6 * 0.6 * 800e-12)
     assert trim.locked_code_charge(-0.1, 2e-15, -1e-6) == pytest.approx(2e-15 - 1e-6 * 0.4 * 800e-12)
     assert trim.locked_code_charge(0.1, 2e-15, 1e-6) > trim.locked_code_charge(-0.1, 2e-15, 1e-6)
 
 
-@pytest.mark.parametrize("args", [(0.6, 0.0, 1e-6, 1.0), (0.0, float("nan"), 1e-6, 1.0),
-                                  (0.0, 0.0, 1e-6, 0.0), (0.0, 0.0, float("inf"), 1.0)])
+@pytest.mark.parametrize("args", [(0.6, 0.0, 1e-6), (0.0, float("nan"), 1e-6), (0.0, 0.0, float("inf"))])
 def test_locked_code_charge_garbled_fails(args):
     with pytest.raises(trim.TrimError):
         trim.locked_code_charge(*args)
