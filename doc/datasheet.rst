@@ -309,7 +309,7 @@ lock point, and the runs at one UI are used for it.
 
 .. image:: q_theta.png
 
-The table gives the offsets of the CI run at each corner without mismatch.
+The table gives the model's offsets from the CI run at each corner without mismatch.
 The code is chosen at the trim condition and held at the corner's own supply
 and temperature, where the lock point is found from runs at one UI.
 
@@ -369,8 +369,8 @@ one UI moves the charge by less than a code really does (0.061 fC a code at
 tt, 1.6 times the static step times the UP width), so it lies short of the
 code-16 lock point of the ``loop`` bench's model (-0.031 UI at tt).
 
-The table gives the ten fixed-seed mismatch samples at tt from the same CI
-run. Seven lie outside +-0.03 UI after trim, and five end at code 0.
+The table gives the model's ten fixed-seed mismatch samples at tt from the
+same CI run. Seven lie outside +-0.03 UI after trim, and five end at code 0.
 
 .. list-table::
    :header-rows: 1

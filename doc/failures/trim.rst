@@ -140,3 +140,15 @@ in the wrap search of note 5, which still sees one kind of edge on one side
 of the decision point only after its five short runs. Sample 10 at ff_cold
 stopped because the operating point of its first run at one UI failed. Of
 the 32 that ran, 11 lie within +-0.03 UI after trim. Neither stop is mended.
+
+11 Lock-point search stepped back onto its own run
+==================================================
+
+In mismatch sample 6 at tt the mean charge at the kept code was +1.26 fC at
++0.001 UI and +1.38 fC at -0.060 UI, so it fell as the offset rose and no
+secant could be drawn. The search then stepped 0.06 UI from the run of
+smallest charge, which put the next two runs back on -0.059 UI, and the bench
+stopped without a value in a CI run. It now steps beyond the runs, below the
+lowest offset while the charge is positive and above the highest while it is
+negative, with a unit test of that case. The next CI run trimmed the sample
+to -0.083 UI in four runs.
