@@ -353,10 +353,10 @@ and temperature, where the lock point is found from runs at one UI.
      - 4
      - 4
    * - CPU time of the run (s)
-     - 264
-     - 364
-     - 372
-     - 323
+     - 304
+     - 429
+     - 424
+     - 397
 
 The target centres the nominal part at tt. The slow corners keep code 0,
 the end of the DAC, and would need less UP current still. At ff_cold the
@@ -618,8 +618,8 @@ end, and the steering pairs are interdigitated. The figure is made by
 ======================
 
 Every figure in sections 5 to 7 comes from one ``.ci/run`` on a clean clone
-on 8 cores, which ran ``signoff run`` on both configurations (36.4 minutes
-of wall time and 200.6 CPU minutes, user and system). Later revisions change
+on 8 cores, which ran ``signoff run`` on both configurations (38.6 minutes
+of wall time and 206.5 CPU minutes, user and system). Later revisions change
 only the documents and the wording of the pending list. The curves come
 from the make targets named with each figure, run on the same circuits and
 benches outside CI. Transistor figures

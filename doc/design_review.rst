@@ -141,13 +141,13 @@ that covers it.
        limit on ``loop``, mismatch of the trimmed offset at tt only. The
        loop now runs at a 10 ps step (``doc/failures/ilot_core.rst``,
        note 7).
-     - ``loop`` prints its own CPU time, 867 to 985 s a corner in the last
+     - ``loop`` prints its own CPU time, 800 to 933 s a corner in the last
        CI run. The first whole ``.ci/run`` on a clean clone took 872 s of wall time on 8
        cores, against the 30-minute aim. With the model, trim, jitter and
        logic benches it took 50.9 minutes and 249.5 CPU minutes at a 5 ps
        step. With the loop at a 10 ps step and the model's lock point from
-       runs at one UI it took 36.4 minutes and 200.6 CPU minutes, still
-       over the aim and just over the 200 CPU minutes (pending
+       runs at one UI it took 38.6 minutes and 206.5 CPU minutes, still
+       over the aim and over the 200 CPU minutes (pending
        ``bench_budgets``).
    * - R11
      - Swapping two DAC bits only permutes the codes, so a DAC fault cannot

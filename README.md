@@ -65,7 +65,7 @@ xcore vdd vss din_p din_n rdata_p rdata_n rclk_p rclk_n iref vctrl
 
 The datasheet, `doc/datasheet.rst`, gives every row of the specification with its figure, the trim and loop figures per corner and sample, and the main curves. This section keeps the figures of the CI run and the design records.
 
-The figures were made by `signoff run` on `signoff/ilot_clock.toml` and `signoff/ilot_cp.toml` in one `.ci/run` on a clean clone on 8 cores, before the last changes to the documents and the wording of `signoff/pending` (36.4 minutes of wall time and 200.6 CPU minutes, user and system). Every bench that holds `ilot_cp` simulates the drawn pump as extracted, and every other block is a schematic. `ilot_clock` ended in SIGNOFF OPEN with 13 of 17 spec items passed and every open item on the pending list, and `ilot_cp` in SIGNOFF PASS. Mismatch rows ran 10 fixed-seed samples.
+The figures were made by `signoff run` on `signoff/ilot_clock.toml` and `signoff/ilot_cp.toml` in one `.ci/run` on a clean clone on 8 cores, before the last changes to the documents and the wording of `signoff/pending` (38.6 minutes of wall time and 206.5 CPU minutes, user and system). Every bench that holds `ilot_cp` simulates the drawn pump as extracted, and every other block is a schematic. `ilot_clock` ended in SIGNOFF OPEN with 13 of 17 spec items passed and every open item on the pending list, and `ilot_cp` in SIGNOFF PASS. Mismatch rows ran 10 fixed-seed samples.
 
 | Row | Limit | Figure | Bench | Source |
 |---|---|---|---|---|
@@ -90,15 +90,15 @@ Three planted faults are caught in the same run: `fault_vco_latch` by vco_startu
 
 ### 2.1 CPU time
 
-Each command bench prints its CPU time. The table gives it from the CI run, with eight runs side by side on the machine. The whole `.ci/run` used 200.6 CPU minutes, just over the 200 CPU minutes that a 2-core machine allows within CI's 120-minute limit, and its wall time of 36.4 minutes is over the 30-minute aim. Both stand in `signoff/pending` (`bench_budgets`). The model's lock point from runs at one UI costs two to four runs of about 45 s each in `loop`, `trim` and `jitter`.
+Each command bench prints its CPU time. The table gives it from the CI run, with eight runs side by side on the machine. The whole `.ci/run` used 206.5 CPU minutes, over the 200 CPU minutes that a 2-core machine allows within CI's 120-minute limit, and its wall time of 38.6 minutes is over the 30-minute aim. Both stand in `signoff/pending` (`bench_budgets`). The model's lock point from runs at one UI costs two to four runs of about 45 s each in `loop`, `trim` and `jitter`.
 
 | Bench | Runs | CPU a run | Budget a run |
 |---|---|---|---|
-| `loop` | 4 | 867 to 985 s | 900 s |
-| `trim` | 14 | 264 to 395 s | 300 s |
-| `jitter` | 4, and 4 for its fault | 203 to 261 s | 180 s |
-| `band` | 18 | 40 to 52 s | 67 s (20 minutes in all) |
-| `cfg_sim`, `cfg_flow` | 1 each | 7.4 s, 98 s | 60 s, 300 s |
+| `loop` | 4 | 800 to 933 s | 900 s |
+| `trim` | 14 | 304 to 429 s | 300 s |
+| `jitter` | 4, and 4 for its fault | 177 to 229 s | 180 s |
+| `band` | 18 | 41 to 51 s | 67 s (20 minutes in all) |
+| `cfg_sim`, `cfg_flow` | 1 each | 6.3 s, 92 s | 60 s, 300 s |
 
 ### 2.2 Static phase offset of the locked loop
 
