@@ -121,7 +121,7 @@ lock-point-mismatch: layout
 # ----------------------------------------------------------------------------
 # Balance trim on the model
 # ----------------------------------------------------------------------------
-.PHONY: trim trim-shift-check trim-sweep
+.PHONY: trim trim-shift-check trim-sweep tester-check
 
 trim: layout
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0 --out build/signoff/trim_$(CORNER)
@@ -129,6 +129,10 @@ trim: layout
 # the slip at the trim condition started 0.01 UI later
 trim-shift-check: layout
 	TRIM_START_SHIFT=0.01 signoff sim $(CONFIG) trim --corner tt --samples 0 --out build/signoff/trim_shift_check
+
+# the model's slip current against the whole core's over 13 slips, at tt
+tester-check: layout
+	TRIM_TESTER_SLIPS=13 signoff sim $(RECORDS) tester_check --corner tt --samples 0 --out build/signoff/tester_check
 
 # every corner with its 10 mismatch samples, 40 runs (make -j4 trim-sweep
 # runs the corners side by side)

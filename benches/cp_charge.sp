@@ -154,6 +154,7 @@ xcp    vdd   0     up_p  up_n  dn_p  dn_n  bal4  bal3  bal2  bal1  bal0  vctrl i
 
 .option method=gear reltol=1e-4
 .save i(vctl) i(vsup) up_p up_n dn_p dn_n xcp.vdum xcp.np xcp.ns
+.save ibias xcp.pbias xcp.vcp xcp.vcn xcp.gupo xcp.gupd xcp.gdno xcp.gdnd
 
 .control
 set num_threads=1
@@ -312,6 +313,62 @@ foreach vc 0.35 0.55 0.75
   let spu = vecmax(stu)
   let spd = vecmax(std)
 
+  * Gate crossing of each pair and its delay from the XOR crossing, at the
+  * isolated 400 ps pulse and the fourth pulse of the 1010 run, each edge.
+  * The PMOS pair must cross low and the NMOS pair high.  The window takes
+  * the first crossing within 0.6 ns, which is this edge's while the drive's
+  * delay stays under 0.4 ns.
+  let vgu = v(xcp.gupo) - v(xcp.gupd)
+  let vgd = v(xcp.gdno) - v(xcp.gdnd)
+  let cxu = vector(4)
+  let cxd = vector(4)
+  let dlu = vector(4)
+  let dld = vector(4)
+  foreach k 0 1 2 3
+    let ta = eu[$k]
+    let tb = eu[$k] + 0.6n
+    meas tran tc when vgu=0 cross=1 from=$&ta to=$&tb
+    meas tran vc find v(xcp.gupo) at=$&tc
+    let cxu[$k] = vc
+    let dlu[$k] = (tc - eu[$k]) * 1e12
+    let ta = ed[$k]
+    let tb = ed[$k] + 0.6n
+    meas tran tc when vgd=0 cross=1 from=$&ta to=$&tb
+    meas tran vc find v(xcp.gdno) at=$&tc
+    let cxd[$k] = vc
+    let dld[$k] = (tc - ed[$k]) * 1e12
+  end
+  let cxup = vecmax(cxu)
+  let cxdn = vecmin(cxd)
+  let dlmax = vecmax(dlu)
+  if vecmax(dld) > dlmax
+    let dlmax = vecmax(dld)
+  end
+  let dlgap = abs(mean(dlu) - mean(dld))
+
+  * bias lines against their level before the 1010 run: the largest
+  * excursion over it, glitches included, and the shift of their mean over
+  * its last two periods
+  let mvb = vector(4)
+  let shb = vector(4)
+  let kb = 0
+  foreach node ibias xcp.pbias xcp.vcp xcp.vcn
+    let vb = v($node)
+    meas tran vref find vb at=30.9n
+    meas tran vhi max vb from=31n to=38n
+    meas tran vlo min vb from=31n to=38n
+    meas tran vmid avg vb from=34.2n to=37.4n
+    let mvb[kb] = vhi - vref
+    if vref - vlo > mvb[kb]
+      let mvb[kb] = vref - vlo
+    end
+    let mvb[kb] = mvb[kb] * 1e6
+    let shb[kb] = abs(vmid - vref) * 1e6
+    let kb = kb + 1
+  end
+  let mvbias = vecmax(mvb)
+  let shbias = vecmax(shb)
+
   * Hogge transitions: isolated against inside a 1010 run, at lock
   * (UP 400 ps) and off lock (UP 250 ps), four run periods in steady state
   meas tran qa find qin at=1.8n
@@ -365,6 +422,10 @@ foreach vc 0.35 0.55 0.75
   echo "vctrl $vc: offset_up_ps $&ofu offset_dn_ps $&ofd slope_up $&rtu slope_dn $&rtd phase_slope $&sph fit_residual_pct $&rsw"
   echo "vctrl $vc: leak_up_pct $&lku leak_dn_pct $&lkd"
   echo "vctrl $vc: np_step_mv $&stu ns_step_mv $&std run_lock_pct $&rrl run_off_pct $&rro"
+  echo "vctrl $vc: up_cross_v $&cxu dn_cross_v $&cxd"
+  echo "vctrl $vc: up_delay_ps $&dlu dn_delay_ps $&dld"
+  echo "vctrl $vc: bias_move_uv ibias pbias vcp vcn $&mvb"
+  echo "vctrl $vc: bias_shift_uv ibias pbias vcp vcn $&shb"
   echo "vctrl $vc: vdum_exc_mv $&exc_mv vdum_offset_mv $&offs_mv isupply_avg_ua $&isavg_ua isupply_idle_ua $&isidle_ua"
   echo "qpair_{$tag}_fc = $&qpair_fc"
   echo "qup_{$tag}_fc = $&qup_fc"
@@ -381,7 +442,7 @@ end
 * Worst over VCTRL
 * ----------------------------------------------------------------------------
 let across = vector(3)
-foreach name lk spu spd gap rsw rr
+foreach name lk spu spd gap rsw rr cxup mvbias shbias dlmax dlgap
   let across[0] = tran1.{$name}
   let across[1] = tran2.{$name}
   let across[2] = tran3.{$name}
@@ -416,6 +477,21 @@ echo "q_fit_residual_pct = $&rsw"
 echo "q_slope_min_ratio = $&slmin"
 echo "q_slope_max_ratio = $&slmax"
 echo "run1010_ratio_pct = $&rrw"
+let across[0] = tran1.cxdn
+let across[1] = tran2.cxdn
+let across[2] = tran3.cxdn
+let cxdmin = vecmin(across)
+let cxumax = w_cxup
+let mvbias = w_mvbias
+echo "up_cross_max_v = $&cxumax"
+echo "dn_cross_min_v = $&cxdmin"
+echo "bias_move_max_uv = $&mvbias"
+let shbias = w_shbias
+echo "bias_shift_max_uv = $&shbias"
+let dlmax = w_dlmax
+let dlgap = w_dlgap
+echo "drive_delay_max_ps = $&dlmax"
+echo "drive_delay_gap_ps = $&dlgap"
 echo "isupply_avg_ua = $&isavg_ua"
 echo "isupply_idle_ua = $&isidle_ua"
 rusage time

@@ -8,10 +8,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import numpy as np  # noqa: E402
+
 from ilot import band, lockpoint, spice, tester, waves  # noqa: E402
+from model import slip  # noqa: E402
 
 BAL_CODE = 16
 ABOVE = ("ilot_pd", "ilot_vco")
+SLOPE_WIDTHS = (0.01, 0.05)
+SLIP_BITS = 100
 
 
 def main():
@@ -27,6 +32,9 @@ def main():
     trim_header = tester.at_trim_condition(header)
     vctrl_trim, _, runs = lockpoint.ring_vctrl(trim_header, netlist, includes, folder, 1.2, code, guess, "ring_trim")
     shape = lockpoint.ring_run_shape(folder, f"ring_trim{runs - 1}")
+    vctrl_slip, _, runs = lockpoint.ring_vctrl(trim_header, netlist, includes, folder, 1.2, code, vctrl_trim,
+                                               "ring_slip", target=(1 + lockpoint.SLIP) * band.TARGET_HZ)
+    shape_slip = lockpoint.ring_run_shape(folder, f"ring_slip{runs - 1}")
     trim = lockpoint.locked_point(trim_header, netlist, includes, folder, 1.2, BAL_CODE, vctrl_trim, "locked_trim",
                                   clock=shape)
 
@@ -38,6 +46,22 @@ def main():
         shape = lockpoint.ring_run_shape(folder, f"ring_corner{runs - 1}")
         corner = lockpoint.locked_point(header, netlist, includes, folder, vdd, BAL_CODE, vctrl, "locked_corner",
                                         guess=trim["lock_ui"], delays=trim["delays"], clock=shape)
+    # slope of the mean charge over +-0.01 and +-0.05 UI round the lock point
+    slopes = {}
+    for width in SLOPE_WIDTHS:
+        ends = [lockpoint.locked_run(header, netlist, includes, folder, vdd, BAL_CODE, vctrl,
+                                     corner["lock_ui"] + side * width, corner["delays"],
+                                     f"slope{width:g}_{index}", clock=shape)
+                for index, side in enumerate((-1, 1))]
+        (x0, q0), (x1, q1) = ((run["offset_ui"], run["charge"]) for run in ends)
+        slopes[width] = (q1 - q0) / (x1 - x0) / (lockpoint.PUMP_CURRENT * lockpoint.UI)
+
+    # one slip at the trim condition against a straight sawtooth
+    full = lockpoint.slip_samples(trim_header, netlist, includes, folder, 1.2, BAL_CODE, vctrl_slip, "slip_trim",
+                                  slips=SLIP_BITS * lockpoint.SLIP, max_step=lockpoint.LOCKED_STEP, tail=4,
+                                  clock=shape_slip)
+    low, high = slip.wrap_bracket(full["theta"], full["charge"])
+    rms = slip.sawtooth_rms(full["theta"], full["charge"], np.mod((low + high) / 2, 1.0))
     cpu = spice.cpu_seconds() - cpu_start
 
     print(f"band_code = {code}")
@@ -48,6 +72,10 @@ def main():
     print(f"lock_trim_ui = {trim['lock_ui']:.5f}")
     print(f"gain_ratio_trim = {trim['gain_ratio']:.4f}")
     print(f"drift_ui = {corner['lock_ui'] - trim['lock_ui']:.5f}")
+    for width, ratio in slopes.items():
+        print(f"gain_ratio_{round(width * 100):02d} = {ratio:.4f}")
+    print(f"slope_spread_pct = {100 * (slopes[0.05] / slopes[0.01] - 1):.2f}")
+    print(f"sawtooth_rms_fc = {rms * 1e15:.3f}")
     print(f"runs = {corner['runs']}")
     print(f"runs_trim = {trim['runs']}")
     print(f"cpu_s = {cpu:.1f}")

@@ -4,6 +4,7 @@
 # ============================================================================
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -103,8 +104,25 @@ def main():
     # alone, moved by the UP width of each transition. A short slip at a
     # second code, which was meant to scale that by the charge the drive
     # really moves, gave scales from 0.5 to 3.2 on one part, so none is taken.
-    currents = trim.code_currents(theta, charge, wrap, idle, up_trim)
+    before = full["before"]
+    currents = trim.code_currents(theta, charge, wrap, idle, up_trim, before=before)
+    phase_weighed = slip.slip_current(theta, charge, wrap, idle)
     bal_code = trim.choose_code(currents, trim.TARGET_NA * 1e-9)
+
+    # TRIM_TESTER_SLIPS runs the whole core as the tester sees it, for that
+    # many slips at the middle and the kept code, beside the model's figures
+    tester_slips = int(os.environ.get("TRIM_TESTER_SLIPS", "0"))
+    if tester_slips:
+        core_includes = spice.levels_above(*ABOVE, "ilot_core")
+
+        def core_reading(code):
+            return tester.core_slip_current(header, netlist, core_includes, folder, band_code, code, vctrl_trim,
+                                            tester_slips, f"core_slip{code}", max_step=MAX_STEP)
+
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            readings = dict(zip((trim.MIDDLE_CODE, bal_code),
+                                pool.map(core_reading, (trim.MIDDLE_CODE, bal_code))))
+        spent("whole-core slips")
 
     # lock points that the slip's own samples give at the trim condition
     at_one_ui = charge + lockpoint.dn_correction(full["period"]) + slip.idle_charge(idle)
@@ -141,7 +159,7 @@ def main():
     back = up_corner[trim.MIDDLE_CODE] - up_corner[bal_code]
     lock_middle, _ = lockpoint.secant_lock([(x, trim.locked_code_charge(x, q, back))
                                             for x, q in locked["points"]])
-    centred_current = trim.centred_current(theta, charge, wrap, idle, 0.5 + lock, slope, step)
+    centred_current = trim.centred_current(theta, charge, wrap, idle, 0.5 + lock, slope, step, before=before)
     cpu = spice.cpu_seconds() - cpu_start
 
     # ------------------------------------------------------------------------
@@ -162,6 +180,7 @@ def main():
     print(f"wrap_band_ui = {max(b - a for a, b in brackets.values()):.4f}")
     print(f"slip_middle_na = {currents[trim.MIDDLE_CODE] * 1e9:.2f}")
     print(f"slip_kept_na = {currents[bal_code] * 1e9:.2f}")
+    print(f"slip_middle_phase_weighed_na = {phase_weighed * 1e9:.2f}")
     print(f"slip_per_code_na = {per_code * 1e9:.3f}")
     print(f"target_na = {trim.TARGET_NA:.2f}")
     print(f"centred_na = {centred_current * 1e9:.2f}")
@@ -175,6 +194,13 @@ def main():
     print(f"idle_trim_na = {idle * 1e9:.3f}")
     print(f"transitions_trim = {theta.size}")
     print(f"locked_runs = {locked['runs']}")
+    if tester_slips:
+        for code, (current, count, frequency) in readings.items():
+            label = "middle" if code == trim.MIDDLE_CODE else "kept"
+            print(f"tester_{label}_na = {current * 1e9:.2f}")
+            print(f"tester_{label}_codes = {(current - currents[code]) / per_code:.2f}")
+            print(f"tester_{label}_slips = {count}")
+            print(f"tester_{label}_rclk_ghz = {frequency / 1e9:.5f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -48,6 +48,9 @@ CLOCK_EDGE = 80e-12
 CLOCK_SOURCE = 400
 CLOCK_DELAY = 0.1e-9
 
+# run length given to the first transition of a run, after the lead-in
+LONG_RUN = 99
+
 # Decision runs: edges two UI apart, so that FF1 has settled before the next
 DECISION_SPACING = 2
 DECISION_LEAD_IN = 2e-9
@@ -828,10 +831,16 @@ def _charges(time, current, data_edges, theta, fall, whole, lead, lag, start, ui
         total = waves.window_mean(time, net, a, b) * (b - a)
         charges[run] = total / len(run) + pump * ui * (theta[run] - theta[run].mean())
     keep &= np.isfinite(charges)
+
+    # length in bits of the run that each transition ends; the first one
+    # follows the quiet lead-in
+    before = np.rint(np.diff(data_edges, prepend=-np.inf) / ui)
+    before[0] = LONG_RUN
     return {
         "theta": theta[keep],
         "charge": charges[keep],
         "edges": data_edges[keep],
+        "before": before[keep].astype(int),
         "runs": np.array([len(run) for run in runs if keep[run].all()]),
         "idle": idle,
         "lead": lead,

@@ -1,7 +1,9 @@
 # ============================================================================
 # tester.py  --  production tester steps on transistors
 # ============================================================================
-from . import band, spice, stimulus, waves
+import math
+
+from . import band, prbs, spice, stimulus, waves
 
 SEARCH_VCTRL = 0.55
 SEARCH_STOP = 20e-9
@@ -29,3 +31,62 @@ def band_search(header, netlist, includes, folder):
         return frequency
 
     return band.search_band(measure)
+
+
+# ----------------------------------------------------------------------------
+# Slip current of the whole core
+# ----------------------------------------------------------------------------
+# The pattern starts after the lead-in, and the mean is taken from a settled
+# start over as many whole slips as the run holds.
+SLIP_LEAD_IN = 6e-9
+SLIP_SETTLE = 10e-9
+FORCE_CURRENT = "i(vforce)"
+RCLK = ("v(rclk_p)", "v(rclk_n)")
+
+
+def slip_deck(header, netlist, includes, vdd, band_code, bal_code, vctrl, slips, max_step, output):
+    """Whole core with VCTRL forced through the tester line and PRBS7 for slips 1% slips."""
+    bits = prbs.prbs7(int(math.ceil(slips / 0.01)) + 1)
+    stop = SLIP_LEAD_IN + bits.size * stimulus.UI
+    data = stimulus.data_pwl(vdd, SLIP_LEAD_IN, bits)
+    return stimulus.core_deck(header, netlist, includes, vdd, band_code, bal_code, stop, force_vctrl=vctrl,
+                              data=data, max_step=max_step, saves=(FORCE_CURRENT,) + RCLK, output=output,
+                              title="ilot-clock core slipping against PRBS7")
+
+
+def whole_slips_mean(time, current, clock, start, ui=stimulus.UI):
+    """Mean of current over the whole slips after start, and the slips counted.
+
+    The slip lasts 1 / (f - 1 / ui) for a clock of frequency f, found from
+    the rising crossings of clock after start.
+    """
+    rises = waves.crossings(time, clock, 0.0, "rise", stimulus.HYSTERESIS)
+    rises = rises[rises > start]
+    if rises.size < 20:
+        raise waves.WaveError(f"{rises.size} clock edges after {start:g} s")
+    period = (rises[-1] - rises[0]) / (rises.size - 1)
+    beat = 1 / period - 1 / ui
+    if beat <= 0:
+        raise waves.WaveError(f"clock of {1e-9 / period:.4f} GHz does not slip ahead of the data")
+    count = int((time[-1] - start) * beat)
+    if count < 1:
+        raise waves.WaveError("the run holds no whole slip")
+    stop = start + count / beat
+    return waves.window_mean(time, current, start, stop), count, 1 / period
+
+
+def core_slip_current(header, netlist, includes, folder, band_code, bal_code, vctrl, slips, name,
+                      max_step=10e-12):
+    """Tester's reading on the whole core at the trim condition: mean current into VCTRL.
+
+    Returns (amperes, whole slips averaged, RCLK frequency).
+    """
+    deck = slip_deck(at_trim_condition(header), netlist, includes, 1.2, band_code, bal_code, vctrl, slips,
+                     max_step, f"{name}.txt")
+    spice.run(deck, folder, name, timeout=4 * 3600)
+    wave = waves.read_wrdata(folder / f"{name}.txt")
+    for column in (FORCE_CURRENT,) + RCLK:
+        if column not in wave:
+            raise waves.WaveError(f"{name}: no column {column}")
+    return whole_slips_mean(wave["time"], wave[FORCE_CURRENT], wave[RCLK[0]] - wave[RCLK[1]],
+                            SLIP_LEAD_IN + SLIP_SETTLE)

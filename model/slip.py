@@ -7,6 +7,9 @@ import numpy as np
 
 UI = 800e-12
 DENSITY = 64 / 127
+
+# PRBS7 has 64 runs, 32 of them one bit long
+ONE_BIT_SHARE = 32 / 64
 RESOLUTION = 0.001
 
 # widest band, 8 ps, over which a latch may decide either way
@@ -81,20 +84,68 @@ def unit_mean(theta, charge, wrap, end_width=0.1, minimum=3):
     return float(area)
 
 
-def slip_current(theta, charge, wrap, idle=0.0, ui=UI, density=DENSITY):
-    """Mean current into VCTRL over one slip, the figure the tester reads.
+def tester_mean(theta, charge, before, wrap, share=ONE_BIT_SHARE):
+    """Mean of q per transition as a tester's long mean weighs it.
+
+    Over many slips PRBS7 meets every phase with every pattern, so each
+    transition counts once. One slip meets each phase with one pattern
+    only, and a transition that ends a one-bit run lies a mere slip step in
+    phase from the one before it, so a phase integral of all samples
+    together gives it almost no weight. The samples are therefore split by
+    the run that each transition ends (one bit, or longer), each class is
+    integrated in phase, and the classes are weighed by their share of the
+    pattern's transitions.
+    """
+    theta, charge = samples(theta, charge)
+    try:
+        before = np.asarray(before, dtype=float)
+    except (TypeError, ValueError):
+        raise SlipError("run lengths must be numbers") from None
+    if before.shape != theta.shape or not np.all(before >= 1):
+        raise SlipError("one run length of at least 1 bit for each sample")
+    if not 0 < share < 1:
+        raise SlipError(f"share {share!r} of one-bit runs")
+    single = before == 1
+    return float(share * unit_mean(theta[single], charge[single], wrap)
+                 + (1 - share) * unit_mean(theta[~single], charge[~single], wrap))
+
+
+def slip_current(theta, charge, wrap, idle=0.0, ui=UI, density=DENSITY, before=None):
+    """Mean current into VCTRL over many slips, the figure the tester reads.
 
     Every bit period brings density transitions, each with its q, on top of
-    the pump's idle current.
+    the pump's idle current. With the run length before each transition,
+    q is weighed as the tester weighs it (tester_mean), else in phase.
     """
     if not (math.isfinite(idle) and ui > 0 and 0 < density <= 1):
         raise SlipError("idle current, UI and density must be finite, UI and density positive")
-    return idle + density * unit_mean(theta, charge, wrap) / ui
+    if before is None:
+        mean = unit_mean(theta, charge, wrap)
+    else:
+        mean = tester_mean(theta, charge, before, wrap)
+    return idle + density * mean / ui
 
 
 def idle_charge(idle, ui=UI, density=DENSITY):
     """Charge per transition that carries the idle current's share of a bit period."""
     return idle * ui / density
+
+
+def sawtooth_rms(theta, charge, wrap, margin=0.05, minimum=8):
+    """RMS distance of q from one straight line across the UI after the wrap, in coulombs.
+
+    Samples within margin UI of the wrap on either side are left out, since
+    the wrap's own position there is known only to the slip step.
+    """
+    theta, charge = samples(theta, charge)
+    if not 0 <= margin < 0.25:
+        raise SlipError(f"margin {margin!r} UI")
+    phase = from_wrap(theta, wrap)
+    inside = (phase >= margin) & (phase <= 1 - margin)
+    if np.count_nonzero(inside) < minimum:
+        raise SlipError(f"{np.count_nonzero(inside)} samples away from the wrap, {minimum} needed")
+    line = np.polyval(np.polyfit(phase[inside], charge[inside], 1), phase[inside])
+    return float(np.sqrt(np.mean((charge[inside] - line) ** 2)))
 
 
 # ----------------------------------------------------------------------------

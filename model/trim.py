@@ -68,9 +68,9 @@ def dac_steps(up_currents, code=MIDDLE_CODE):
     return {key: value - up_currents[code] for key, value in up_currents.items()}
 
 
-def code_currents(theta, charge, wrap, idle, up_currents, code=MIDDLE_CODE):
+def code_currents(theta, charge, wrap, idle, up_currents, code=MIDDLE_CODE, before=None):
     """Tester's slip current at every code, from one slip at code."""
-    return {key: slip.slip_current(theta, code_charge(theta, charge, wrap, step), wrap, idle)
+    return {key: slip.slip_current(theta, code_charge(theta, charge, wrap, step), wrap, idle, before=before)
             for key, step in sorted(dac_steps(up_currents, code).items())}
 
 
@@ -99,7 +99,7 @@ def centring_step(crossing, slope, ui=slip.UI):
     return 2 * slope * slip.static_offset(crossing) / ui
 
 
-def centred_current(theta, charge, wrap, idle, crossing, slope, step=0.0):
+def centred_current(theta, charge, wrap, idle, crossing, slope, step=0.0, before=None):
     """Slip current of this part with its UP current set so that it locks centred.
 
     charge is q as the slip gives it at one code. crossing and slope are
@@ -108,4 +108,4 @@ def centred_current(theta, charge, wrap, idle, crossing, slope, step=0.0):
     figure at tt.
     """
     moved = step + centring_step(crossing, slope)
-    return slip.slip_current(theta, code_charge(theta, charge, wrap, moved), wrap, idle)
+    return slip.slip_current(theta, code_charge(theta, charge, wrap, moved), wrap, idle, before=before)

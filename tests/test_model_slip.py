@@ -48,6 +48,69 @@ def test_slip_current_known_answer():
     assert current == pytest.approx(30e-9 - 0.504e-6, rel=1e-3)
 
 
+def slip_runs(bits=100):
+    """Length of the run that each transition of slip_phases ends."""
+    pattern = prbs.prbs7(bits)
+    index = np.nonzero(pattern[1:] != pattern[:-1])[0] + 1
+    return np.diff(index, prepend=0)
+
+
+def test_tester_mean_weighs_each_transition_once():
+    # ramp plus 2 fC more negative after a one-bit run; half the
+    # transitions of PRBS7 end one, so the mean moves by -1 fC
+    theta = slip_phases(0.41)
+    before = slip_runs()
+    extra = np.where(before == 1, -2e-15, 0.0)
+    charge = sawtooth(theta, 0.5, 0.0) + extra
+    mean = slip.tester_mean(theta, charge, before, 0.0)
+    assert mean == pytest.approx(exact_mean(0.5, 0.0) - 1e-15, abs=0.02e-15)
+
+    # the phase integral of all samples together misses most of it
+    assert slip.unit_mean(theta, charge, 0.0) > mean + 0.3e-15
+
+
+@pytest.mark.parametrize("single, longer", [(-2e-15, 0.0), (0.0, -2e-15)])
+def test_tester_mean_both_classes(single, longer):
+    theta = slip_phases(0.73)
+    before = slip_runs()
+    charge = sawtooth(theta, 0.5, 0.0) + np.where(before == 1, single, longer)
+    mean = slip.tester_mean(theta, charge, before, 0.0)
+    assert mean == pytest.approx(exact_mean(0.5, 0.0) + 0.5 * single + 0.5 * longer, abs=0.02e-15)
+
+
+def test_slip_current_with_run_lengths():
+    theta = slip_phases(0.6)
+    before = slip_runs()
+    current = slip.slip_current(theta, sawtooth(theta, 0.55, 0.0), 0.0, idle=30e-9, before=before)
+    assert current == pytest.approx(30e-9 - 0.504e-6, rel=2e-3)
+
+
+@pytest.mark.parametrize("before", [None, [1, 2], "x", np.zeros(44)])
+def test_tester_mean_garbled_runs_fail(before):
+    theta = slip_phases(0.6)
+    with pytest.raises(slip.SlipError):
+        slip.tester_mean(theta, sawtooth(theta, 0.5, 0.0), before, 0.0)
+
+
+def test_sawtooth_rms_of_a_straight_ramp_is_zero():
+    theta = slip_phases(0.3)
+    assert slip.sawtooth_rms(theta, sawtooth(theta, 0.5, 0.98), 0.98) < 1e-20
+
+
+def test_sawtooth_rms_known_scatter():
+    # every other sample 1 fC off: 0.5 fC about the line
+    theta = slip_phases(0.3)
+    scatter = np.where(np.arange(theta.size) % 2, 1e-15, 0.0)
+    rms = slip.sawtooth_rms(theta, sawtooth(theta, 0.5, 0.0) + scatter, 0.0)
+    assert rms == pytest.approx(0.5e-15, rel=0.05)
+
+
+def test_sawtooth_rms_needs_samples():
+    theta = slip_phases(0.3)[:5]
+    with pytest.raises(slip.SlipError):
+        slip.sawtooth_rms(theta, sawtooth(theta, 0.5, 0.0), 0.0)
+
+
 def test_idle_charge_known_answer():
     assert slip.idle_charge(61.6e-9) == pytest.approx(97.8e-18, rel=1e-3)
 
