@@ -10,6 +10,9 @@
 
 * reference diode, four fingers of 5u/4u like the DN sink
 xmn_ref    ibias   ibias   vss     vss  sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
+* decoupling of the source gates, 0.6 pF each
+xc_ibias   ibias   vss     cap_cmim w=20u l=20u
+xc_pbias   vdd     pbias   cap_cmim w=20u l=20u
 
 * Cascode gate levels.  vcn is one cascode Vgs above 0.22 V and vcp one
 * below VDD - 0.22 V, so the sources and the mirror references all work
@@ -22,9 +25,12 @@ xmp_vcn    vcn     vcp     ytop    vdd  sg13_lv_pmos w=8u l=0.2u ng=1 ad=2.32p a
 * cascode replica at half current, half width
 xmn_vcn    vcn     vcn     xbot    vss  sg13_lv_nmos w=4u l=0.4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xr_vcn     xbot    vss     vss  rppd w=0.5u l=46u
-* decoupling of the cascode gates
-xc_vcp     vdd     vcp     cap_cmim w=20u l=20u
-xc_vcn     vcn     vss     cap_cmim w=20u l=20u
+* The cascodes' overlap capacitance kicks these gates at every switch edge,
+* by 0.15 mV through a 1010 run with 0.6 pF.  vcp gets 3.8 pF and vcn two
+* plates of it, because the extracted pump moves vcn twice as far.
+xc_vcp     vdd     vcp     cap_cmim w=50u l=50u
+xc_vcn     vcn     vss     cap_cmim w=50u l=50u
+xc_vcnb    vcn     vss     cap_cmim w=50u l=50u
 
 * ----------------------------------------------------------------------------
 * UP reference, 10 uA
@@ -75,6 +81,22 @@ xmp_inv0   sel0    bal0    vdd     vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.14
 xmn_inv0   sel0    bal0    vss     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * ----------------------------------------------------------------------------
+* Drive bias leg
+* ----------------------------------------------------------------------------
+
+* The drive tails kick their gate line at every edge, so they hang on a
+* copy of the reference, nbdrv, instead of ibias.
+* four fingers like the reference diode: 20 uA
+xmn_lgr    pdrv    ibias   vss     vss  sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
+* 1:1 mirror, L of 2u for matching; leaves 0.38 V on pdrv at ss_cold
+xmp_lgd    pdrv    pdrv    vdd     vdd  sg13_lv_pmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+xmp_lgm    nbdrv   pdrv    vdd     vdd  sg13_lv_pmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+* the reference diode's size, so nbdrv sits at the ibias level
+xmn_lgn    nbdrv   nbdrv   vss     vss  sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
+* 0.6 pF takes the tails' kick
+xc_nbdrv   nbdrv   vss     cap_cmim w=20u l=20u
+
+* ----------------------------------------------------------------------------
 * DN sink
 * ----------------------------------------------------------------------------
 
@@ -96,6 +118,12 @@ xmp_upd    vdum    gupd    np      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p 
 xmn_dno    vctrl   gdno    ns      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xmn_dnd    vdum    gdnd    ns      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
+* Source-node capacitors, about 300 fF, take the channel charge of the two
+* switches as they hand over.  csource is set to suit the drive.
+.param csource = 14u
+xc_np      vdd     np      cap_cmim w={csource} l={csource}
+xc_ns      vss     ns      cap_cmim w={csource} l={csource}
+
 * ----------------------------------------------------------------------------
 * Dummy branch
 * ----------------------------------------------------------------------------
@@ -108,13 +136,13 @@ xc_res     vdum    vss     cap_cmim w=55u l=55u
 * UP driver
 * ----------------------------------------------------------------------------
 
-xdrv_up    vdd     vss     up_p    up_n    gupd    gupo    vdd     ibias  ilot_cp_drv
+xdrv_up    vdd     vss     up_p    up_n    gupd    gupo    vdd     nbdrv  ilot_cp_drv
 
 * ----------------------------------------------------------------------------
 * DN driver
 * ----------------------------------------------------------------------------
 
-xdrv_dn    vdd     vss     dn_p    dn_n    gdno    gdnd    vss     ibias  ilot_cp_drv
+xdrv_dn    vdd     vss     dn_p    dn_n    gdno    gdnd    vss     nbdrv  ilot_cp_drv
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -126,6 +154,8 @@ cw_vcp     vcp     vss     3f
 cw_vcn     vcn     vss     3f
 cw_ytop    ytop    vss     2f
 cw_xbot    xbot    vss     2f
+cw_pdrv    pdrv    vss     2f
+cw_nbdrv   nbdrv   vss     5f
 cw_zref    zref    vss     1f
 cw_yref    yref    vss     2f
 cw_nu      nu      vss     5f

@@ -10,7 +10,7 @@ drc off
 set out build/gds
 
 # ----------------------------------------------------------------------------
-# Wiring pitches and the PMOS array size
+# Wiring pitches, array and capacitor sizes
 # ----------------------------------------------------------------------------
 set track_pitch  0.7
 set pin_width    0.26
@@ -20,6 +20,9 @@ set channel_gap  0.6
 set strap_gap    2.1
 set array_rows   13
 set array_cols   17
+
+# source-node capacitors, square, about 300 fF
+set source_cap   14
 
 # ----------------------------------------------------------------------------
 # Small helpers
@@ -163,14 +166,11 @@ proc note_channel {net channel} {
     }
 }
 
-# Drive nets that move together: sa, y and the gate of the switch that
-# conducts with the drive's input high, and their complements.
+# drive nets that move together, from the drive's phase table
 proc drive_phase {net} {
-    if {[regexp {^xdrv_\w+\.(sa|y)$} $net] || $net in {gupo gdnd}} {
-        return 1
-    }
-    if {[regexp {^xdrv_\w+\.(sb|x)$} $net] || $net in {gupd gdno}} {
-        return 3
+    global drive_phase_of
+    if {[info exists drive_phase_of($net)]} {
+        return $drive_phase_of($net)
     }
     return 2
 }
@@ -242,7 +242,7 @@ proc draw_row {name type y elements} {
             set up [lindex $element 5]
         }
         foreach net $down {
-            if {[lsearch $below $net] < 0} { lappend below $net }
+            if {$net ne "-" && [lsearch $below $net] < 0} { lappend below $net }
         }
         foreach net $up {
             if {$net ne $supply && [lsearch $above $net] < 0} { lappend above $net }
@@ -301,6 +301,7 @@ proc draw_row {name type y elements} {
         } else {
             set nets [lindex $element 6]
             foreach contact $contacts net $nets {
+                if {$net eq "-"} { continue }
                 lappend pins [list [expr {$origin_x + [lindex $contact 0]}] [expr {$origin_y + [lindex $contact 1]}] down $net]
             }
             set gate_nets [lindex $element 5]
@@ -508,6 +509,10 @@ source layout/ilot_cp_drv.tcl
 set top ilot_cp
 load $top
 
+# drive instances, nets as on their schematic lines
+drive_instance xdrv_up {vdd vss up_p up_n gupd gupo vdd nbdrv}
+drive_instance xdrv_dn {vdd vss dn_p dn_n gdno gdnd vss nbdrv}
+
 set y 0.0
 
 # NMOS array: reference diode, DN sink and UP reference, dummies outside
@@ -520,11 +525,13 @@ set y [draw_row narray n $y [list $dummy_n [npair ibias] [npair nd] [npair zref]
     [npair nd] [npair ibias] $dummy_n]]
 
 # steering pair and DN cascode at the left, under their drive, then the
-# cascode references and code inverters
+# cascode references, the drive bias leg and the code inverters
 set y [draw_row nmisc n $y [list \
     [list mos n 0.5 0.13 4 {gdno gdnd gdnd gdno} {vctrl ns vdum ns vctrl}] \
     [list mos n 8 0.4 1 vcn {ns nd}] \
     [list mos n 5 4 2 ibias {vss vcp vss}] \
+    [list mos n 5 4 4 ibias {vss pdrv vss pdrv vss}] \
+    [list mos n 5 4 4 nbdrv {vss nbdrv vss nbdrv vss}] \
     [list mos n 4 0.4 1 vcn {xbot vcn}] \
     [list mos n 4 0.4 1 vcn {zref pbias}] \
     [list mos n 0.5 0.13 1 bal4 {vss sel4}] \
@@ -535,7 +542,7 @@ set y [draw_row nmisc n $y [list \
 ]]
 
 # DN drive, output row nearest its steering pair
-set y [drive_rows xdrv_dn $y dn_p dn_n gdno gdnd vss {p n tail}]
+set y [drive_rows xdrv_dn $y {p n tail}]
 
 # buffer, NMOS half
 set y [draw_row amp_n n $y [list \
@@ -567,11 +574,11 @@ set y [draw_row amp_p p $y [list \
 
 # UP drive with its steering pair in the PMOS row; the tall cascode row
 # above would add 40 um to each gate
-set y [drive_rows xdrv_up $y up_p up_n gupd gupo vdd {tail n p} \
+set y [drive_rows xdrv_up $y {tail n p} \
     [list mos p 1 0.13 4 {gupo gupd gupd gupo} {vctrl np vdum np vctrl}]]
 
 # UP cascode at the left, over the steering pair, then the cascode
-# references and DAC switches
+# references, the drive bias mirror and the DAC switches
 set y [draw_row pmisc p $y [list \
     {tap} \
     [list mos p 16 0.2 1 vcp {np nu}] \
@@ -579,6 +586,9 @@ set y [draw_row pmisc p $y [list \
     [list mos p 8 0.2 1 vcp {ytop vcp}] \
     [list mos p 8 0.2 1 vcp {ytop vcn}] \
     [list mos p 8 0.2 1 vcp {yref pbias}] \
+    {tap} \
+    [list mos p 5 2 2 pdrv {vdd pdrv vdd}] \
+    [list mos p 5 2 2 pdrv {vdd nbdrv vdd}] \
     {tap} \
     [list mos p 0.5 0.13 1 sel4 {db4 nu}] \
     [list mos p 0.5 0.13 1 sel3 {db3 nu}] \
@@ -593,6 +603,7 @@ set y [draw_row pmisc p $y [list \
 ]]
 
 # UP source, DAC, UP reference and buffer tail
+set array_y $y
 set y [pmos_array $y]
 set top_y $y
 
@@ -605,8 +616,12 @@ set top_y $y
 # on Metal4.
 set caps {
     {55 55 vdum vss}
-    {20 20 vdd vcp}
-    {20 20 vcn vss}
+    {50 50 vdd vcp}
+    {50 50 vcn vss}
+    {50 50 vcn vss}
+    {20 20 ibias vss}
+    {20 20 vdd pbias}
+    {20 20 nbdrv vss}
 }
 set stack_right 0.0
 foreach row $rows {
@@ -641,6 +656,10 @@ foreach cap $caps {
     set cap_right [expr {max($cap_right, $tab_x + 1.0)}]
     set cap_y [expr {$cap_y + $height + 4.0}]
 }
+if {$cap_y - 4.0 > $array_y - 1.0} {
+    error "the capacitor column reaches the PMOS array"
+}
+puts [format "capacitor column to y %7.2f, array from y %7.2f" [expr {$cap_y - 4.0}] $array_y]
 
 # ----------------------------------------------------------------------------
 # Trunks
@@ -790,6 +809,74 @@ foreach row $rows {
             }
         }
     }
+}
+
+# ----------------------------------------------------------------------------
+# Source-node capacitors
+# ----------------------------------------------------------------------------
+# Each sits over the devices beside its steering pair.  The bottom plate
+# reaches the node's track, or its strap, through a via stack just left of
+# the plate and clear of the MIM.  The top plate goes to its supply trunk
+# on Metal4 like those of the column.
+set node_caps {
+    {np vdd xdrv_up_p}
+    {ns vss nmisc}
+}
+foreach node_cap $node_caps {
+    lassign $node_cap net rail row_name
+    set found 0
+    foreach row $rows {
+        if {[lindex $row 0] ne $row_name} { continue }
+        dict for {channel span} [lindex $row 1] {
+            lassign $span a b ty span_net
+            if {$span_net eq $net && ![string match "*.stripe*" $channel]} {
+                set found 1
+                break
+            }
+        }
+    }
+    if {!$found} {
+        error "no track of $net in row $row_name"
+    }
+
+    # via stack from the track up to Metal5
+    if {[info exists strap_x($net)]} {
+        set sx $strap_x($net)
+    } else {
+        set sx [grid [expr {($a + $b) / 2.0}]]
+        via via2 $sx $ty
+        foreach strap $straps {
+            lassign $strap other low high
+            if {abs($other - $sx) < 1.0 && $ty > $low - 1.0 && $ty < $high + 1.0} {
+                error "the via stack of $net meets a strap"
+            }
+        }
+    }
+    rect metal3 [expr {$sx - 0.3}] [expr {$ty - 0.3}] [expr {$sx + 0.3}] [expr {$ty + 0.3}]
+    via via3 $sx $ty 0.4
+    rect metal4 [expr {$sx - 0.3}] [expr {$ty - 0.3}] [expr {$sx + 0.3}] [expr {$ty + 0.3}]
+    via via4 $sx $ty 0.4
+
+    # plate and its tabs
+    set key [cap_cell $source_cap $source_cap]
+    set bbox [lindex $cell_info($key) 1]
+    set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
+    set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+    set plate_x [expr {$sx + 1.5}]
+    set plate_y [expr {$ty - 3.0}]
+    place $key $plate_x $plate_y
+    rect metal5 [expr {$sx - 0.6}] [expr {$ty - 0.6}] [expr {$plate_x + 1.0}] [expr {$ty + 0.6}]
+    set plate_right [expr {$plate_x + $width}]
+    set tab_x [expr {$plate_right + 2.5}]
+    set tab_y [expr {$plate_y + $height - 3.0}]
+    foreach pin $cap_pins {
+        if {abs([lindex $pin 1] - $tab_y) < 2.0} {
+            error "the supply tab of $net meets the tab of [lindex $pin 2]"
+        }
+    }
+    rect metal6 [expr {$plate_right - 3.0}] [expr {$tab_y - 1.0}] [expr {$tab_x + 1.0}] [expr {$tab_y + 1.0}]
+    lappend cap_pins [list $tab_x $tab_y $rail top]
+    puts [format "cap %-4s at x %7.2f y %7.2f, stack at x %7.2f y %7.2f" $net $plate_x $plate_y $sx $ty]
 }
 
 # capacitor tabs to their trunks on Metal4

@@ -160,3 +160,27 @@ isupply_avg_ua                 436.4      440.1
 Closing the gap needs either a drive drawn without row channels, with its
 first stage wired in Metal1 between abutted devices, or a first stage sized
 for the 10 to 15 fF that a channel layout gives.
+
+8. Cascode gate still moved on the extracted pump
+=================================================
+
+The drive tails now hang on a bias leg of their own (``nbdrv``), and the
+source gates, the cascode gates and both source nodes carry capacitors.
+With 3.8 pF on each cascode gate the schematic met the 0.05 mV budget for
+a 1010 run, but the extracted pump moved ``vcn`` by 0.066 mV (``cp_charge``
+at tt, 0.55 V). The extracted drives switch more slowly (note 7), which
+is the likely reason the DN cascode's gate is kicked harder. A second
+3.8 pF plate on ``vcn`` brings it to 0.034 mV (extracted, tt).
+
+The table gives the largest movement of each gate line through the 1010
+run at lock, against its level at 30.9 ns, in mV (``cp_charge``, tt,
+0.55 V).
+
+=====  =================  =================  ================  ================
+Net    Before, schematic  Before, extracted  After, schematic  After, extracted
+=====  =================  =================  ================  ================
+ibias  0.57               0.59               0.005             0.019
+pbias  0.052              0.050              0.024             0.012
+vcp    0.75               0.49               0.030             0.024
+vcn    1.17               1.12               0.014             0.034
+=====  =================  =================  ================  ================
