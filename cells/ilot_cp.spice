@@ -10,8 +10,10 @@
 
 * reference diode, four fingers of 5u/4u like the DN sink
 xmn_ref    ibias   ibias   vss     vss  sg13_lv_nmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
-* decoupling of the source gates, 0.6 pF each
-xc_ibias   ibias   vss     cap_cmim w=20u l=20u
+* Decoupling of the source gates.  ibias takes 1.35 pF, because the DN
+* pair's source steps reach it through the sink and moved it 70 uV in a
+* 1010 run with 0.6 pF.
+xc_ibias   ibias   vss     cap_cmim w=30u l=30u
 xc_pbias   vdd     pbias   cap_cmim w=20u l=20u
 
 * Cascode gate levels.  vcn is one cascode Vgs above 0.22 V and vcp one
@@ -118,11 +120,8 @@ xmp_upd    vdum    gupd    np      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p 
 xmn_dno    vctrl   gdno    ns      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xmn_dnd    vdum    gdnd    ns      vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
-* Source-node capacitors, about 300 fF, take the channel charge of the two
-* switches as they hand over.  csource is set to suit the drive.
-.param csource = 14u
-xc_np      vdd     np      cap_cmim w={csource} l={csource}
-xc_ns      vss     ns      cap_cmim w={csource} l={csource}
+* No source-node capacitors: the drive does not switch fully, and partly
+* switched pairs would settle through them.
 
 * ----------------------------------------------------------------------------
 * Dummy branch

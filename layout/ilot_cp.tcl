@@ -21,8 +21,10 @@ set strap_gap    2.1
 set array_rows   13
 set array_cols   17
 
-# source-node capacitors, square, about 300 fF
-set source_cap   14
+# Side of the square source-node capacitors (14 for about 300 fF), or 0
+# to leave them out.  The drive of ilot_cp_drv does not switch fully, and
+# partly switched pairs settle through these capacitors, so they are out.
+set source_cap   0
 
 # ----------------------------------------------------------------------------
 # Small helpers
@@ -619,7 +621,7 @@ set caps {
     {50 50 vdd vcp}
     {50 50 vcn vss}
     {50 50 vcn vss}
-    {20 20 ibias vss}
+    {30 30 ibias vss}
     {20 20 vdd pbias}
     {20 20 nbdrv vss}
 }
@@ -821,6 +823,9 @@ foreach row $rows {
 set node_caps {
     {np vdd xdrv_up_p}
     {ns vss nmisc}
+}
+if {$source_cap == 0} {
+    set node_caps {}
 }
 foreach node_cap $node_caps {
     lassign $node_cap net rail row_name

@@ -380,3 +380,98 @@ next limit, because their 0.55u pull-down drives 9 to 11 fF on ``x`` and
 ``y`` and sets the skew of each pair (note 15). A scaled first stage would
 need those inverters and the skew re-balanced on the extracted pump, at
 ss_hot first.
+
+17. Folded-mirror drive without memory
+======================================
+
+The drive of the architecture, section 5.1, was built as a first candidate
+and not kept. An NMOS pair of 2u/0.2u on the XOR output with an 80 uA tail
+fed PMOS diodes of 4u/0.2u, each with a 20 uA bleed, so that every mirror
+kept a quarter of its signal current standing. Each PMOS diode drove a unit
+copy into a folded NMOS diode and a double copy that pulled one output up,
+and a double NMOS copy of the other side's folded diode pulled that output
+down. Two cross-coupled three-input minority gates, with ``lowcross``
+choosing NAND or NOR, made the overlap stage, and one inverter drove each
+switch gate. Every inner net carried 12 fF and every switch gate 20 fF.
+
+The converter's outputs crossed 320 to 380 ps after the XOR crossing at tt
+and ss_cold (drive alone, exploration decks), against 150 ps for the whole
+chain. The diode that loses its current recovers on its own falling
+current, and the fold passes that through a second mirror, so the device
+that opposes each output lets go late. Doubling or tripling the tail and
+the widths did not help (267 to 372 ps at ss_cold at twice the current),
+because at 1.08 V the input pair's drain headroom holds the PMOS diodes
+near 0.78 V of Vgs and their capacitance grows with their current. Bleeds
+of half the signal current, narrower diodes, mirrors at L 0.13u and
+feed-forward capacitors of 10 to 20 fF from each diode to the opposite
+input gave 277 to 404 ps. The minority gates, with 12 fF on each stack
+node, crossed 450 to 750 ps after the XOR crossing even with every wire
+load removed.
+
+In ``cp_charge`` on the schematic the switches hardly moved: the charge
+slope against XOR width was under 0.07 of the pump current at tt, ss_cold
+and ss_hot, and the drives drew about 0.83 mA together at tt against
+0.8 mA. A rail-to-rail output slewed by the difference of two mirror
+copies, one of which turns off on its own current, cannot meet 150 ps at
+1.08 V within the current budget.
+
+18. Split converter without memory
+==================================
+
+A second candidate used two NMOS pairs on the XOR output, each at L 0.2u.
+Pair A (60 uA) fed PMOS diodes whose triple copies pulled the outputs up.
+Pair B (45 uA) sat in a PMOS common-gate fold fed with 60 uA a side, so the
+common-gate devices never turned off, and drove NMOS diodes whose triple
+copies pulled the outputs down. Each output was pulled each way through
+exactly one mirror. A buffer inverter, a NAND overlap pair and output
+inverters of 10u/5u followed, with an extra inverter pair in the DN path,
+so the NMOS gates crossed high and the PMOS gates low. Every inner net
+carried 12 fF. The two drives drew about 0.66 mA at tt.
+
+The switch-gate edges were 27 to 39 ps (20 to 80%, tt and ss_cold), but the
+gates crossed 528 ps (UP) and 561 ps (DN) after the XOR crossing at tt and
+653 and 703 ps at ss_cold, against 150 ps, and the converter outputs
+crossed 210 to 414 ps after it over the four corners. The table gives the
+``cp_charge`` figures (schematic, worst over VCTRL).
+
+============================  =====  =======  ======  =======
+Figure                        tt     ss_cold  ss_hot  ff_cold
+============================  =====  =======  ======  =======
+``q_offset_gap_ps``           2.3    0.7      1.9     8.9
+``q_fit_residual_pct``        37.3   48.6     54.3    35.2
+``q_slope_min_ratio``         1.10   0.78     0.76    0.96
+``q_slope_max_ratio``         1.36   1.03     1.13    1.32
+``run1010_ratio_pct``         32.7   62.9     24.5    6.5
+``isupply_idle_ua``           757    626      722     780
+============================  =====  =======  ======  =======
+
+The charge per transition rose with phase at 2.3 to 3.1 times the pump
+current per UI, because pulses of 50 to 250 ps were partly lost and the
+nodes had not settled between the pulses of a 1010 run. The idle-switch
+current could not be read at three corners, where the pump current did not
+reach half its value within the testbench's 0.7 ns window.
+
+Other structures were tried in exploration decks on the way. A pair with
+rppd loads leaves its low level at or above an inverter's trip point at
+ff_cold (0.66 to 0.74 V against 0.69 V) and at it at ss_cold (0.40 to
+0.51 V against 0.46 V), and its resistive nodes at 0.45 to 0.6 V of swing
+take 70 to 150 ps on 12 fF. A current comparator of PMOS copies against a
+fixed NMOS sink did not cross mid-rail within 400 ps and drew 0.9 to
+1.3 mA. Three-input minority gates choosing NAND or NOR took 100 to 250 ps
+a gate with 12 fF on each stack node. A complementary self-biased pair
+cannot take the CML common mode, whose PMOS half would need its source
+above VDD, and NMOS followers leave the next pair's tail near 0 V at
+ss_cold.
+
+19. The drive's rules cannot all be met at 1.08 V
+=================================================
+
+Every converter that obeys the rules of the architecture, section 5.1,
+passes from the CML level under VDD to a gate level over VSS through a
+PMOS whose source-gate voltage is held by the input pair's drain level, so
+at ss_cold it conducts 5 to 15 uA/um and the crossing must be made in
+current. With 12 fF on each inner net that costs 250 to 400 ps at up to
+0.8 mA, against 150 ps (notes 17 and 18), and with the wiring cut to 1 fF
+it was still 160 to 270 ps at 1.6 mA. The drive of note 15, whose
+cross-coupled loads give it memory, is therefore kept. The pump-drive row
+stays open with its figures in the table of note 20.

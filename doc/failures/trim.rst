@@ -152,3 +152,27 @@ stopped without a value in a CI run. It now steps beyond the runs, below the
 lowest offset while the charge is positive and above the highest while it is
 negative, with a unit test of that case. The next CI run trimmed the sample
 to -0.083 UI in four runs.
+
+12 The slip current weighed each transition by its phase spacing
+================================================================
+
+A single slip meets each phase with one pattern only. A transition that
+ends a one-bit run lies one slip step in phase from the transition before
+it, so the phase integral of all the slip's samples gave it almost no
+weight, while a tester's mean over many slips counts every transition
+once. On the drawn pump transitions after a one-bit run carried about
+-3.9 fC and those after longer runs -1.8 to -2.0 fC, so the model's slip
+current sat far above the tester's reading. The model now integrates the
+transitions after one-bit runs and those after longer runs separately in
+phase and weighs the two classes by their share of PRBS7's transitions
+(one half each). At tt on the drive of note 16 this moved the model's slip
+current at code 16 from -1522 to -1724 nA.
+
+``make tester-check`` runs the whole core at the trim condition with VCTRL
+forced through 20 Ohm at the slip voltage and PRBS7 for 13 slips at code
+16 and at the kept code, and averages the current into VCTRL over the
+whole slips in the run. On the same drive it read -1980 nA at code 16 and
+-1826 nA at code 20, 10.6 and 8.2 codes below the model's figures, with
+RCLK at 1.2653 GHz in the core against 1.2625 GHz for the ring alone at
+the same VCTRL. The rest of the gap follows the drive's memory, which
+reaches further back than one run, and is not mended by the weighting.
