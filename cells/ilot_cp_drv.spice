@@ -68,14 +68,15 @@ xmn_he    hn     lowcross vss    vss  sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as
 * Wire loads
 * ----------------------------------------------------------------------------
 
-cw_tail   tail   vss    2f
-cw_sa     sa     vss    1f
-cw_sb     sb     vss    1f
-cw_x      x      vss    1f
-cw_y      y      vss    1f
-cw_hp     hp     vss    1f
-cw_hn     hn     vss    1f
-cw_out_p  out_p  vss    2f
-cw_out_n  out_n  vss    2f
+* totals extracted from the drawn drive
+cw_tail   tail   vss    26f
+cw_sa     sa     vss    15f
+cw_sb     sb     vss    14f
+cw_x      x      vss    11f
+cw_y      y      vss    13f
+cw_hp     hp     vss    6f
+cw_hn     hn     vss    5f
+cw_out_p  out_p  vss    15f
+cw_out_n  out_n  vss    15f
 
 .ends ilot_cp_drv

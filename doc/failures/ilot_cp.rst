@@ -475,3 +475,107 @@ current. With 12 fF on each inner net that costs 250 to 400 ps at up to
 it was still 160 to 270 ps at 1.6 mA. The drive of note 15, whose
 cross-coupled loads give it memory, is therefore kept. The pump-drive row
 stays open with its figures in the table of note 20.
+
+20. Drive with the drawn wiring loads
+=====================================
+
+The wire loads of ``ilot_cp_drv`` are now the totals extracted from the
+drawn drive: 26 fF on ``tail``, 15 and 14 fF on ``sa`` and ``sb``, 11 and
+13 fF on ``x`` and ``y``, 6 and 5 fF on ``hp`` and ``hn``, and 15 fF on each
+output. With them the schematic fails as the extracted pump does. The table
+gives ``cp_charge`` on the schematic with the sizes of note 15 (worst over
+VCTRL). At ss_cold and ss_hot the testbench does not find ``ton`` or the
+gate crossings, so the leak, crossing and delay figures there are not
+meaningful.
+
+============================  =====  =======  ======  =======
+Figure                        tt     ss_cold  ss_hot  ff_cold
+============================  =====  =======  ======  =======
+``idle_leak_pct``             143    420      302     22.4
+``vs_up_step_mv``             89     47       47      178
+``vs_dn_step_mv``             212    192      185     65
+``q_offset_gap_ps``           1.0    45.4     57.5    0.9
+``q_fit_residual_pct``        41.6   19.4     19.0    34.2
+``q_slope_min_ratio``         0.91   -0.01    -0.01   1.24
+``q_slope_max_ratio``         0.92   0.43     0.42    1.34
+``run1010_ratio_pct``         99.7   454      735     15.0
+``up_cross_max_v``            1.2    0.002    0.003   0.91
+``dn_cross_min_v``            0.55   0.0      0.0     1.08
+``drive_delay_max_ps``        522    294      307     437
+``isupply_idle_ua``           386    329      336     435
+============================  =====  =======  ======  =======
+
+The input stage sets the failure. Its cross-coupled loads are wider than
+its diodes, so the output that is to fall is held up by a cross-coupled
+device whose gate sits at the other side's low level (0.2 to 0.4 V), and it
+falls only as fast as the other side rises through its own diode. With
+about 30 fF on each output, half of it wiring, that rise takes 300 ps or
+more at ss. In an isolated 400 ps DN pulse at ss_hot and VCTRL 0.55 V,
+``sb`` rose from 0.24 V to only 0.80 V and ``y`` fell to only 0.78 V, so
+``gdno`` never rose and the DN switch never turned on. At tt ``sa`` came
+back to only 0.85 V in the 400 ps gaps of a 1010 run, ``x`` stayed above
+0.55 V and ``gupo`` stayed low, so the UP switch conducted through the run.
+
+Every pulse also starts and ends on chains of different speed. The falling
+output of the cell always leads, so UP pulses start on the fast chain and
+end on the slow one, and DN pulses do the opposite. At ss_hot the UP offset
+was 116 to 126 ps and the DN offset 143 to 180 ps in every attempt below.
+
+The sizes were then changed in exploration decks of ``cp_charge`` at VCTRL
+0.55 V on the schematic with the drawn loads. A scale of 2 or 2.5 on the
+input stage keeps its levels, and the tail kept its 24 fingers with each
+finger widened. The next table lists the attempts.
+
+=====  ================================================================
+Try    Sizes changed from note 15
+=====  ================================================================
+A      input stage and restoring inverters twice as wide, 240 uA
+B      input stage 2.5 times (300 uA), restoring inverters twice as wide
+C      as A, with the cross-coupled loads as wide as the diodes (3u)
+D      as B, without the output latch
+E      as D, with 1.6u pull-downs in the restoring inverters
+F      as D, with 2.5u pull-downs in the restoring inverters
+=====  ================================================================
+
+The figures of each attempt follow (schematic, VCTRL 0.55 V). The 1010
+ratio is given at lock and off lock, the leak as the worst of the three
+pulses that the testbench reads, and the supply as that of the whole pump.
+
+=================================  ======  ======  ======  ======  ======  ======
+Figure                             A       B       C       D       E       F
+=================================  ======  ======  ======  ======  ======  ======
+slope ratio UP, DN, ss_hot         1.08    1.11    0.85    1.20    1.27    1.32
+                                   0.69    0.76    -0.01   0.77    0.90    1.12
+1010 ratio % at lock, ss_hot       48.8    39.8    155     38.1    41.9    46.6
+1010 ratio % off lock, ss_hot      99.8    84.8    205     69.5    66.6    58.6
+DN leak %, ss_hot                  188     75.6    144     72.2    41.9    58.6
+1010 ratio % at lock, tt           0.06                                    1.2
+1010 ratio % off lock, tt          3.6                                     0.8
+slope ratio, tt                    1.36                                    1.35
+                                   1.39                                    1.37
+``isupply_idle_ua``, tt            727                                     920
+=================================  ======  ======  ======  ======  ======  ======
+
+None of them switches fully at ss_hot. Twice the current (A) works at tt
+on its own but breaks the NMOS pair before it makes, with ``gdno`` and
+``gdnd`` crossing at 0.47 to 0.51 V, and at ss_hot the DN pulse loses about
+150 ps because its leading edge starts from the fully latched level and its
+trailing edge from a level that has not settled. In B the PMOS half of the
+output latch on the DN pair held the falling ``gdno`` near 0.5 V for about
+100 ps at ss_hot. Without the latch (D) the UP leak at ss_hot fell from
+11 to 2%, but the NMOS pair then crossed at 4 mV and broke before it made.
+Stronger pull-downs in the restoring inverters (E, F) moved both crossings
+to 0.12 to 0.19 V, still low for the NMOS pair. F gave 7.2 and 12.5%
+at ss_cold, 47 and 59% at ss_hot, and a 41% overshoot of the DN current
+in the 1010 run at ss_cold. At tt it drew 820 uA in the two drives, over
+the 0.8 mA budget, and moved the PMOS pair's crossing up to 0.65 to 0.72 V.
+Cross-coupled loads as wide as the diodes (C) left the high level at
+0.94 V instead of 0.99 V at ss_hot, the rising side reached only 0.82 V in
+a 400 ps pulse, and both switches failed there.
+
+This is still open. Within 0.8 mA for both drives, sizes alone do not bring
+the input stage's rising edge inside the 400 ps gaps of a 1010 run at
+ss_hot with the drawn loads. A smaller swing at the input stage's outputs,
+or less wiring on ``sa`` and ``sb`` in the drive rows, is needed before the
+restoring inverters and the latch halves can be balanced again. The cell
+keeps the sizes of note 15.
