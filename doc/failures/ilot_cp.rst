@@ -579,3 +579,53 @@ ss_hot with the drawn loads. A smaller swing at the input stage's outputs,
 or less wiring on ``sa`` and ``sb`` in the drive rows, is needed before the
 restoring inverters and the latch halves can be balanced again. The cell
 keeps the sizes of note 15.
+
+21. Bias lines of the drives
+============================
+
+In the first drive cell the drive tails hung on ``ibias``, the gate line of
+the reference diode and the DN sink, and moved it by about 0.4 mV through a
+1010 run. The drives now take their tails from ``nbdrv``, a diode of their
+own fed by a static PMOS copy of the reference, decoupled by 0.6 pF. The
+source gates are decoupled as well (``ibias`` 1.35 pF, ``pbias`` 0.6 pF,
+``vcp`` 3.8 pF and ``vcn`` 7.6 pF). ``ibias`` first had 0.6 pF and still
+moved by 70 uV at VCTRL 0.35 V, because the DN pair's source steps reach it
+through the sink, so it was enlarged within the room left under the array.
+The pump starts from the 20 uA into ``ibias`` with no start-up aid at tt,
+ss_cold and ff_cold.
+
+Source-node capacitors of about 300 fF were drawn beside both pairs and
+held the source steps of the present drive under 10 mV at tt, extracted,
+but raised the 1010 figure from 26 to 43% there, because partly switched
+pairs settle through them. They are left out until the drive switches
+fully, and the layout script draws them when ``source_cap`` is set.
+
+The table gives ``make pump-charge`` on the extracted pump with the bias
+leg (worst over VCTRL). ``bias_shift_max_uv`` is the largest shift of the
+mean of ``ibias``, ``pbias``, ``vcp`` or ``vcn`` over the end of the 1010
+run. At ss_cold and ss_hot the switches do not follow their pulses, so
+the leak and 1010 figures there read beyond 100% and the gate crossings
+are not found (printed as 0).
+
+============================  =====  =======  ======  =======
+Figure                        tt     ss_cold  ss_hot  ff_cold
+============================  =====  =======  ======  =======
+``idle_leak_pct``             27.0   218      250     46.2
+``vs_up_step_mv``             66     82       60      80
+``vs_dn_step_mv``             161    140      133     69
+``q_offset_gap_ps``           6.2    66.5     66.9    0.3
+``q_fit_residual_pct``        29.2   12.3     12.2    37.3
+``q_slope_min_ratio``         1.07   0.01     0.02    1.34
+``q_slope_max_ratio``         1.17   0.48     0.49    1.39
+``run1010_ratio_pct``         21.3   499      756     9.3
+``up_cross_max_v``            0.36   0.00     0.00    0.87
+``dn_cross_min_v``            0.54   0.00     0.00    0.99
+``drive_delay_max_ps``        499    318      273     388
+``bias_shift_max_uv``         58     235      919     75
+``isupply_idle_ua``           386    329      336     435
+============================  =====  =======  ======  =======
+
+At tt the bias lines' shift fell from 430 to 58 uV (``ibias`` at VCTRL
+0.35 V), and at ff_cold ``vcp`` shifts by 75 uV, against 50 uV. The rest
+follows the source-node steps of the drive, which reach the cascode and
+sink gates.
