@@ -605,8 +605,8 @@ register's own document, ``ilot_cfg.rst``.
 =========
 
 The charge pump with its DAC, buffer and drives is the drawn core. It
-measures 197 by 444 um (87,503 um2) and holds 90 transistors after the
-finger merge, with 4.47 pF of extracted wiring. The UP source, the DAC bits,
+measures 199 by 448 um (89,048 um2) and holds 94 transistors after the
+finger merge, with 4.63 pF of extracted wiring. The UP source, the DAC bits,
 the UP reference and the buffer tail are fingers of a 13 by 17
 common-centroid array with the bits in the middle and dummies at every row
 end, and the steering pairs are interdigitated. The figure is made by

@@ -8,8 +8,9 @@ ilot-clock design review record
 The plan of the macro was read against its specification by readers who
 had no part in it. Each finding below is a failing case they could show,
 with its fix and the run that covers it. Findings R1 to R12 came from the
-first reading of the plan, S1 to S3 from a second reading, and R13 to R17
-from the reading of the pump-drive change. Results are
+first reading of the plan, S1 to S3 from a second reading, R13 to R17
+from the reading of the pump-drive change, and R18 to R23 from the reading
+of the memoryless-drive change. Results are
 schematic figures from the runs named, at the typical corner unless a
 corner is given.
 
@@ -265,3 +266,63 @@ that covers it.
        each figure. The loop bench runs at 4 pF only, because a second
        whole-core run a corner does not fit the CI time.
      - ``jitter`` at each corner, and ``loop`` with 4 pF on VCTRL.
+   * - R18
+     - C2 of 3 pF fails peaking with 4 pF on the VCTRL pin: 1.05 dB at
+       ss_cold at nominal slope.
+     - blocks jtran_peaking
+     - C2 of 1 pF. The filter of 2.2 kOhm and 150 pF is centred on a slope
+       of 0.9 to 1.1 times nominal. The drive kept (R19) gives 0.48 to 1.96
+       times nominal at the lock point, where that filter misses tt, ss_cold
+       and ff_cold in the model, so the filter stays at 1.1 kOhm, 280 pF
+       and 1 pF, which misses tt only.
+     - ``jitter`` at every corner prints both pin loads; figures in the
+       datasheet, section 7.
+   * - R19
+     - An inverter's strength ratio cannot set a pair's crossing at
+       ss_cold.
+     - blocks the pump drive and spo_trimmed
+     - Two drives without memory were built with a NAND overlap stage
+       (``doc/failures/ilot_cp.rst``, notes 17 and 18). Both converters
+       took 250 to 700 ps against 150 ps, because the crossing from the
+       CML level to a gate level must be made in current through a PMOS
+       with little source-gate voltage at 1.08 V (note 19). The drive of
+       note 15 is kept.
+     - ``make pump-charge`` prints each pair's gate crossing and the
+       drive's delay. Extracted, the PMOS pair crosses at 0.36 V (tt) and
+       0.87 V (ff_cold) and the NMOS pair at 0.54 and 0.99 V; at the slow
+       corners the switches do not follow their pulses (note 21). Open.
+   * - R20
+     - Inner drive nets under 5 fF cannot be drawn in the row layout.
+     - blocks the drive on the extracted pump
+     - The drive's estimated wire loads are the extracted totals (sa 15 fF,
+       sb 14 fF, x 11 fF, y 13 fF, tail 26 fF, outputs 15 fF). Resizing the
+       kept drive for them in six attempts did not make ss_hot switch
+       within 0.8 mA (note 20).
+     - ``make pump-charge`` on the schematic with the drawn loads fails at
+       every corner but ff_cold, as the extracted pump does at ss_cold and
+       ss_hot. Open.
+   * - R21
+     - The CPU budgets did not close: 206.5 CPU minutes in CI.
+     - blocks CI on a 2-core machine
+     - Loop at a 10 ps step. The cuts that a memoryless pump would allow
+       (fewer runs at one UI in ``trim`` and ``jitter``) are not taken,
+       because the present pump's charge depends on the pattern.
+     - CI run timed, each bench's CPU time printed; see the pending row
+       ``bench_budgets``.
+   * - R22
+     - The untrimmed spread leaves about 2 sigma to the DAC.
+     - costs spo_trimmed_mismatch margin
+     - Needs the drive without memory of R19, which is not built.
+     - ``make lock-point-mismatch`` with runs at one UI, 10 samples at tt;
+       figures in ``signoff/pending`` (``lock_point_mismatch``). Open.
+   * - R23
+     - The model's slip current is not the tester's reading: -1619 nA
+       against -1949 nA at tt.
+     - blocks spo_trimmed in silicon
+     - The model weighs the slip's transitions as the tester does, by
+       class of the run that each transition ends
+       (``doc/failures/trim.rst``, note 12). ``make tester-check`` runs the
+       whole core as the tester does for 13 slips and compares.
+     - ``make tester-check`` at tt: see ``doc/failures/trim.rst``, note 12,
+       and ``signoff/pending`` (``tester_check``). Open while the drive
+       has memory.

@@ -10,15 +10,16 @@ from . import slip
 MIDDLE_CODE = 16
 CODES = 32
 
-# Slip current, in nA, of the code that centres the nominal part at tt,
-# with the slip's transitions weighed as the tester weighs them. On the
-# extracted pump code 12 puts the lock point of the runs at one UI at
-# +0.003 UI at tt, and the model reads -1724 nA at code 16 and 24.2 nA a
-# code. A straight ramp of q(theta) would give about +120 nA from the idle
-# current and the DN pulses that the 1% fast clock shortens; the pump's
-# charge per transition lies well below that ramp over the first half of
-# the UI after the wrap, which takes the figure far below zero.
-TARGET_NA = -1821.0
+# Slip current, in nA, that centres the nominal part at tt, with the slip's
+# transitions weighed as the tester weighs them, from "make tester-check"
+# on the extracted pump: code 10 put the lock point of the runs at one UI
+# at +0.015 UI, and the bench's centred current is -1751 nA, near code 13
+# (-1743 nA at 24.2 nA a code). A straight ramp of q(theta) would give about
+# +120 nA from the idle current and the DN pulses that the 1% fast clock
+# shortens; the pump's charge per transition lies well below that ramp
+# over the first half of the UI after the wrap, which takes the figure far
+# below zero.
+TARGET_NA = -1751.0
 
 
 class TrimError(ValueError):

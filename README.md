@@ -32,7 +32,7 @@ Each leaf block is one hand-written SPICE subcircuit in `cells/`, with the reaso
 | Block | Cells | Contents | Supply current at tt |
 |---|---|---|---|
 | Detector `ilot_pd` | `cml_buf`, `cml_shift`, `cml_latch`, `cml_xor` | input and clock buffers, level shifters to VDD - 0.25 V with 0.5 V of swing, FF1, FF2, replica latch, UP and DN XORs | 2.94 mA |
-| Charge pump `ilot_cp` | `ilot_cp`, `ilot_cp_amp`, `ilot_cp_drv` | cascoded UP source with the balance DAC, DN sink, steering pairs each driven by one `ilot_cp_drv` with complementary full-swing outputs, dummy branch held by a rail-to-rail buffer on a 4.5 pF reservoir | 0.33 mA idle, 0.44 mA switching |
+| Charge pump `ilot_cp` | `ilot_cp`, `ilot_cp_amp`, `ilot_cp_drv` | cascoded UP source with the balance DAC, DN sink, steering pairs each driven by one `ilot_cp_drv` with complementary full-swing outputs, a bias leg of the drives' own, decoupled source and cascode gates, dummy branch held by a rail-to-rail buffer on a 4.5 pF reservoir | 0.39 mA idle, 0.50 mA switching |
 | Filter `ilot_lf` | `ilot_lf` | 1.1 kOhm rppd, 280 pF and 1 pF cmim, for 0.5 to 4 pF on the VCTRL pin | none |
 | VCO `ilot_vco` | `vco_stage`, `ilot_vi` | four NMOS-pair stages with rppd and cross-coupled PMOS loads and a steered hysteresis pair, V-to-I with a 3-bit band current | 2.38 mA |
 | Bias `ilot_bias` | `ilot_bias` | cascoded 20 uA copies of IREF for the detector, pump and ring | 0.12 mA |
@@ -42,9 +42,9 @@ These currents come from the block testbenches at tt on the schematic (the pump'
 
 ### 1.3 Drawn charge pump
 
-The pump `ilot_cp`, with its DAC, buffer and drives, is drawn by `layout/ilot_cp.tcl` from the kit's Magic device generators, and `make layout` writes its GDS, its LVS schematics and its extracted netlist under `build/`. Devices sit in rows closed by tap stripes, with Metal2 tracks above and below each row. Static nets run on Metal3 trunks on the right, while the switch gates, the inner nets of the drives and the UP switch source close on short Metal3 straps among their own devices, and the XOR inputs enter on Metal2 at the left edge. The block measures 197 by 444 um (87,503 um2). The UP source, the DAC bits, the UP reference and the buffer tail are pairs of 0.5u/4u fingers in a 13 by 17 common-centroid array with the bits in the middle and dummies at every row end. The reference diode, the DN sink and the UP reference share one symmetric NMOS row between dummies. The steering pairs are interdigitated, and both drives are drawn by one procedure from the netlist of `ilot_cp_drv`, each next to its steering pair. The UP pair sits at the end of its drive's PMOS row, and the DN drive lies directly over the DN pair. The capacitors lie beside the lower rows and reach the trunks on Metal4.
+The pump `ilot_cp`, with its DAC, buffer and drives, is drawn by `layout/ilot_cp.tcl` from the kit's Magic device generators, and `make layout` writes its GDS, its LVS schematics and its extracted netlist under `build/`. Devices sit in rows closed by tap stripes, with Metal2 tracks above and below each row. Static nets run on Metal3 trunks on the right, while the switch gates, the inner nets of the drives and the UP switch source close on short Metal3 straps among their own devices, and the XOR inputs enter on Metal2 at the left edge. The block measures 199 by 448 um (89,048 um2). The UP source, the DAC bits, the UP reference and the buffer tail are pairs of 0.5u/4u fingers in a 13 by 17 common-centroid array with the bits in the middle and dummies at every row end. The reference diode, the DN sink and the UP reference share one symmetric NMOS row between dummies. The steering pairs are interdigitated, and both drives are drawn by one procedure from the netlist of `ilot_cp_drv`, each next to its steering pair. The UP pair sits at the end of its drive's PMOS row, and the DN drive lies directly over the DN pair. The capacitors (the reservoir and the decoupling of `vcp`, `vcn`, `ibias`, `pbias` and the drives' bias line `nbdrv`) lie in a column beside the lower rows and reach the trunks on Metal4. The script can also draw a capacitor on each pair's source node (`source_cap`), which the present drive does not use.
 
-The extracted netlist merges the fingers of each device into one instance (`layout/merge_fingers.py`), which leaves 90 transistors, and gives each finger the schematic's junction estimate. `signoff/ilot_cp.toml` judges the drawn pump alone, and `signoff/ilot_clock.toml` simulates the extracted pump in every bench that holds it.
+The extracted netlist merges the fingers of each device into one instance (`layout/merge_fingers.py`), which leaves 94 transistors, and gives each finger the schematic's junction estimate. `signoff/ilot_cp.toml` judges the drawn pump alone, and `signoff/ilot_clock.toml` simulates the extracted pump in every bench that holds it.
 
 ![Layout of ilot_cp](doc/ilot_cp_layout.png)
 
@@ -177,15 +177,16 @@ The design-review runs are make targets outside sign-off, recorded in `doc/desig
 | `make headroom` | `.op` of the CML latch, XOR, buffer, shifter and ring stage at ss_cold, printing each tail's Vds - Vdsat |
 | `make detector` | detector alone at exactly 1.25 GHz with the data phase stepped, printing UP and DN widths and the delays that show both XOR pulses shift together |
 | `make detector-drift` | the same at ss_cold, ss_hot and ff_cold and at each one's trim condition (its process, 27 C, 1.2 V) |
-| `make pump-charge` | pump driven through two `cml_xor` gates at VCTRL 0.35, 0.55 and 0.75 V at the four corners, printing the idle-switch current, the source-node step at each edge, the charge against pulse width from 50 to 400 ps with its UP and DN offsets, an isolated transition against one in a 1010 run, and the dummy node's excursion |
+| `make pump-charge` | pump driven through two `cml_xor` gates at VCTRL 0.35, 0.55 and 0.75 V at the four corners, printing the idle-switch current, the source-node step at each edge, the charge against pulse width from 50 to 400 ps with its UP and DN offsets, an isolated transition against one in a 1010 run, each pair's gate crossing and the drive's delay, the movement of the source and cascode gates through a 1010 run, and the dummy node's excursion |
 | `make bias` | `.op` of `ilot_bias` into the real detector, pump and ring at the four corners, printing each copy's error from IREF over 1.08 to 1.32 V |
-| `make lock-point CORNER=...` | the detector driving the pump with VCTRL forced through 20 Ohm at the ring's lock voltage, in runs at exactly 1.25 GHz clocked by the ring's own output, at the corner and at its trim condition, printing `lock_ui`, `gain_ratio` and `drift_ui` |
+| `make lock-point CORNER=...` | the detector driving the pump with VCTRL forced through 20 Ohm at the ring's lock voltage, in runs at exactly 1.25 GHz clocked by the ring's own output, at the corner and at its trim condition, printing `lock_ui`, `gain_ratio` and `drift_ui`, the slopes over +-0.01 and +-0.05 UI round the lock point, and the rms distance of one slip's q(theta) from a straight sawtooth |
 | `make lock-point-mismatch` | `lock_point` at tt with 10 fixed-seed samples |
 | `make crossed` | each block's shortest bench at the crossed corners of `benches/crossed.toml` (`make -j6 crossed`) |
 | `make preset-check` | `loop` at tt with the preset 2 mV off its bracketed value |
 | `make step-check` | `loop` at tt at a 2 ps maximum step |
 | `make trim CORNER=...` | `trim` at one corner without mismatch |
 | `make trim-sweep` | `trim` at every corner with its 10 mismatch samples, 40 runs (`make -j4 trim-sweep` runs the corners side by side) |
+| `make tester-check` | `trim` at tt with the whole core read as the tester reads it: VCTRL forced 1% fast through 20 Ohm and PRBS7 for 13 slips at code 16 and at the kept code, the mean current over whole slips beside the model's slip current |
 | `make trim-shift-check` | `trim` at tt with the slip started 0.01 UI later (R2 of the design review) |
 | `make jitter CORNER=...` | `jitter` at one corner |
 | `make cfg-sim`, `make cfg-flow` | the logic benches alone |
