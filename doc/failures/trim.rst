@@ -174,5 +174,16 @@ forced through 20 Ohm at the slip voltage and PRBS7 for 13 slips at code
 whole slips in the run. On the same drive it read -1980 nA at code 16 and
 -1826 nA at code 20, 10.6 and 8.2 codes below the model's figures, with
 RCLK at 1.2653 GHz in the core against 1.2625 GHz for the ring alone at
-the same VCTRL. The rest of the gap follows the drive's memory, which
-reaches further back than one run, and is not mended by the weighting.
+the same VCTRL.
+
+With the drives' own bias leg (the pump's design notes, note 21) the same
+target read -1671 nA at code 16 and -1816 nA at code 10 in the model,
+against -1918 and -2085 nA on the whole core over 15 slips, 10.2 and 11.2
+codes apart, where the tester check allows one code. The weighting moved
+the model by about 200 nA and left the gap where it was, so the gap is not
+the split into one-bit and longer runs. A 3 MHz faster ring in the core
+accounts for about 11 nA through the shorter DN pulses. The rest has not
+been traced; the drive's memory, which reaches further back than one run,
+is the first suspect. The target is the model's centred current at tt,
+-1751 nA, near code 13, which the trim's runs at one UI on this pump put
+at the eye centre.

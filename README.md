@@ -117,32 +117,36 @@ The model agrees with the transistors within 0.01 UI at every corner. Its lock p
 
 The records below come from make targets outside sign-off, named with each table.
 
-The pump drive is measured by `make pump-charge` on the schematic, worst over VCTRL 0.35, 0.55 and 0.75 V, and at tt on the extracted pump. None of its targets from the architecture, section 5, is met yet after three attempts (`doc/failures/ilot_cp.rst`, notes 9 to 16).
+The pump drive is measured by `make pump-charge` on the extracted pump with the drives' own bias leg, worst over VCTRL 0.35, 0.55 and 0.75 V. None of its targets from the architecture, section 5, is met. Two drives without memory, built to the architecture's section 5.1, converted in 250 to 700 ps against 150 ps and were not kept, and six resizings of the present drive for its drawn wiring did not mend the slow corners (`doc/failures/ilot_cp.rst`, notes 17 to 21).
 
-| Figure | Target | tt | ss_cold | ss_hot | ff_cold | tt, extracted |
-|---|---|---|---|---|---|---|
-| Idle-switch current at the edges | under 1% | 21.1% | 20.6% | 24.2% | 37.0% | 13.5% |
-| Source-node step, UP / DN pair | under 10 mV | 59 / 120 mV | 86 / 139 mV | 71 / 140 mV | 111 / 82 mV | 73 / 163 mV |
-| UP/DN charge offset gap | at most 5 ps | 5.1 ps | 18.1 ps | 20.7 ps | 1.5 ps | 5.2 ps |
-| Charge slope against pulse width | 0.9 to 1.1 | 1.36 to 1.38 | 1.34 to 1.44 | 1.11 to 1.37 | 1.36 to 1.39 | 1.04 to 1.13 |
-| 1010 run against an isolated transition | at most 2% | 1.4% | 23.1% | 40.6% | 2.1% | 26.4% |
+| Figure | Target | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| Idle-switch current at the edges | under 1% | 27% | not read | not read | 46% |
+| Source-node step, UP / DN pair | under 10 mV | 66 / 161 mV | 82 / 140 mV | 60 / 133 mV | 80 / 69 mV |
+| UP/DN charge offset gap | at most 5 ps | 6.2 ps | 66 ps | 67 ps | 0.3 ps |
+| Charge slope against pulse width | 0.9 to 1.1 | 1.07 to 1.17 | 0.01 to 0.48 | 0.02 to 0.49 | 1.34 to 1.39 |
+| 1010 run against an isolated transition | at most 2% | 21% | 499% | 756% | 9.3% |
+| Gate crossing, PMOS / NMOS pair | low / high | 0.36 / 0.54 V | not found | not found | 0.87 / 0.99 V |
+| Source and cascode gates, shift through a 1010 run | under 0.05 mV | 0.058 mV | 0.24 mV | 0.92 mV | 0.075 mV |
 
-On the extracted pump at ss_cold no switch turns on for an isolated pulse in this bench, because each inner drive net carries 9 to 17 fF of drawn wiring. The whole loop still locks there.
+At ss_cold and ss_hot the switches do not follow an isolated pulse, because the drawn drive's inner nets carry 5 to 26 fF of wiring. The whole loop still locks there.
 
 The bias copies are measured by `make bias` into the real detector, pump and ring. The worst copy over 1.08 to 1.32 V lies 0.64% (tt), 0.40% (ss_cold), 0.52% (ss_hot) and 0.84% (ff_cold) from IREF, against 2%.
 
 The detector's own lock point is measured by `make detector-drift` against its trim condition (the corner's process at 27 C and 1.2 V) on the schematic. It moves by -0.0020 UI at ss_cold, +0.0093 UI at ss_hot and -0.0097 UI at ff_cold, against 0.005 UI (`doc/failures/ilot_pd.rst`, notes 4 to 6).
 
-`make lock-point` runs the detector into the pump at code 16 at exactly 1.25 GHz, clocked by the ring's own output, at the corner's trim condition and at the corner, and finds each lock point as the `loop` bench's model does. The table gives its figures on the extracted pump, from runs outside CI, with the loop's locked offset of the CI run beside them. The architecture budgets 0.012 UI for the drift and 0.9 to 1.1 for the slope.
+`make lock-point` runs the detector into the pump at code 16 at exactly 1.25 GHz, clocked by the ring's own output, at the corner's trim condition and at the corner, and finds each lock point as the `loop` bench's model does. It also takes the slope over +-0.01 and +-0.05 UI round the lock point and one slip's distance from a straight sawtooth at the trim condition. The table gives its figures on the extracted pump with the bias leg, from runs outside CI. The architecture budgets 0.012 UI for the drift, 0.9 to 1.1 for the slope, 10% between the two slopes and 0.5 fC rms for the sawtooth.
 
-| Corner | lock_ui | gain_ratio | lock_trim_ui | gain_ratio_trim | drift_ui | Loop offset, extracted | CPU time |
+| Corner | lock_ui | gain_ratio | lock_trim_ui | drift_ui | Slope, +-0.01 / +-0.05 UI | Sawtooth distance | CPU time |
 |---|---|---|---|---|---|---|---|
-| tt | -0.031 | 0.49 | (the corner is its trim condition) | | 0 | -0.035 | 175 s |
-| ss_cold | -0.001 | 2.18 | -0.033 | 2.58 | +0.032 | -0.005 | 473 s |
-| ss_hot | +0.004 | 1.08 | -0.033 | 2.58 | +0.037 | -0.004 | 491 s |
-| ff_cold | -0.063 | 2.46 | -0.022 | 0.62 | -0.041 | -0.061 | 413 s |
+| tt | -0.037 | 0.48 | (the corner is its trim condition) | 0 | 0.62 / 2.08 | 2.45 fC | 477 s |
+| ss_cold | -0.001 | 1.44 | -0.032 | +0.031 | 1.24 / 1.84 | 2.76 fC | 730 s |
+| ss_hot | -0.005 | 1.96 | -0.032 | +0.027 | 0.89 / 2.59 | 2.76 fC | 715 s |
+| ff_cold | -0.065 | 1.88 | -0.023 | -0.041 | 1.87 / 2.40 | 1.61 fC | 691 s |
 
 `make lock-point-mismatch` at tt on the extracted pump, last run with the lock point of a slip's q(theta) and not yet with the runs at one UI, put 6 of its 10 samples outside the DAC's reach of +-0.035 UI: +0.003, +0.121, +0.021, +0.069, -0.034, -0.064, +0.126, -0.033, +0.045 and +0.045 UI (sigma 0.064 UI), with gain_ratio from 1.22 to 2.01. The mismatch of the drive moves its UP and DN delays apart.
+
+`make tester-check` runs the `trim` bench at tt and then the whole core as a tester reads it, with VCTRL forced 1% fast through 20 Ohm and PRBS7, averaging the current into VCTRL over whole slips. On the extracted pump with the bias leg it read -1918 nA at code 16 and -2085 nA at the kept code 10 over 15 slips, against the model's -1671 and -1816 nA, 10.2 and 11.2 codes apart where one code is allowed. The model now weighs each transition as the tester does, which moved it by about 200 nA, and the rest of the gap is not traced (`doc/failures/trim.rst`, note 12).
 
 ## 3 Verification
 
