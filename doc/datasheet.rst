@@ -137,10 +137,15 @@ mean current into VCTRL is read for each code over at least 20 us, and the
 code whose current is nearest the target is kept. Over a slip the UP width
 is a sawtooth that wraps at the retiming latch's decision point, so the
 mean current measures how far the lock point lies from the middle between
-two decision points. The target is -1616 nA, the slip current of code 12,
-which centres the nominal part at tt in the model. It is far from zero,
+two decision points. The target is -1751 nA, the slip current that centres
+the nominal part at tt in the model, near code 13. It is far from zero,
 because the charge per transition of the drawn pump lies well below a
-straight ramp over the first half of the UI after the wrap.
+straight ramp over the first half of the UI after the wrap. The model
+weighs every transition of its slip once, as the tester's long mean does.
+The whole core, read as a tester reads it over 15 slips at tt
+(``make tester-check``), gave -1918 nA at code 16 and -2085 nA at code 10,
+about ten codes below the model, so the target is not yet one that a test
+program can use.
 
 The table gives the trim figures that a test program needs.
 
@@ -152,8 +157,8 @@ The table gives the trim figures that a test program needs.
      - Value
      - Source
    * - Slip current target
-     - -1616 nA
-     - model at tt, ``make trim CORNER=tt``
+     - -1751 nA
+     - model at tt, ``make tester-check``
    * - Slip current per balance code
      - about 24 nA
      - model at tt, from the DAC's static step

@@ -270,11 +270,10 @@ that covers it.
      - C2 of 3 pF fails peaking with 4 pF on the VCTRL pin: 1.05 dB at
        ss_cold at nominal slope.
      - blocks jtran_peaking
-     - C2 of 1 pF. The filter of 2.2 kOhm and 150 pF is centred on a slope
-       of 0.9 to 1.1 times nominal. The drive kept (R19) gives 0.48 to 1.96
-       times nominal at the lock point, where that filter misses tt, ss_cold
-       and ff_cold in the model, so the filter stays at 1.1 kOhm, 280 pF
-       and 1 pF, which misses tt only.
+     - C2 of 1 pF with R 2.2 kOhm and C1 150 pF, centred on a slope of
+       0.9 to 1.1 times nominal. The drive kept (R19) gives 0.48 to 1.82
+       times nominal at the lock point, so the filter holds the rows at
+       some corners only (``doc/failures/ilot_lf.rst``, note 4).
      - ``jitter`` at every corner prints both pin loads; figures in the
        datasheet, section 7.
    * - R19

@@ -10,7 +10,7 @@ DATA_SWING = 0.3
 DATA_EDGE = 40e-12
 
 # Filter values of ilot_lf, for the window charge
-C1 = 280e-12
+C1 = 150e-12
 C2 = 1e-12
 
 # The core decks carry the largest VCTRL pin load of the datasheet, the

@@ -57,14 +57,16 @@ still gives 2.7 MHz at tt and 16 MHz at ff_cold. The filter stays as in
 note 1. The fix belongs to the pump's charge against phase near the lock
 point (``pump_drive`` and ``ilot_cp_drawn_drive`` in the pending list).
 
-4 Filter of 2.2 kOhm and 150 pF not taken
-=========================================
+4 Filter re-centred on the nominal slope
+========================================
 
-The filter of 2.2 kOhm, 150 pF and 1 pF is centred on a detector slope of
-0.9 to 1.1 times nominal. With the slopes that the kept drive gives at the
-lock point (0.49 at tt, 1.33 at ss_cold, 1.53 at ss_hot and 2.37 times
-nominal at ff_cold, from the jitter bench of the last CI run) the model puts
-it at 1.12 dB and 3.3 MHz at tt, 12.4 MHz at ss_cold and 1.91 dB and
-20.5 MHz at ff_cold, the worse of 0.5 and 4 pF on the pin. The filter of
-note 3 misses tt alone with the same slopes, so it is kept until the drive
-holds its slope.
+The filter is now 2.2 kOhm, 150 pF and 1 pF, centred on a detector slope
+of 0.9 to 1.1 times nominal. With the drives' own bias leg the slopes at
+the lock point moved to 0.48 (tt), 0.71 (ss_cold), 1.22 (ss_hot) and 1.82
+times nominal (ff_cold) in a CI run, and with the filter of note 3 the
+model then missed the bandwidth at tt, ss_cold and ss_hot (1.81, 3.06 and
+3.80 MHz) and the peaking at tt (1.87 dB). With the same slopes and nominal
+passives the model puts the re-centred filter inside both rows at ss_cold
+and ss_hot and outside at tt (1.14 dB, 3.2 MHz) and ff_cold (1.20 dB,
+17 MHz), the worse of 0.5 and 4 pF on the pin. No filter holds all four
+corners across that spread of slopes, which follows the drive.

@@ -33,7 +33,7 @@ Each leaf block is one hand-written SPICE subcircuit in `cells/`, with the reaso
 |---|---|---|---|
 | Detector `ilot_pd` | `cml_buf`, `cml_shift`, `cml_latch`, `cml_xor` | input and clock buffers, level shifters to VDD - 0.25 V with 0.5 V of swing, FF1, FF2, replica latch, UP and DN XORs | 2.94 mA |
 | Charge pump `ilot_cp` | `ilot_cp`, `ilot_cp_amp`, `ilot_cp_drv` | cascoded UP source with the balance DAC, DN sink, steering pairs each driven by one `ilot_cp_drv` with complementary full-swing outputs, a bias leg of the drives' own, decoupled source and cascode gates, dummy branch held by a rail-to-rail buffer on a 4.5 pF reservoir | 0.39 mA idle, 0.50 mA switching |
-| Filter `ilot_lf` | `ilot_lf` | 1.1 kOhm rppd, 280 pF and 1 pF cmim, for 0.5 to 4 pF on the VCTRL pin | none |
+| Filter `ilot_lf` | `ilot_lf` | 2.2 kOhm rppd, 150 pF and 1 pF cmim, for 0.5 to 4 pF on the VCTRL pin | none |
 | VCO `ilot_vco` | `vco_stage`, `ilot_vi` | four NMOS-pair stages with rppd and cross-coupled PMOS loads and a steered hysteresis pair, V-to-I with a 3-bit band current | 2.38 mA |
 | Bias `ilot_bias` | `ilot_bias` | cascoded 20 uA copies of IREF for the detector, pump and ring | 0.12 mA |
 | Output buffers | `cml_buf` | RDATA and RCLK, each loaded by a CML input and 50 fF | 0.62 mA |
@@ -144,7 +144,7 @@ The detector's own lock point is measured by `make detector-drift` against its t
 | ss_hot | -0.005 | 1.96 | -0.032 | +0.027 | 0.89 / 2.59 | 2.76 fC | 715 s |
 | ff_cold | -0.065 | 1.88 | -0.023 | -0.041 | 1.87 / 2.40 | 1.61 fC | 691 s |
 
-`make lock-point-mismatch` at tt on the extracted pump, last run with the lock point of a slip's q(theta) and not yet with the runs at one UI, put 6 of its 10 samples outside the DAC's reach of +-0.035 UI: +0.003, +0.121, +0.021, +0.069, -0.034, -0.064, +0.126, -0.033, +0.045 and +0.045 UI (sigma 0.064 UI), with gain_ratio from 1.22 to 2.01. The mismatch of the drive moves its UP and DN delays apart.
+`make lock-point-mismatch` at tt on the extracted pump with the bias leg puts 6 of its 10 samples outside the DAC's reach of +-0.035 UI: -0.022, +0.018, -0.098, -0.019, -0.064, -0.014, +0.081, -0.069, -0.044 and -0.079 UI (mean -0.031 UI, sigma 0.053 UI, against a mean within 0.005 UI of the DAC's centre and a sigma of 0.010 UI in the architecture, section 6), with gain_ratio from 0.42 to 4.95. The mismatch of the drive moves its UP and DN delays apart.
 
 `make tester-check` runs the `trim` bench at tt and then the whole core as a tester reads it, with VCTRL forced 1% fast through 20 Ohm and PRBS7, averaging the current into VCTRL over whole slips. On the extracted pump with the bias leg it read -1918 nA at code 16 and -2085 nA at the kept code 10 over 15 slips, against the model's -1671 and -1816 nA, 10.2 and 11.2 codes apart where one code is allowed. The model now weighs each transition as the tester does, which moved it by about 200 nA, and the rest of the gap is not traced (`doc/failures/trim.rst`, note 12).
 
