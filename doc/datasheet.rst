@@ -188,22 +188,22 @@ come from the loop model fed by the same simulations at the same corner.
      - Status
    * - spo_trimmed
      - +-0.03 UI
-     - +0.003 (tt), +0.014 (ss_cold), +0.028 (ss_hot), -0.054 UI (ff_cold)
+     - -0.012 (tt), +0.017 (ss_cold), +0.028 (ss_hot), -0.051 UI (ff_cold)
      - model
      - missed
    * - spo_trimmed_mismatch
      - +-0.03 UI, 10 samples at tt
-     - -0.099 to +0.103 UI, 7 of 10 outside
+     - -0.074 to +0.101 UI, 7 of 10 outside
      - model
      - missed
    * - spo_untrimmed
      - printed
-     - -0.018 (tt), +0.004 (ss_cold), +0.013 (ss_hot), -0.060 UI (ff_cold), derived
+     - -0.027 (tt), +0.005 (ss_cold), +0.010 (ss_hot), -0.061 UI (ff_cold), derived
      - model
      - stretch
    * - cp_mismatch_span
      - at most 3%
-     - 0.72% (tt), 0.46% (ss_cold), 1.45% (ss_hot), 0.76% (ff_cold), worst of 10 samples
+     - 0.73% (tt), 0.47% (ss_cold), 1.48% (ss_hot), 0.78% (ff_cold), worst of 10 samples
      - extracted
      - met
    * - lock_typical
@@ -218,12 +218,12 @@ come from the loop model fed by the same simulations at the same corner.
      - met
    * - power
      - at most 12 mW at tt
-     - 7.83 mW
+     - 7.91 mW
      - transistors
      - met
    * - spo_agreement
      - at most 0.01 UI
-     - 0.0040 (tt), 0.0014 (ss_cold), 0.0077 (ss_hot), 0.0019 UI (ff_cold)
+     - 0.0032 (tt), 0.0054 (ss_cold), 0.0005 (ss_hot), 0.0001 UI (ff_cold)
      - model and transistors
      - met
    * - band_margin
@@ -243,17 +243,17 @@ come from the loop model fed by the same simulations at the same corner.
      - met
    * - jtran_peaking
      - at most 1 dB
-     - 1.82 (tt), 0.60 (ss_cold), 0.68 (ss_hot), 0.58 dB (ff_cold)
+     - 1.14 (tt), 0.61 (ss_cold), 0.53 (ss_hot), 0.77 dB (ff_cold)
      - model
      - missed
    * - jtran_bandwidth
      - 4 to 12 MHz
-     - 1.85 (tt), 5.54 (ss_cold), 4.71 (ss_hot), 10.10 MHz (ff_cold)
+     - 3.23 (tt), 6.19 (ss_cold), 9.22 (ss_hot), 15.96 MHz (ff_cold)
      - model
      - missed
    * - jitter_generation
      - at most 10 mUI (stretch)
-     - 5.65 (tt), 2.69 (ss_cold), 3.63 (ss_hot), 2.16 mUI (ff_cold), estimate
+     - 4.69 (tt), 3.21 (ss_cold), 3.39 (ss_hot), 2.17 mUI (ff_cold), estimate
      - model
      - met
    * - cfg_bench
@@ -333,46 +333,40 @@ and temperature, where the lock point is found from runs at one UI.
      - 7
      - 2
    * - Balance code kept
-     - 12
-     - 0
-     - 0
-     - 9
+     - 13
+     - 1
+     - 1
+     - 7
    * - Offset at code 16 (UI), derived
-     - -0.018
-     - +0.004
-     - +0.013
-     - -0.060
+     - -0.027
+     - +0.005
+     - +0.010
+     - -0.061
    * - Offset after trim (UI), limit +-0.03
-     - +0.003
-     - +0.014
+     - -0.012
+     - +0.017
      - +0.028
-     - -0.054
-   * - Slip current per code (nA)
-     - 24.2
-     - 24.2
-     - 24.2
-     - 23.8
+     - -0.051
    * - Runs at one UI
      - 2
      - 4
-     - 4
-     - 4
+     - 3
+     - 3
    * - CPU time of the run (s)
-     - 304
-     - 429
-     - 424
-     - 397
+     - 319
+     - 433
+     - 388
+     - 357
 
-The target centres the nominal part at tt. The slow corners keep code 0,
-the end of the DAC, and would need less UP current still. At ff_cold the
-lock point of the detector driving the pump moves by about -0.04 UI from
-the trim condition to the corner at any code, which a code chosen at 27 C
-cannot undo, so the trimmed offset is missed there and the rows spo_trimmed
-and spo_trimmed_mismatch stand open. The offset at code 16 is derived from
-the kept code's runs with the DAC step undone at its static size, which at
-one UI moves the charge by less than a code really does (0.061 fC a code at
-tt, 1.6 times the static step times the UP width), so it lies short of the
-code-16 lock point of the ``loop`` bench's model (-0.031 UI at tt).
+The target centres the nominal part at tt within the codes' step. The slow
+corners keep code 1, next to the end of the DAC. At ff_cold the lock point
+of the detector driving the pump moves by about -0.04 UI from the trim
+condition to the corner at any code, which a code chosen at 27 C cannot
+undo, so the trimmed offset is missed there and the rows spo_trimmed and
+spo_trimmed_mismatch stand open. The offset at code 16 is derived from the
+kept code's runs with the DAC step undone at its static size, which at one
+UI moves the charge by less than a code really does, so it lies short of
+the code-16 lock point of the ``loop`` bench's model (-0.037 UI at tt).
 
 The table gives the model's ten fixed-seed mismatch samples at tt from the
 same CI run. Seven lie outside +-0.03 UI after trim, and five end at code 0.
@@ -386,45 +380,45 @@ same CI run. Seven lie outside +-0.03 UI after trim, and five end at code 0.
      - Code kept
      - Offset after trim (UI)
    * - 1
-     - -0.079
-     - 0
-     - -0.000
+     - -0.014
+     - 13
+     - +0.001
    * - 2
-     - +0.004
-     - 28
-     - -0.003
+     - -0.009
+     - 25
+     - -0.039
    * - 3
-     - -0.030
-     - 4
-     - +0.038
+     - -0.087
+     - 0
+     - -0.074
    * - 4
-     - +0.039
-     - 8
+     - +0.014
+     - 3
      - +0.087
    * - 5
-     - -0.104
+     - -0.086
      - 0
-     - -0.099
+     - -0.003
    * - 6
-     - -0.092
-     - 0
-     - -0.083
+     - +0.011
+     - 6
+     - +0.069
    * - 7
-     - +0.007
-     - 30
-     - -0.014
+     - +0.047
+     - 27
+     - -0.007
    * - 8
-     - -0.092
+     - -0.040
      - 0
-     - -0.085
+     - +0.067
    * - 9
-     - -0.044
+     - +0.006
      - 0
-     - +0.041
+     - +0.101
    * - 10
-     - +0.025
-     - 4
-     - +0.103
+     - -0.039
+     - 0
+     - +0.054
 
 The figure shows every corner with its ten mismatch samples from
 ``make trim-sweep``, the 40 runs of the recorded sweep, before and after
@@ -455,30 +449,30 @@ pin. The specification allows 0.01 UI between them.
      - ss_hot
      - ff_cold
    * - Locked offset, transistors (UI)
-     - -0.035
-     - -0.005
-     - -0.004
-     - -0.061
-   * - Lock point, model (UI)
-     - -0.031
+     - -0.040
+     - -0.010
      - -0.003
-     - +0.004
+     - -0.063
+   * - Lock point, model (UI)
+     - -0.037
+     - -0.004
+     - -0.003
      - -0.063
    * - Gap (UI)
-     - 0.004
-     - 0.001
-     - 0.008
-     - 0.002
+     - 0.003
+     - 0.005
+     - 0.000
+     - 0.000
    * - Bit errors, last PRBS7 period
      - 0
      - 0
      - 0
      - 0
    * - Power (mW)
-     - 7.83
-     - 6.32
-     - 6.31
-     - 9.80
+     - 7.91
+     - 6.36
+     - 6.35
+     - 9.89
 
 The model and the transistors agree within 0.01 UI at every corner. The
 model reached this agreement once its lock point came from runs at one UI
@@ -491,14 +485,14 @@ q(theta), which had missed by 0.080 UI at tt.
 The loop is second order with a zero at 1/(2 pi R C1) and a ripple pole from
 C2 and the pin load. Its gain is set by Kpd, the slope of the mean pump
 current against phase at the lock point, and Kvco at the lock voltage. The
-filter (1.1 kOhm, 280 pF, 1 pF) was sized for a detector slope of 1.6 to
-2.3 times the nominal 20 uA per UI, taken from a line through a slip's
-q(theta). Taken at the lock point from runs at exactly one UI, the slope
-of the drawn pump is only about half the nominal one at tt, where the
-mean charge bends near the lock point, and 1.5 to 2.4 times nominal at the
-other corners. No filter holds both jitter-transfer rows across that
-spread, so tt misses them and the rows jtran_peaking and jtran_bandwidth
-stand open with the pump's drive.
+filter (2.2 kOhm, 150 pF, 1 pF) is centred on a detector slope of 0.9 to
+1.1 times the nominal 20 uA per UI. Taken at the lock point from runs at
+exactly one UI, the slope of the drawn pump is only about half the nominal
+one at tt, where the mean charge bends near the lock point, and 0.7 to 1.8
+times nominal at the other corners. No filter holds both jitter-transfer
+rows across that spread, so tt misses both and ff_cold the bandwidth, and
+the rows jtran_peaking and jtran_bandwidth stand open with the pump's
+drive.
 
 The table gives the model's figures at each corner from the ``jitter`` bench
 of the CI run. Kpd comes from the schematic detector driving the extracted
@@ -519,69 +513,69 @@ has no periodic noise analysis.
      - ss_hot
      - ff_cold
    * - Peaking (dB), 0.5 / 4 pF
-     - 1.75 / 1.82
-     - 0.56 / 0.60
-     - 0.63 / 0.68
-     - 0.53 / 0.58
+     - 1.03 / 1.14
+     - 0.52 / 0.61
+     - 0.42 / 0.53
+     - 0.37 / 0.77
    * - Bandwidth (MHz), 0.5 / 4 pF
-     - 1.85 / 1.89
-     - 5.54 / 6.20
-     - 4.71 / 5.18
-     - 8.79 / 10.10
+     - 3.23 / 3.54
+     - 6.19 / 7.23
+     - 8.05 / 9.22
+     - 14.87 / 15.96
    * - Jitter generation (mUI rms, estimate)
-     - 5.65
-     - 2.69
-     - 3.63
-     - 2.16
+     - 4.69
+     - 3.21
+     - 3.39
+     - 2.17
    * - Kpd (uA/rad)
-     - 0.79
-     - 2.13
-     - 2.46
-     - 3.81
+     - 0.77
+     - 1.13
+     - 1.96
+     - 2.93
    * - Detector slope at the lock point (times 20 uA per UI)
-     - 0.49
-     - 1.33
-     - 1.53
-     - 2.37
+     - 0.48
+     - 0.71
+     - 1.22
+     - 1.82
    * - Kvco (GHz/V)
      - 1.55
      - 1.89
      - 1.36
      - 2.03
    * - R (kOhm), C1 (pF), C2 (pF)
-     - 1.10, 280, 1.00
-     - 1.20, 308, 1.10
-     - 1.22, 308, 1.10
-     - 0.99, 252, 0.90
+     - 2.20, 150, 1.00
+     - 2.40, 165, 1.10
+     - 2.44, 165, 1.10
+     - 1.97, 135, 0.90
    * - Ring phase noise at 1 MHz (dBc/Hz, estimate)
      - -93.6
      - -94.8
      - -92.5
      - -94.7
    * - Lock-in range (MHz), formula / model run
-     - 4.3 / 6.0
-     - 15.2 / 16.9
-     - 12.8 / 14.6
-     - 24.0 / 26.2
+     - 8.2 / 9.7
+     - 16.1 / 16.3
+     - 20.5 / 19.5
+     - 36.7 / 31.8
 
 The ring's phase noise is taken from the delay stage's ``.noise`` through
 the random-walk relation of Hajimiri, Limotyrakis and Lee, "Jitter and Phase
 Noise in Ring Oscillators", section II, and shaped by 1 - H. The pump's
 noise from its own ``.noise`` is shaped by H. Both are integrated from
-10 kHz to 100 MHz. The ring dominates (2.1 to 5.2 mUI) and the pump adds
-0.6 to 2.1 mUI. Both are largest at tt, where the loop's bandwidth is
+10 kHz to 100 MHz. The ring dominates (2.0 to 4.0 mUI) and the pump adds
+0.8 to 2.4 mUI. Both are largest at tt, where the loop's bandwidth is
 lowest and tracks less of the ring's noise.
 
 The lock-in range is the frequency step that the loop takes without a cycle
-slip. It is 0.34% of the data rate at tt, where the loop gain is lowest,
-and 1.0% or more elsewhere. The macro
+slip. It is 0.66% of the data rate at tt, where the loop gain is lowest,
+and 1.3% or more elsewhere. The macro
 has no frequency detector, so after power-up VCTRL must be brought within
 this range of the lock voltage, for example by the tester's preset, before
 data arrives.
 
 The figure gives the jitter transfer at each corner with 4 pF on the pin,
-recomputed by ``make plots`` from the loop figures of ``make jitter`` at each
-corner.
+recomputed by ``make plots`` from the loop figures of the ``jitter`` bench
+of the CI run at each corner (model).
 
 .. image:: jitter_transfer.png
 
@@ -623,13 +617,14 @@ end, and the steering pairs are interdigitated. The figure is made by
 ======================
 
 Every figure in sections 5 to 7 comes from one ``.ci/run`` on a clean clone
-on 8 cores, which ran ``signoff run`` on both configurations (38.6 minutes
-of wall time and 206.5 CPU minutes, user and system). Later revisions change
-only the documents and the wording of the pending list. The curves come
-from the make targets named with each figure, run on the same circuits and
-benches outside CI. Transistor figures
-are from the schematic of every block with the pump extracted from its drawn
-layout, and model figures from the loop model fed by the same blocks.
+on 8 cores, which ran ``signoff run`` on both configurations (53.8 minutes
+of wall time and 220.4 CPU minutes, user and system, with the recorded trim
+sweep running on the same cores). Later revisions change only the documents
+and the wording of the pending list. The curves come from the make targets
+named with each figure, run on the same circuits and benches outside CI.
+Transistor figures are from the schematic of every block with the pump
+extracted from its drawn layout, and model figures from the loop model fed
+by the same blocks.
 
 12 Open items
 =============
@@ -644,22 +639,30 @@ and reason.
    * - Row or target
      - State
    * - spo_trimmed, spo_trimmed_mismatch
-     - Met at tt, ss_cold and ss_hot, missed at ff_cold (-0.054 UI), where
+     - Met at tt, ss_cold and ss_hot, missed at ff_cold (-0.051 UI), where
        the lock point of the detector driving the pump moves by about
        -0.04 UI between the trim condition and the corner. Seven of ten
        mismatch samples at tt lie outside +-0.03 UI, and five end at
        code 0.
    * - jtran_peaking, jtran_bandwidth
-     - Met at ss_cold, ss_hot and ff_cold, missed at tt (1.82 dB,
-       1.85 MHz), where the slope of the mean charge at the lock point is
-       only 0.49 times nominal. No filter holds both rows over the slopes
-       of all four corners. The planted fault on C2 cannot be counted as
-       caught while tt misses the peaking row without it.
+     - Met at ss_cold and ss_hot, missed at tt (1.14 dB, 3.23 MHz), where
+       the slope of the mean charge at the lock point is only 0.48 times
+       nominal, and in bandwidth at ff_cold (15.96 MHz), where it is 1.82
+       times nominal. No filter holds both rows over the slopes of all four
+       corners. The planted fault on C2 cannot be counted as caught while
+       tt misses the peaking row without it.
    * - Pump drive
      - The drive's targets (make-before-break within 10 mV, 1010 run
        within 2% of an isolated transition, UP and DN offsets within 5 ps)
-       are missed. This is the common cause of the rows above: the charge
-       per transition bends near the lock point and moves with the corner.
+       are missed, and at ss_cold and ss_hot the drawn drive's switches do
+       not follow their pulses. Two drives without memory built to the
+       architecture's rules were too slow by 2 to 4 times. This is the
+       common cause of the rows above: the charge per transition bends
+       near the lock point and moves with the corner.
+   * - Tester check
+     - The whole core read as a tester reads it lies about ten codes from
+       the model's slip current at tt, so the slip-current target is not
+       yet one that a test program can use.
    * - CPU time of CI
      - The loop, trim and jitter benches run over their budgets (section
        2.1 of the README).

@@ -65,40 +65,40 @@ xcore vdd vss din_p din_n rdata_p rdata_n rclk_p rclk_n iref vctrl
 
 The datasheet, `doc/datasheet.rst`, gives every row of the specification with its figure, the trim and loop figures per corner and sample, and the main curves. This section keeps the figures of the CI run and the design records.
 
-The figures were made by `signoff run` on `signoff/ilot_clock.toml` and `signoff/ilot_cp.toml` in one `.ci/run` on a clean clone on 8 cores, before the last changes to the documents and the wording of `signoff/pending` (38.6 minutes of wall time and 206.5 CPU minutes, user and system). Every bench that holds `ilot_cp` simulates the drawn pump as extracted, and every other block is a schematic. `ilot_clock` ended in SIGNOFF OPEN with 13 of 17 spec items passed and every open item on the pending list, and `ilot_cp` in SIGNOFF PASS. Mismatch rows ran 10 fixed-seed samples.
+The figures were made by `signoff run` on `signoff/ilot_clock.toml` and `signoff/ilot_cp.toml` in one `.ci/run` on a clean clone on 8 cores, before the last changes to the documents and the wording of `signoff/pending` (53.8 minutes of wall time and 220.4 CPU minutes, user and system, with the recorded trim sweep running beside it on the same cores). Every bench that holds `ilot_cp` simulates the drawn pump as extracted, and every other block is a schematic. `ilot_clock` ended in SIGNOFF OPEN with 13 of 17 spec items passed and every open item on the pending list, and `ilot_cp` in SIGNOFF PASS. Mismatch rows ran 10 fixed-seed samples.
 
 | Row | Limit | Figure | Bench | Source |
 |---|---|---|---|---|
 | lock_typical, lock | 0 bit errors | 0 at every corner | `loop` | schematic with the pump extracted |
-| power | at most 12 mW at tt | 7.83 mW | `loop` | schematic with the pump extracted |
-| spo_agreement | at most 0.01 UI | 0.0040 (tt), 0.0014 (ss_cold), 0.0077 (ss_hot), 0.0019 UI (ff_cold) | `loop` | model and transistors |
-| spo_trimmed | within 0.03 UI | +0.003 (tt), +0.014 (ss_cold), +0.028 (ss_hot), -0.054 UI (ff_cold), missed | `trim` | model |
-| spo_trimmed_mismatch | within 0.03 UI | -0.099 to +0.103 UI, 7 of 10 samples outside, missed | `trim` | model |
-| spo_untrimmed | printed | -0.018 (tt), +0.004 (ss_cold), +0.013 (ss_hot), -0.060 UI (ff_cold), derived from the kept code | `trim` | model |
-| cp_mismatch_span, cp_mismatch_span_drawn | at most 3% | 0.72% (tt), 0.46% (ss_cold), 1.45% (ss_hot), 0.76% (ff_cold), worst sample | `cp_match` | extracted |
+| power | at most 12 mW at tt | 7.91 mW | `loop` | schematic with the pump extracted |
+| spo_agreement | at most 0.01 UI | 0.0032 (tt), 0.0054 (ss_cold), 0.0005 (ss_hot), 0.0001 UI (ff_cold) | `loop` | model and transistors |
+| spo_trimmed | within 0.03 UI | -0.012 (tt), +0.017 (ss_cold), +0.028 (ss_hot), -0.051 UI (ff_cold), missed | `trim` | model |
+| spo_trimmed_mismatch | within 0.03 UI | -0.074 to +0.101 UI, 7 of 10 samples outside, missed | `trim` | model |
+| spo_untrimmed | printed | -0.027 (tt), +0.005 (ss_cold), +0.010 (ss_hot), -0.061 UI (ff_cold), derived from the kept code | `trim` | model |
+| cp_mismatch_span, cp_mismatch_span_drawn | at most 3% | 0.73% (tt), 0.47% (ss_cold), 1.48% (ss_hot), 0.78% (ff_cold), worst sample | `cp_match` | extracted |
 | band_margin | at least 8% | 14.8% (tt), 9.7% (ss_cold), 17.3% (ff_cold) | `band` | schematic |
 | buffer_stability | at least 45 deg | 73.1 deg or more | `buffer_ac` | schematic |
 | vco_startup | at most 50 ns | 27.8 ns or less | `vco_start` | schematic |
-| jtran_peaking | at most 1 dB | 1.82 (tt), 0.60 (ss_cold), 0.68 (ss_hot), 0.58 dB (ff_cold), missed at tt | `jitter` | model |
-| jtran_bandwidth | 4 to 12 MHz | 1.85 (tt), 5.54 (ss_cold), 4.71 (ss_hot), 10.10 MHz (ff_cold), missed at tt | `jitter` | model |
-| jitter_generation (stretch) | at most 10 mUI | 2.2 to 5.7 mUI, an estimate from `.noise` | `jitter` | model |
+| jtran_peaking | at most 1 dB | 1.14 (tt), 0.61 (ss_cold), 0.53 (ss_hot), 0.77 dB (ff_cold), missed at tt | `jitter` | model |
+| jtran_bandwidth | 4 to 12 MHz | 3.23 (tt), 6.19 (ss_cold), 9.22 (ss_hot), 15.96 MHz (ff_cold), missed at tt and ff_cold | `jitter` | model |
+| jitter_generation (stretch) | at most 10 mUI | 2.2 to 4.7 mUI, an estimate from `.noise` | `jitter` | model |
 | cfg_bench, cfg_reset | 0 failures, 0 unknowns | 0, 0 | `cfg_sim` | RTL and gates |
 | cfg_route, cfg_setup_slack, cfg_hold_slack | 0, at least 0 ns | 0 violations, 6.84 ns, 0.123 ns | `cfg_flow` | routed |
-| DRC, LVS, extraction of `ilot_cp` | zero errors, match | clean, matched, 90 transistors, 4.47 pF of wiring | `signoff/ilot_cp.toml` | layout |
+| DRC, LVS, extraction of `ilot_cp` | zero errors, match | clean, matched, 94 transistors, 4.63 pF of wiring | `signoff/ilot_cp.toml` | layout |
 
-Three planted faults are caught in the same run: `fault_vco_latch` by vco_startup, `fault_bal_reset` by cfg_bench and `fault_dac_bit_open` by LVS. `fault_c2_22pf` raises jtran_peaking to 1.68 to 2.34 dB and fails it at every corner, but signoff does not count it as caught, because the row already fails at tt without it. It stands in `signoff/pending`.
+Three planted faults are caught in the same run: `fault_vco_latch` by vco_startup, `fault_bal_reset` by cfg_bench and `fault_dac_bit_open` by LVS. `fault_c2_22pf` raises jtran_peaking to 2.64 to 6.00 dB and fails it at every corner, but signoff does not count it as caught, because the row already fails at tt without it. It stands in `signoff/pending`.
 
 ### 2.1 CPU time
 
-Each command bench prints its CPU time. The table gives it from the CI run, with eight runs side by side on the machine. The whole `.ci/run` used 206.5 CPU minutes, over the 200 CPU minutes that a 2-core machine allows within CI's 120-minute limit, and its wall time of 38.6 minutes is over the 30-minute aim. Both stand in `signoff/pending` (`bench_budgets`). The model's lock point from runs at one UI costs two to four runs of about 45 s each in `loop`, `trim` and `jitter`.
+Each command bench prints its CPU time. The table gives it from the CI run, in which the recorded trim sweep ran on the same eight cores. An earlier run of the same benches on the pump and filter before the last filter change, with a lock-point record beside it for its first half, took 202.9 CPU minutes and 37.9 minutes of wall time. Both runs are over the 150 CPU minutes of the architecture's budget, and the wall time is over the 30-minute aim. They stand in `signoff/pending` (`bench_budgets`). The cuts that a pump without memory would allow, fewer runs at one UI in `trim` and `jitter`, are not taken, because the present pump's charge per transition depends on the pattern.
 
 | Bench | Runs | CPU a run | Budget a run |
 |---|---|---|---|
-| `loop` | 4 | 800 to 933 s | 900 s |
-| `trim` | 14 | 304 to 429 s | 300 s |
-| `jitter` | 4, and 4 for its fault | 177 to 229 s | 180 s |
-| `band` | 18 | 41 to 51 s | 67 s (20 minutes in all) |
-| `cfg_sim`, `cfg_flow` | 1 each | 6.3 s, 92 s | 60 s, 300 s |
+| `loop` | 4 | 932 to 1110 s | 900 s |
+| `trim` | 14 | 312 to 443 s | 180 s |
+| `jitter` | 4, and 4 for its fault | 193 to 295 s | 120 s |
+| `band` | 18 | 45 to 55 s | 50 s (15 minutes in all) |
+| `cfg_sim`, `cfg_flow` | 1 each | 6.3 s, 99 s | within 15 minutes with the rest |
 
 ### 2.2 Static phase offset of the locked loop
 
@@ -106,10 +106,10 @@ The `loop` bench prints the static phase offset of the locked transistors at bal
 
 | Corner | Band code | Lock VCTRL | Locked offset | Model lock point | Gap | Last two windows differ by | Power |
 |---|---|---|---|---|---|---|---|
-| tt | 5 | 0.541 V | -0.0349 UI | -0.0309 UI | 0.0040 UI | 0.0006 UI | 7.83 mW |
-| ss_cold | 7 | 0.597 V | -0.0048 UI | -0.0034 UI | 0.0014 UI | 0.0002 UI | 6.32 mW |
-| ss_hot | 7 | 0.617 V | -0.0038 UI | +0.0038 UI | 0.0077 UI | 0.0001 UI | 6.31 mW |
-| ff_cold | 2 | 0.544 V | -0.0607 UI | -0.0625 UI | 0.0019 UI | 0.0005 UI | 9.80 mW |
+| tt | 5 | 0.541 V | -0.0402 UI | -0.0370 UI | 0.0032 UI | 0.0002 UI | 7.91 mW |
+| ss_cold | 7 | 0.597 V | -0.0097 UI | -0.0043 UI | 0.0054 UI | 0.0002 UI | 6.36 mW |
+| ss_hot | 7 | 0.617 V | -0.0032 UI | -0.0028 UI | 0.0005 UI | 0.0004 UI | 6.35 mW |
+| ff_cold | 2 | 0.544 V | -0.0634 UI | -0.0635 UI | 0.0001 UI | 0.0002 UI | 9.89 mW |
 
 The model agrees with the transistors within 0.01 UI at every corner. Its lock point comes from runs of the detector driving the pump at exactly 1.25 GHz, clocked by the ring's own output, with every transition at one phase as in the locked loop. A line through one slip's q(theta) had missed by 0.080 UI at tt, because the drawn pump's charge per transition depends on the bits before it and a slip gives each phase with one pattern only (`doc/failures/trim.rst`, notes 6 and 7).
 
@@ -212,8 +212,6 @@ The locked corners tie slow devices to cold or hot at the low supply and fast de
 
 Two blocks failed. At ss_passive_bcs the ring rests at its balanced point after the supply ramp at VCTRL 0.35 V, so vco_startup is missed there. At ff_hot_low the bias copies drift to 2.38% at 1.32 V. The bias deck's whole-circuit operating point at 1.2 V did not converge at ff_passive_wcs. These stand in `signoff/pending` (`crossed_vco_start`, `crossed_bias_copies`, `crossed_bias_op`), and are not mended yet.
 
-`make preset-check` and `make step-check` end with exit status 1 while spo_gap_ui is pending, because `signoff sim` reports that row as not measured.
-
 ## 4 Ports
 
 The macro has the following ports. BAL and BAND are static pins of `ilot_core`, driven by the benches through 1 kOhm.
@@ -240,7 +238,7 @@ make          # the main job: lock to PRBS7 at the typical corner (loop bench)
 make test     # unit tests of the measurement code, then signoff run on each configuration
 ```
 
-`make` prints the loop's figures and then ends with `make: *** [Makefile:...: loop] Error 1`. This is expected while spo_agreement is missed at tt, because `signoff sim` exits 1 when a row of its bench is missed. The lock itself is judged by the lines `row lock_typical` and `row power` above the error. `make test` passes, because `signoff run` ends in SIGNOFF OPEN with every missed row on the pending list.
+`make` prints the loop's figures at tt, and `signoff sim` exits with status 1 if a row of the bench is missed. `make test` passes, because `signoff run` ends in SIGNOFF OPEN with every missed row on the pending list.
 
 `.ci/run` installs the packages it uses (`make` from Debian, `numpy`, `pytest` and `matplotlib` from PyPI), checks the machine's tools (ngspice, Magic, Netgen, KLayout, Icarus, Yosys, OpenROAD and the flow in `$FLOW_HOME`), prints `signoff/pending` and calls `make test`. `make plots` needs `matplotlib`, which the same requirements file installs.
 
@@ -259,4 +257,4 @@ make test     # unit tests of the measurement code, then signoff run on each con
 
 ## 6 Pending
 
-`signoff/pending` lists every row and design target not met, each with its figure and reason. Every part of the specification is built. The rows that stay open are the trimmed offset at ss_cold, ss_hot and ff_cold and in mismatch samples, and the model's agreement with the locked transistors, all of which follow from the pump drive's pattern dependence, together with the design targets of the drive, the detector's drift and the crossed corners.
+`signoff/pending` lists every row and design target not met, each with its figure and reason. Every part of the specification is built. The rows that stay open are the trimmed offset at ff_cold and in mismatch samples and the jitter-transfer rows at tt and ff_cold, all of which follow from the pump drive's pattern dependence, together with the design targets of the drive, its bias lines, the lock point, the tester check, the detector's drift, the crossed corners and the CPU budget. The drive's targets could not be met by a drive without memory within the architecture's rules (`doc/failures/ilot_cp.rst`, notes 17 to 19).
