@@ -7,7 +7,7 @@ RECORDS := benches/records.toml
 CORNER  ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold
 
-.PHONY: all loop test unit signoff headroom detector pump-charge preset-check step-check band clean crossed detector-drift \
+.PHONY: all loop test unit signoff headroom detector pump-charge preset-check step-check loop-trimmed band clean crossed detector-drift \
         layout layout-plot
 
 # ----------------------------------------------------------------------------
@@ -101,6 +101,11 @@ preset-check:
 
 step-check:
 	LOOP_MAX_STEP=2e-12 signoff sim $(CONFIG) loop --corner tt --out build/signoff/step_check
+
+# the locked loop at tt at the code that the trim keeps there
+TRIM_CODE ?= 13
+loop-trimmed:
+	LOOP_BAL_CODE=$(TRIM_CODE) signoff sim $(CONFIG) loop --corner tt --out build/signoff/loop_trimmed
 
 # ----------------------------------------------------------------------------
 # Bias copies and the lock point of the detector driving the pump

@@ -13,7 +13,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ilot import band, lockpoint, offset, prbs, spice, stimulus, tester, waves  # noqa: E402
 
 TARGET = band.TARGET_HZ
-BAL_CODE = 16
+# LOOP_BAL_CODE runs the loop at another balance code, such as the one the
+# trim keeps, for the design record
+BAL_CODE = int(os.environ.get("LOOP_BAL_CODE", "16"))
 FREQUENCY_TOLERANCE = 0.25e6
 MAX_PRESETS = 6
 STARTUP = 4e-9

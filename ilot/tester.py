@@ -38,6 +38,7 @@ def band_search(header, netlist, includes, folder):
 # ----------------------------------------------------------------------------
 # The pattern starts after the lead-in, and the mean is taken from a settled
 # start over as many whole slips as the run holds.
+SLIP = 0.01
 SLIP_LEAD_IN = 6e-9
 SLIP_SETTLE = 10e-9
 FORCE_CURRENT = "i(vforce)"
@@ -45,8 +46,8 @@ RCLK = ("v(rclk_p)", "v(rclk_n)")
 
 
 def slip_deck(header, netlist, includes, vdd, band_code, bal_code, vctrl, slips, max_step, output):
-    """Whole core with VCTRL forced through the tester line and PRBS7 for slips 1% slips."""
-    bits = prbs.prbs7(int(math.ceil(slips / 0.01)) + 1)
+    """Whole core with VCTRL forced through the tester line and PRBS7 for the given number of slips."""
+    bits = prbs.prbs7(int(math.ceil(slips / SLIP)) + 1)
     stop = SLIP_LEAD_IN + bits.size * stimulus.UI
     data = stimulus.data_pwl(vdd, SLIP_LEAD_IN, bits)
     return stimulus.core_deck(header, netlist, includes, vdd, band_code, bal_code, stop, force_vctrl=vctrl,

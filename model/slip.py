@@ -7,10 +7,10 @@ import numpy as np
 
 UI = 800e-12
 DENSITY = 64 / 127
+RESOLUTION = 0.001
 
 # PRBS7 has 64 runs, 32 of them one bit long
 ONE_BIT_SHARE = 32 / 64
-RESOLUTION = 0.001
 
 # widest band, 8 ps, over which a latch may decide either way
 MAX_BAND = 0.01

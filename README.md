@@ -188,6 +188,7 @@ The design-review runs are make targets outside sign-off, recorded in `doc/desig
 | `make crossed` | each block's shortest bench at the crossed corners of `benches/crossed.toml` (`make -j6 crossed`) |
 | `make preset-check` | `loop` at tt with the preset 2 mV off its bracketed value |
 | `make step-check` | `loop` at tt at a 2 ps maximum step |
+| `make loop-trimmed` | `loop` at tt at the balance code that the trim keeps there (`TRIM_CODE`, 13) |
 | `make trim CORNER=...` | `trim` at one corner without mismatch |
 | `make trim-sweep` | `trim` at every corner with its 10 mismatch samples, 40 runs (`make -j4 trim-sweep` runs the corners side by side) |
 | `make tester-check` | `trim` at tt with the whole core read as the tester reads it: VCTRL forced 1% fast through 20 Ohm and PRBS7 for 13 slips at code 16 and at the kept code, the mean current over whole slips beside the model's slip current |
