@@ -306,8 +306,9 @@ The tester's reading is different. Its clock is 1% fast, so one slip of
 once at every phase, and the mean current over the slip follows from q and
 the wrap at the latch's decision point. The figure shows q(theta) at code
 16 at each corner's trim condition (its process, 27 C and 1.2 V), from the
-run without mismatch at each corner of ``make trim-sweep``. ss_cold and
-ss_hot share their trim condition and lie on one curve. The scatter along
+run without mismatch at each corner of ``make trim-sweep`` on the pump with
+the drives' own bias leg. ss_cold and ss_hot share their trim condition and
+lie on one curve. The scatter along
 the ramp comes from the pump's drive, whose charge per transition depends
 on the bits before it. For that reason a single slip does not give the
 lock point, and the runs at one UI are used for it.
@@ -422,14 +423,13 @@ same CI run. Seven lie outside +-0.03 UI after trim, and five end at code 0.
 
 The figure shows every corner with its ten mismatch samples from
 ``make trim-sweep``, the 40 runs of the recorded sweep, before and after
-trim. The offsets at code 16 are derived from the kept code's runs, as in
-the table above. Of the 40 mismatch runs, 32 ran to the end and 8 stopped:
-samples 5, 8 and 9 at ss_cold and at ss_hot, which share their trim
-condition, and sample 9 at ff_cold, where the wrap search saw one kind of
-edge on one side of the latch's decision point only, and sample 10 at
-ff_cold, whose first run at one UI found no operating point. Of the 32 that
-ran, the trimmed offset lies within +-0.03 UI in 3 at tt, 4 at ss_cold, 3 at
-ss_hot and 1 at ff_cold.
+trim, on the pump with the drives' own bias leg. The offsets at code 16 are
+derived from the kept code's runs, as in the table above. Of the 40
+mismatch runs, 35 ran to the end and 5 stopped in the wrap search, which
+saw one kind of edge on one side of the latch's decision point only:
+samples 4 and 8 at ss_cold and at ss_hot, which share their trim condition,
+and sample 9 at ff_cold. Of the 35 that ran, the trimmed offset lies within
++-0.03 UI in 3 at tt, 3 at ss_cold, 3 at ss_hot and 3 at ff_cold.
 
 .. image:: spo_trim.png
 

@@ -187,3 +187,15 @@ been traced; the drive's memory, which reaches further back than one run,
 is the first suspect. The target is the model's centred current at tt,
 -1751 nA, near code 13, which the trim's runs at one UI on this pump put
 at the eye centre.
+
+13 Recorded sweep with the tester's weighting
+=============================================
+
+``make trim-sweep`` on the pump with the drives' own bias leg and the target
+of note 12 ran 35 of its 40 mismatch runs. Samples 4 and 8 at ss_cold and at
+ss_hot, and sample 9 at ff_cold, stopped in the wrap search of note 5. Of
+the 35 that ran, 12 lie within +-0.03 UI after trim, three at each corner,
+and the four runs without mismatch trim to -0.012 (tt), +0.017 (ss_cold),
++0.028 (ss_hot) and -0.051 UI (ff_cold). ``make loop-trimmed`` put the
+locked transistors at tt at code 13 at -0.020 UI, 0.008 UI from the
+model's figure at that code.

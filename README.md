@@ -148,6 +148,8 @@ The detector's own lock point is measured by `make detector-drift` against its t
 
 `make tester-check` runs the `trim` bench at tt and then the whole core as a tester reads it, with VCTRL forced 1% fast through 20 Ohm and PRBS7, averaging the current into VCTRL over whole slips. On the extracted pump with the bias leg it read -1918 nA at code 16 and -2085 nA at the kept code 10 over 15 slips, against the model's -1671 and -1816 nA, 10.2 and 11.2 codes apart where one code is allowed. The model now weighs each transition as the tester does, which moved it by about 200 nA, and the rest of the gap is not traced (`doc/failures/trim.rst`, note 12).
 
+`make loop-trimmed` runs the `loop` bench at tt at code 13, the code that the trim keeps there in the CI run. The locked transistors sit at -0.0202 UI with no bit error, against -0.0121 UI from the trim's model and -0.0121 UI from the loop's own model at that code, 0.0081 UI apart, within the specification's 0.01 UI.
+
 ## 3 Verification
 
 Each row of the locked limits is measured by one bench. Benches hold the blocks as transistors with junction areas and estimated wire loads, feed signals through a real source impedance with real edges, and load each block with its next stage. The outputs RDATA and RCLK are each loaded by a CML input and 50 fF.
