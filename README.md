@@ -170,7 +170,7 @@ The `loop` bench follows the tester. It searches the band at 27 C and 1.2 V with
 
 The `loop` bench also runs the model at its corner, code 16 and preset VCTRL before the lock run. The schematic detector drives the extracted pump with VCTRL forced through 20 Ohm, clocked at exactly 1.25 GHz by a source that replays the ring's own output pair, taken from the last idle run as the Fourier series of its mean period up to the fifth harmonic. Each run places the PRBS7 data at one phase and gives the mean net charge per data transition over 40 bits of the pattern whose ends lie inside runs of four equal bits, so that no pump pulse is cut in two. A secant on the phase, held inside the bracket once the charge changes sign, finds the zero, which is the model's lock point. The data of the lock run starts at that phase, and `spo_gap_ui` is the distance between the locked offset and the model's lock point. The core carries 4 pF on VCTRL, the largest pin load.
 
-The `trim` bench follows the tester at the corner's process, 27 C and 1.2 V with the same mismatch sample. It searches the band, finds the VCTRL that sets the ring 1% fast, and runs the detector into the pump at code 16 with a clock that replays that ring's output, so the clock slips through every phase of the data. The wrap of q(theta), the net charge per transition against phase, is bisected to 0.001 UI on short runs at exactly 1.25 GHz, and the tester's mean current of every code comes from q(theta) and the DAC's current per code from operating points of the pump alone, moved by each transition's UP width. The code nearest the target is kept. The bench then finds the ring's lock voltage at the corner's own supply and temperature and takes the lock point of the kept code there from runs at exactly 1.25 GHz, as the `loop` bench does. It prints `spo_trimmed_ui`, and `spo_untrimmed_ui` from the same runs with the DAC step undone.
+The `trim` bench follows the tester at the corner's process, 27 C and 1.2 V with the same mismatch sample. It searches the band, finds the VCTRL that sets the ring 1% fast, and runs the detector into the pump at code 16 with a clock that replays that ring's output, so the clock slips through every phase of the data. The wrap of q(theta), the net charge per transition against phase, is bisected to 0.001 UI on short runs at exactly 1.25 GHz, and the tester's mean current of every code comes from q(theta) and the DAC's current per code from operating points of the pump alone, moved by each transition's UP width. Each transition counts once, as in the tester's long mean, so the transitions that end a one-bit run and those that end a longer run are integrated in phase apart and weighed by their share of PRBS7's transitions, one half each. The code nearest the target is kept. The bench then finds the ring's lock voltage at the corner's own supply and temperature and takes the lock point of the kept code there from runs at exactly 1.25 GHz, as the `loop` bench does. It prints `spo_trimmed_ui`, and `spo_untrimmed_ui` from the same runs with the DAC step undone.
 
 The `jitter` bench takes Kvco from the ring at its lock voltage, Kpd from the slope of the mean charge per transition at the lock point at code 16 (runs at exactly 1.25 GHz, as in `loop`), and R, C1 and C2 from an AC run of `ilot_lf` at the corner. It computes H = L / (1 + L) with L = Kpd Z(s) 2 pi Kvco / s at 0.5 and 4 pF on the pin, and prints the worse peaking and bandwidth of the two. Jitter generation is an estimate, because ngspice has no periodic noise analysis. The ring's phase noise comes from the delay stage's `.noise` through the random-walk relation of Hajimiri, Limotyrakis and Lee, "Jitter and Phase Noise in Ring Oscillators", section II, shaped by 1 - H, and the pump's noise from its own `.noise` is shaped by H. Both are integrated from 10 kHz to 100 MHz.
 
