@@ -142,16 +142,16 @@ that covers it.
        limit on ``loop``, mismatch of the trimmed offset at tt only. The
        loop now runs at a 10 ps step (``doc/failures/ilot_core.rst``,
        note 7).
-     - ``loop`` prints its own CPU time, 932 to 1110 s a corner in the last
+     - ``loop`` prints its own CPU time, 945 to 1051 s a corner in the last
        CI run. The first whole ``.ci/run`` on a clean clone took 872 s of wall time on 8
        cores, against the 30-minute aim. With the model, trim, jitter and
        logic benches it took 50.9 minutes and 249.5 CPU minutes at a 5 ps
        step. With the loop at a 10 ps step and the model's lock point from
        runs at one UI it took 38.6 minutes and 206.5 CPU minutes. With
        the pump's bias leg it took 37.9 minutes and 202.9 CPU minutes, and
-       53.8 minutes and 220.4 CPU minutes with a recorded sweep on the same
-       cores, over the aim and over the 150 CPU minutes of the budget
-       (pending ``bench_budgets``).
+       39.8 minutes and 218.1 CPU minutes with the filter re-centred, over
+       the aim and over the 150 CPU minutes of the budget (pending
+       ``bench_budgets``).
    * - R11
      - Swapping two DAC bits only permutes the codes, so a DAC fault cannot
        be caught.
@@ -309,10 +309,9 @@ that covers it.
      - Loop at a 10 ps step. The cuts that a memoryless pump would allow
        (fewer runs at one UI in ``trim`` and ``jitter``) are not taken,
        because the present pump's charge depends on the pattern.
-     - CI run timed, each bench's CPU time printed: 202.9 and 220.4 CPU
-       minutes (the second with a sweep beside it), loop 932 to 1110 s,
-       trim 312 to 443 s, jitter 193 to 295 s a run. Open (pending
-       ``bench_budgets``).
+     - CI run timed, each bench's CPU time printed: 218.1 CPU minutes in
+       all, loop 945 to 1051 s, trim 294 to 446 s, jitter 215 to 288 s a
+       run. Open (pending ``bench_budgets``).
    * - R22
      - The untrimmed spread leaves about 2 sigma to the DAC.
      - costs spo_trimmed_mismatch margin

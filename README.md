@@ -90,15 +90,15 @@ Three planted faults are caught in the same run: `fault_vco_latch` by vco_startu
 
 ### 2.1 CPU time
 
-Each command bench prints its CPU time. The table gives it from the CI run, in which the recorded trim sweep ran on the same eight cores. An earlier run of the same benches on the pump and filter before the last filter change, with a lock-point record beside it for its first half, took 202.9 CPU minutes and 37.9 minutes of wall time. Both runs are over the 150 CPU minutes of the architecture's budget, and the wall time is over the 30-minute aim. They stand in `signoff/pending` (`bench_budgets`). The cuts that a pump without memory would allow, fewer runs at one UI in `trim` and `jitter`, are not taken, because the present pump's charge per transition depends on the pattern.
+Each command bench prints its CPU time. The table gives it from a last `.ci/run` on a clean clone of the final commit with nothing else on the machine, which gave the same figures as the run above in 39.8 minutes of wall time and 218.1 CPU minutes, user and system. Both are over the architecture's 150 CPU minutes and the 30-minute aim, and stand in `signoff/pending` (`bench_budgets`). The cuts that a pump without memory would allow, fewer runs at one UI in `trim` and `jitter`, are not taken, because the present pump's charge per transition depends on the pattern.
 
 | Bench | Runs | CPU a run | Budget a run |
 |---|---|---|---|
-| `loop` | 4 | 932 to 1110 s | 900 s |
-| `trim` | 14 | 312 to 443 s | 180 s |
-| `jitter` | 4, and 4 for its fault | 193 to 295 s | 120 s |
-| `band` | 18 | 45 to 55 s | 50 s (15 minutes in all) |
-| `cfg_sim`, `cfg_flow` | 1 each | 6.3 s, 99 s | within 15 minutes with the rest |
+| `loop` | 4 | 945 to 1051 s | 900 s |
+| `trim` | 14 | 294 to 446 s | 180 s |
+| `jitter` | 4, and 4 for its fault | 215 to 288 s | 120 s |
+| `band` | 18 | 46 to 56 s | 50 s (15 minutes in all) |
+| `cfg_sim`, `cfg_flow` | 1 each | 8.2 s, 104 s | within 15 minutes with the rest |
 
 ### 2.2 Static phase offset of the locked loop
 
