@@ -9,7 +9,7 @@ from . import band, figures, offset, prbs, spice, stimulus, tester, waves
 
 UI = stimulus.UI
 PUMP_CURRENT = stimulus.PUMP_CURRENT
-SLIP = 0.01
+SLIP = tester.SLIP
 LEAD_IN = 3e-9
 FIRST_EDGE = 4e-9
 FREQUENCY_TOLERANCE = 0.5e6

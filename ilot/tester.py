@@ -9,6 +9,9 @@ SEARCH_VCTRL = 0.55
 SEARCH_STOP = 20e-9
 SETTLE = 5e-9
 
+# clock 1% fast for the balance trim, in every slip of the project
+SLIP = 0.01
+
 
 def at_trim_condition(header):
     # The tester works at 27 C and 1.2 V on the corner's own process
@@ -38,7 +41,6 @@ def band_search(header, netlist, includes, folder):
 # ----------------------------------------------------------------------------
 # The pattern starts after the lead-in, and the mean is taken from a settled
 # start over as many whole slips as the run holds.
-SLIP = 0.01
 SLIP_LEAD_IN = 6e-9
 SLIP_SETTLE = 10e-9
 FORCE_CURRENT = "i(vforce)"
