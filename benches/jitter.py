@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ilot import band, figures, lockpoint, spice, stimulus, tester, waves  # noqa: E402
 from model import lockin, noise, transfer  # noqa: E402
 
-ABOVE = ("ilot_pd", "ilot_vco")
+ABOVE = ("ilot_pd", "ilot_vco", "ilot_front")
 UI = stimulus.UI
 STAGES = 4
 

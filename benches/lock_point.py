@@ -14,7 +14,7 @@ from ilot import band, lockpoint, spice, tester, waves  # noqa: E402
 from model import slip  # noqa: E402
 
 BAL_CODE = 16
-ABOVE = ("ilot_pd", "ilot_vco")
+ABOVE = ("ilot_pd", "ilot_vco", "ilot_front")
 SLOPE_WIDTHS = (0.01, 0.05)
 SLIP_BITS = 100
 

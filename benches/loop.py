@@ -26,10 +26,10 @@ WINDOWS = 8
 # The ring runs about 0.2% slow at 10 ps against 5 ps, the same in the idle
 # and locked runs, so the preset still holds.
 MAX_STEP = 10e-12
-ABOVE = ("ilot_pd", "ilot_vco", "ilot_core")
+ABOVE = ("ilot_pd", "ilot_vco", "ilot_front", "ilot_core")
 
-CLOCK = ("v(xcore.xpd.ckl_p)", "v(xcore.xpd.ckl_n)")
-DATA = ("v(xcore.xpd.dbuf_p)", "v(xcore.xpd.dbuf_n)")
+CLOCK = ("v(xcore.xfront.xpd.ckl_p)", "v(xcore.xfront.xpd.ckl_n)")
+DATA = ("v(xcore.xfront.xpd.dbuf_p)", "v(xcore.xfront.xpd.dbuf_n)")
 OUTPUTS = ("v(rdata_p)", "v(rdata_n)", "v(rclk_p)", "v(rclk_n)")
 FILTER = ("v(vctrl)", "v(xcore.xlf.nz)")
 RING = ("v(xcore.vck_p)", "v(xcore.vck_n)")

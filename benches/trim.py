@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ilot import band, lockpoint, prbs, spice, tester, waves  # noqa: E402
 from model import slip, trim  # noqa: E402
 
-ABOVE = ("ilot_pd", "ilot_vco")
+ABOVE = ("ilot_pd", "ilot_vco", "ilot_front")
 UI = lockpoint.UI
 SLIP_HZ = (1 + lockpoint.SLIP) * band.TARGET_HZ
 KVCO_GUESS = 1.6e9
@@ -110,19 +110,26 @@ def main():
     bal_code = trim.choose_code(currents, trim.TARGET_NA * 1e-9)
 
     # TRIM_TESTER_SLIPS runs the whole core as the tester sees it, for that
-    # many slips at the middle and the kept code, beside the model's figures
+    # many slips at the middle and the kept code, then replays each run's
+    # ring on the model's deck over the same window, so that the two see the
+    # same transitions at the same phases
     tester_slips = int(os.environ.get("TRIM_TESTER_SLIPS", "0"))
     if tester_slips:
         core_includes = spice.levels_above(*ABOVE, "ilot_core")
+        codes = (trim.MIDDLE_CODE, bal_code)
 
         def core_reading(code):
             return tester.core_slip_current(header, netlist, core_includes, folder, band_code, code, vctrl_trim,
                                             tester_slips, f"core_slip{code}", max_step=MAX_STEP)
 
+        def replay(code):
+            return lockpoint.replayed_slip(trim_header, netlist, includes, folder, 1.2, code, vctrl_trim,
+                                           tester_slips, readings[code], f"replay{code}", max_step=MAX_STEP)
+
         with ThreadPoolExecutor(max_workers=2) as pool:
-            readings = dict(zip((trim.MIDDLE_CODE, bal_code),
-                                pool.map(core_reading, (trim.MIDDLE_CODE, bal_code))))
-        spent("whole-core slips")
+            readings = dict(zip(codes, pool.map(core_reading, codes)))
+            replays = dict(zip(codes, pool.map(replay, codes)))
+        spent("whole-core slips and their replays")
 
     # lock points that the slip's own samples give at the trim condition
     at_one_ui = charge + lockpoint.dn_correction(full["period"]) + slip.idle_charge(idle)
@@ -195,12 +202,22 @@ def main():
     print(f"transitions_trim = {theta.size}")
     print(f"locked_runs = {locked['runs']}")
     if tester_slips:
-        for code, (current, count, frequency) in readings.items():
+        for code, reading in readings.items():
             label = "middle" if code == trim.MIDDLE_CODE else "kept"
-            print(f"tester_{label}_na = {current * 1e9:.2f}")
-            print(f"tester_{label}_codes = {(current - currents[code]) / per_code:.2f}")
-            print(f"tester_{label}_slips = {count}")
-            print(f"tester_{label}_rclk_ghz = {frequency / 1e9:.5f}")
+            deck = replays[code]
+            samples = deck["samples"]
+            by_slip = trim.slip_by_slip(samples["theta"], samples["charge"], samples["before"], samples["edges"],
+                                        wrap, samples["idle"], *reading["window"], reading["slips"])
+            print(f"tester_{label}_na = {reading['current'] * 1e9:.2f}")
+            print(f"tester_{label}_codes = {(reading['current'] - currents[code]) / per_code:.2f}")
+            print(f"tester_{label}_slips = {reading['slips']}")
+            print(f"tester_{label}_rclk_ghz = {reading['frequency'] / 1e9:.5f}")
+            print(f"replay_{label}_na = {deck['current'] * 1e9:.2f}")
+            print(f"replay_{label}_gap_na = {(reading['current'] - deck['current']) * 1e9:.2f}")
+            print(f"replay_{label}_idle_na = {samples['idle'] * 1e9:.2f}")
+            print(f"replay_{label}_model_na = {np.mean(by_slip) * 1e9:.2f}")
+            print(f"replay_{label}_model_sd_na = {np.std(by_slip, ddof=1) * 1e9:.2f}")
+            print(f"replay_{label}_model_first_na = {by_slip[0] * 1e9:.2f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -57,10 +57,10 @@ DECISION_LEAD_IN = 2e-9
 
 # Waves read back from a slip run. The forcing source's current is positive
 # while the pump drives charge into VCTRL.
-CLOCK = ("v(xpd.ckl_p)", "v(xpd.ckl_n)")
-DATA = ("v(xpd.dbuf_p)", "v(xpd.dbuf_n)")
+CLOCK = ("v(xfront.xpd.ckl_p)", "v(xfront.xpd.ckl_n)")
+DATA = ("v(xfront.xpd.dbuf_p)", "v(xfront.xpd.dbuf_n)")
 FORCE = "i(vforce)"
-RETIMED = ("v(q1_p)", "v(q1_n)")
+RETIMED = ("v(xfront.q1_p)", "v(xfront.q1_n)")
 RING_PAIR = ("v(vck_p)", "v(vck_n)")
 
 
@@ -74,51 +74,29 @@ class LockPointError(ValueError):
 
 def pump_deck(header, netlist, includes, vdd, bal_code, vctrl, bits, data_start, period, stop,
               max_step=5e-12, output="slip.txt", title="ilot-clock detector driving the pump",
-              data=None, saves=CLOCK + DATA + (FORCE,), clock=None):
-    """Deck of ilot_pd driving ilot_cp with VCTRL forced through 20 Ohm.
+              data=None, saves=CLOCK + DATA + (FORCE,), clock=None, clock_zero=None):
+    """Deck of the core's detector driving its pump, VCTRL forced through 20 Ohm.
 
-    The clock comes from the ring's own output pair (clock, see ring_shape)
-    or else from a CML source, through the detector's own clock buffer, and
-    the data is PRBS from 50 Ohm, or the PWL pair data. The bias is
-    ilot_bias fed with 20 uA, its ring output loaded by the ring's input
-    diode.
+    ilot_front is the core without its filter and ring. The clock comes
+    from the ring's own output pair (clock, see ring_shape) or else from a
+    CML source, and the data is PRBS from 50 Ohm, or the PWL pair data.
+    The bias's ring output is loaded by the ring's input diode.
     """
     din_p, din_n = data if data is not None else stimulus.data_pwl(vdd, data_start, bits)
     pins = stimulus.static_pins(("bal4", "bal3", "bal2", "bal1", "bal0"), bal_code)
     return stimulus.preamble(title, header, netlist, includes, vdd) + f"""vdrv  vdrive 0 {vdd}
 
-* bias, its ring copy into the ring's input diode
-iref  vdrive iref dc 20u
-xbias vdd 0 iref ib_pd ib_cp ib_vco ilot_bias
-xlvco ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-
-* detector and pump
-xpd   vdd 0 din_p din_n vck_p vck_n q1_p q1_n ck_p ck_n up_p up_n dn_p dn_n nbias ib_pd ilot_pd
-xcp   vdd 0 up_p up_n dn_p dn_n bal4 bal3 bal2 bal1 bal0 vctrl ib_cp ilot_cp
-
-* RDATA and RCLK buffers, each loaded by a CML input and 50 fF
-xrdat vdd 0 q1_p q1_n rdata_p rdata_n nbias cml_buf
-xrclk vdd 0 ck_p ck_n rclk_p rclk_n nbias cml_buf
+* core without its filter and ring
+iref   vdrive iref dc 20u
+xfront vdd 0 din_p din_n vck_p vck_n rdata_p rdata_n rclk_p rclk_n iref vctrl ib_vco
++      bal4 bal3 bal2 bal1 bal0 ilot_front
+xlvco  ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 {stimulus.OUTPUT_LOADS}
-* wire loads of ilot_core
-cw_vck_p  vck_p  0 8f
-cw_vck_n  vck_n  0 8f
-cw_up_p   up_p   0 10f
-cw_up_n   up_n   0 10f
-cw_dn_p   dn_p   0 10f
-cw_dn_n   dn_n   0 10f
-cw_q1_p   q1_p   0 6f
-cw_q1_n   q1_n   0 6f
-cw_ck_p   ck_p   0 6f
-cw_ck_n   ck_n   0 6f
-cw_vctrl  vctrl  0 15f
-cw_nbias  nbias  0 10f
-
 * static pins
 {pins}
 
 {stimulus.data_source(din_p, din_n)}
-{clock_source(clock, period, vdd)}
+{clock_source(clock, period, vdd, clock_zero)}
 
 * VCTRL forced by the tester line
 vforce force 0 {vctrl:.6f}
@@ -127,8 +105,11 @@ rforce force vctrl 20
 """ + stimulus.transient(stop, max_step, saves, output)
 
 
-def clock_source(shape, period, vdd):
-    """Clock pair into vck_p and vck_n, rising through zero at CLOCK_DELAY + CLOCK_EDGE / 2 + k period."""
+def clock_source(shape, period, vdd, zero=None):
+    """Clock pair into vck_p and vck_n, rising through zero at CLOCK_DELAY + CLOCK_EDGE / 2 + k period.
+
+    A replayed ring may be given its own first rising crossing, zero.
+    """
     if shape is None:
         high = vdd - CLOCK_DROP + CLOCK_SWING / 2
         low = vdd - CLOCK_DROP - CLOCK_SWING / 2
@@ -139,7 +120,8 @@ vckn  sckn 0 pulse({high:.4f} {low:.4f} {CLOCK_DELAY:.3e} {CLOCK_EDGE:.3e} {CLOC
 rckp  sckp vck_p {CLOCK_SOURCE}
 rckn  sckn vck_n {CLOCK_SOURCE}
 """
-    zero = CLOCK_DELAY + CLOCK_EDGE / 2
+    if zero is None:
+        zero = CLOCK_DELAY + CLOCK_EDGE / 2
     lines = [f"* clock pair replaying the ring's output, {RING_SOURCE} Ohm per side"]
     for side in ("p", "n"):
         mean, terms = shape[side]
@@ -358,6 +340,31 @@ def slip_samples(header, netlist, includes, folder, vdd, bal_code, vctrl, name, 
     samples["period"] = period
     samples["delays"] = path_delays(time, data, latch_clock, source_edges(bits, data_start), period)
     return samples
+
+
+def replayed_slip(header, netlist, includes, folder, vdd, bal_code, vctrl, slips, core, name, max_step=10e-12):
+    """The whole core's tester run replayed on the detector driving the pump.
+
+    The ring's pair from the core run (see tester.core_slip_current), with
+    its mean period and its first rising crossing after the window opens,
+    becomes the clock source, and the data, VCTRL and the window are the
+    core run's. Returns the mean current over the window, the samples of
+    transition_charges and the clock period.
+    """
+    time, positive, negative = core["ring"]
+    start, stop = core["window"]
+    shape = ring_shape(time, positive, negative, start)
+    rises = waves.crossings(time, positive - negative, 0.0, "rise", stimulus.HYSTERESIS)
+    rises = rises[rises >= start]
+    period = (rises[-1] - rises[0]) / (rises.size - 1)
+    data, end = tester.slip_pattern(vdd, slips)
+    deck = pump_deck(header, netlist, includes, vdd, bal_code, vctrl, None, None, period, end, max_step=max_step,
+                     output=f"{name}.txt", title=f"ilot-clock detector driving the pump, {name}", data=data,
+                     clock=shape, clock_zero=float(rises[0]))
+    spice.run(deck, folder, name, timeout=3 * 3600)
+    time, data_wave, latch_clock, current = latch_waves(waves.read_wrdata(folder / f"{name}.txt"), name)
+    samples = transition_charges(time, data_wave, latch_clock, current, period, start=tester.SLIP_LEAD_IN)
+    return {"current": waves.window_mean(time, current, start, stop), "samples": samples, "period": period}
 
 
 # ----------------------------------------------------------------------------

@@ -45,20 +45,27 @@ SLIP_LEAD_IN = 6e-9
 SLIP_SETTLE = 10e-9
 FORCE_CURRENT = "i(vforce)"
 RCLK = ("v(rclk_p)", "v(rclk_n)")
+RING = ("v(xcore.vck_p)", "v(xcore.vck_n)")
 
 
-def slip_deck(header, netlist, includes, vdd, band_code, bal_code, vctrl, slips, max_step, output):
-    """Whole core with VCTRL forced through the tester line and PRBS7 for the given number of slips."""
+def slip_pattern(vdd, slips):
+    """PRBS7 data for the given number of slips after the lead-in, and the run's end."""
     bits = prbs.prbs7(int(math.ceil(slips / SLIP)) + 1)
     stop = SLIP_LEAD_IN + bits.size * stimulus.UI
-    data = stimulus.data_pwl(vdd, SLIP_LEAD_IN, bits)
+    return stimulus.data_pwl(vdd, SLIP_LEAD_IN, bits), stop
+
+
+def slip_deck(header, netlist, includes, vdd, band_code, bal_code, vctrl, slips, max_step, output,
+              saves=(FORCE_CURRENT,) + RCLK):
+    """Whole core with VCTRL forced through the tester line and PRBS7 for the given number of slips."""
+    data, stop = slip_pattern(vdd, slips)
     return stimulus.core_deck(header, netlist, includes, vdd, band_code, bal_code, stop, force_vctrl=vctrl,
-                              data=data, max_step=max_step, saves=(FORCE_CURRENT,) + RCLK, output=output,
+                              data=data, max_step=max_step, saves=saves, output=output,
                               title="ilot-clock core slipping against PRBS7")
 
 
-def whole_slips_mean(time, current, clock, start, ui=stimulus.UI):
-    """Mean of current over the whole slips after start, and the slips counted.
+def whole_slips(time, clock, start, ui=stimulus.UI):
+    """Window of whole slips after start: (stop, slips, clock frequency).
 
     The slip lasts 1 / (f - 1 / ui) for a clock of frequency f, found from
     the rising crossings of clock after start.
@@ -74,22 +81,37 @@ def whole_slips_mean(time, current, clock, start, ui=stimulus.UI):
     count = int((time[-1] - start) * beat)
     if count < 1:
         raise waves.WaveError("the run holds no whole slip")
-    stop = start + count / beat
-    return waves.window_mean(time, current, start, stop), count, 1 / period
+    return start + count / beat, count, 1 / period
+
+
+def whole_slips_mean(time, current, clock, start, ui=stimulus.UI):
+    """Mean of current over the whole slips after start, and the slips counted."""
+    stop, count, frequency = whole_slips(time, clock, start, ui)
+    return waves.window_mean(time, current, start, stop), count, frequency
 
 
 def core_slip_current(header, netlist, includes, folder, band_code, bal_code, vctrl, slips, name,
                       max_step=10e-12):
     """Tester's reading on the whole core at the trim condition: mean current into VCTRL.
 
-    Returns (amperes, whole slips averaged, RCLK frequency).
+    Returns a dict of the current, the whole slips averaged and their
+    window, RCLK's frequency, and the ring's output pair (time, p, n) for
+    a deck that replays it.
     """
     deck = slip_deck(at_trim_condition(header), netlist, includes, 1.2, band_code, bal_code, vctrl, slips,
-                     max_step, f"{name}.txt")
+                     max_step, f"{name}.txt", saves=(FORCE_CURRENT,) + RCLK + RING)
     spice.run(deck, folder, name, timeout=4 * 3600)
     wave = waves.read_wrdata(folder / f"{name}.txt")
-    for column in (FORCE_CURRENT,) + RCLK:
+    for column in (FORCE_CURRENT,) + RCLK + RING:
         if column not in wave:
             raise waves.WaveError(f"{name}: no column {column}")
-    return whole_slips_mean(wave["time"], wave[FORCE_CURRENT], wave[RCLK[0]] - wave[RCLK[1]],
-                            SLIP_LEAD_IN + SLIP_SETTLE)
+    time = wave["time"]
+    start = SLIP_LEAD_IN + SLIP_SETTLE
+    stop, count, frequency = whole_slips(time, wave[RCLK[0]] - wave[RCLK[1]], start)
+    return {
+        "current": waves.window_mean(time, wave[FORCE_CURRENT], start, stop),
+        "slips": count,
+        "window": (start, stop),
+        "frequency": frequency,
+        "ring": (time, wave[RING[0]], wave[RING[1]]),
+    }

@@ -110,3 +110,27 @@ def centred_current(theta, charge, wrap, idle, crossing, slope, step=0.0, before
     """
     moved = step + centring_step(crossing, slope)
     return slip.slip_current(theta, code_charge(theta, charge, wrap, moved), wrap, idle, before=before)
+
+
+def slip_by_slip(theta, charge, before, edges, wrap, idle, start, stop, slips):
+    """The model's slip current from each whole slip of a long run on its own.
+
+    The window from start to stop holds slips whole slips of equal length,
+    and each transition falls in the slip that holds its edge. The spread
+    of these figures is the error of a trim made from one slip.
+    """
+    if not (isinstance(slips, int) and slips >= 1):
+        raise TrimError(f"{slips!r} slips")
+    if not (math.isfinite(start) and math.isfinite(stop) and stop > start):
+        raise TrimError(f"window {start!r} to {stop!r} s")
+    edges = np.asarray(edges, dtype=float)
+    theta, charge = slip.samples(theta, charge)
+    before = np.asarray(before)
+    if edges.shape != theta.shape or before.shape != theta.shape:
+        raise TrimError("one edge time and one run length for each sample")
+    bounds = start + (stop - start) * np.arange(slips + 1) / slips
+    currents = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        inside = (edges >= first) & (edges < last)
+        currents.append(slip.slip_current(theta[inside], charge[inside], wrap, idle, before=before[inside]))
+    return np.array(currents)

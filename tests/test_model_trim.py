@@ -167,3 +167,46 @@ def test_locked_code_charge_known_answer_and_sign():
 def test_locked_code_charge_garbled_fails(args):
     with pytest.raises(trim.TrimError):
         trim.locked_code_charge(*args)
+
+
+# ----------------------------------------------------------------------------
+# One slip at a time
+# ----------------------------------------------------------------------------
+
+def three_slips(zeros, wrap=0.98, length=80e-9):
+    """Three slips of a sawtooth, each with its own zero, laid end to end."""
+    theta, charge, before, edges = [], [], [], []
+    for index, zero in enumerate(zeros):
+        phases = slip_phases(0.3)
+        theta.append(phases)
+        charge.append(sawtooth(phases, zero, wrap))
+        before.append(1 + np.arange(phases.size) % 2)
+        edges.append(index * length + np.linspace(0.0, length, phases.size, endpoint=False))
+    return [np.concatenate(part) for part in (theta, charge, before, edges)]
+
+
+def test_slip_by_slip_known_answers_in_order():
+    zeros = (0.45, 0.55, 0.5)
+    theta, charge, before, edges = three_slips(zeros)
+    currents = trim.slip_by_slip(theta, charge, before, edges, 0.98, 30e-9, 0.0, 240e-9, 3)
+    expected = [30e-9 + DENSITY * SLOPE * (slip.centred(0.98) + 0.5 - zero) / UI for zero in zeros]
+    assert currents == pytest.approx(expected, abs=0.02 * DENSITY * SLOPE / UI)
+    assert currents[0] > currents[2] > currents[1]
+
+
+def test_slip_by_slip_window_sets_the_slips():
+    theta, charge, before, edges = three_slips((0.55, 0.45, 0.5))
+    first_two = trim.slip_by_slip(theta, charge, before, edges, 0.98, 0.0, 0.0, 160e-9, 2)
+    assert first_two[0] < first_two[1]
+
+
+@pytest.mark.parametrize("change", [
+    {"slips": 0}, {"slips": 1.5}, {"start": 1e-7, "stop": 0.0}, {"stop": float("nan")}, {"edges": [0.0]},
+])
+def test_slip_by_slip_garbled_input_fails(change):
+    theta, charge, before, edges = three_slips((0.5, 0.5, 0.5))
+    arguments = {"theta": theta, "charge": charge, "before": before, "edges": edges, "wrap": 0.98,
+                 "idle": 0.0, "start": 0.0, "stop": 240e-9, "slips": 3}
+    arguments.update(change)
+    with pytest.raises((trim.TrimError, slip.SlipError)):
+        trim.slip_by_slip(**arguments)

@@ -27,7 +27,7 @@ The code is found by the tester at 27 C and 1.2 V with measurements a production
 
 ### 1.2 Blocks
 
-Each leaf block is one hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. `ilot_pd`, `ilot_vco` and `ilot_core` are the levels above and are included by the benches.
+Each leaf block is one hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. `ilot_pd`, `ilot_vco`, `ilot_front` and `ilot_core` are the levels above and are included by the benches. `ilot_front` holds the bias, detector, pump, output buffers and their wire loads, and `ilot_core` adds the filter and the ring to it, so the decks of the detector driving the pump instantiate the core's own netlist with a clock source in place of the ring.
 
 | Block | Cells | Contents | Supply current at tt |
 |---|---|---|---|
