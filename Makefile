@@ -151,10 +151,17 @@ trim-sweep-%: layout
 # ----------------------------------------------------------------------------
 # Loop model
 # ----------------------------------------------------------------------------
-.PHONY: jitter
+.PHONY: jitter lock-in
 
 jitter: layout
 	signoff sim $(CONFIG) jitter --corner $(CORNER) --samples 0 --out build/signoff/jitter_$(CORNER)
+
+# cycle slipping from power-up at every corner (make -j2 lock-in runs two
+# corners side by side)
+lock-in: $(addprefix lock-in-,$(CORNERS))
+
+lock-in-%: layout
+	signoff sim $(RECORDS) lock_in --corner $* --samples 0 --out build/signoff/lock_in_$*
 
 # ----------------------------------------------------------------------------
 # Configuration register

@@ -11,36 +11,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ilot import band, figures, lockpoint, spice, stimulus, tester, waves  # noqa: E402
+from ilot import band, figures, lockpoint, loop_elements, spice, stimulus, waves  # noqa: E402
 from model import lockin, noise, transfer  # noqa: E402
 
 ABOVE = ("ilot_pd", "ilot_vco")
-UI = stimulus.UI
 STAGES = 4
-
-# Kpd follows the UP current, which the balance code moves by -8% to +7.5%
-# at the ends of its range. The loop is characterised at the middle code,
-# and at tt the ends move the bandwidth by about 8% and the peaking by
-# under 0.05 dB.
-BAL_CODE = 16
-
-# VCTRL pin load: pad with its ESD diodes alone at the minimum, and pad,
-# package lead and a short board trace to a test point at the maximum
-PIN_LOADS = {"min": 0.5e-12, "max": 4e-12}
-
-# Ring lock voltage and Kvco. A few MHz off 1.25 GHz moves VCTRL by about
-# 2 mV, which changes neither Kvco nor the detector's slope measurably.
-FREQUENCY_TOLERANCE = 3e6
-MAX_RUNS = 6
-KVCO_STEP = 0.02
-KVCO_SPAN = 0.005
-
-# Kpd is the slope of the mean charge per transition at the lock point, from
-# runs at exactly one UI. It needs the lock point only roughly, but the two
-# runs of the slope must be close, because the charge bends near the lock
-# point.
-LOCK_TOLERANCE = 0.01
-SLOPE_SPAN = 0.02
 
 # Stage noise is taken where the thermal floor is flat, below the stage's pole
 WHITE_BAND = (100e6, 1e9)
@@ -78,103 +53,6 @@ option numdgt=12
 .endc
 .end
 """
-
-
-# ----------------------------------------------------------------------------
-# Ring lock voltage and Kvco at the corner
-# ----------------------------------------------------------------------------
-
-def ring_lock(header, netlist, includes, folder, vdd, code, guess, known=()):
-    """VCTRL for 1.25 GHz, Kvco there, and the wave of the run nearest it.
-
-    known holds (vctrl, frequency) points already measured at this
-    condition, which may serve as the second point of Kvco.
-    """
-    points = []
-
-    def measure(vctrl, index):
-        name = f"ring{index}"
-        frequency = tester.ring_frequency(header, netlist, includes, folder, vdd, code, vctrl, name)
-        spice.note(f"ring: VCTRL {vctrl:.5f} V gives {frequency / 1e9:.6f} GHz")
-        points.append((vctrl, frequency))
-        return frequency, name
-
-    try:
-        vctrl, name, runs = band.secant_search(measure, guess, FREQUENCY_TOLERANCE, MAX_RUNS)
-    except ValueError as error:
-        raise BenchError(f"ring: {error}") from None
-    lock_frequency = points[runs - 1][1]
-
-    # second point for Kvco, measured again only when none lies far enough away
-    others = [point for point in points[:runs - 1] + list(known) if abs(point[0] - vctrl) >= KVCO_SPAN]
-    if not others:
-        measure(vctrl + KVCO_STEP, runs)
-        others = points[-1:]
-    near = min(others, key=lambda point: abs(point[0] - vctrl))
-    kvco = (near[1] - lock_frequency) / (near[0] - vctrl)
-    if kvco <= 0:
-        raise BenchError(f"ring frequency does not rise with VCTRL near {vctrl:.4f} V")
-    return vctrl, lock_frequency, kvco, waves.read_wrdata(folder / f"{name}.txt")
-
-
-def ring_edges(wave, start=tester.SETTLE):
-    """Differential slew and common mode of the ring output at its crossings."""
-    time = wave["time"]
-    plus, minus = wave["v(vck_p)"], wave["v(vck_n)"]
-    difference = plus - minus
-    slews, levels = [], []
-    for sense in ("rise", "fall"):
-        for edge in waves.crossings(time, difference, 0.0, sense, stimulus.HYSTERESIS):
-            if edge < start:
-                continue
-            index = int(np.searchsorted(time, edge))
-            if not 0 < index < time.size:
-                continue
-            left, right = index - 1, index
-            slews.append(abs(difference[right] - difference[left]) / (time[right] - time[left]))
-            levels.append(float(np.interp(edge, time, (plus + minus) / 2)))
-    if len(slews) < 8:
-        raise BenchError(f"ring output crossed {len(slews)} times after {start * 1e9:g} ns")
-    return float(np.median(slews)), float(np.median(levels))
-
-
-# ----------------------------------------------------------------------------
-# Filter values as simulated
-# ----------------------------------------------------------------------------
-
-def filter_values(header, netlist, folder, vctrl):
-    # The sweep ends at 100 MHz because above it the plate resistance of a
-    # large C2, which the fit leaves out, takes over the impedance.
-    deck = f"""ilot-clock loop filter impedance
-{header}
-.include {netlist}
-
-xlf   vctrl 0 ilot_lf
-vbias bias  0 {vctrl:.6f}
-rbias bias  vctrl 1e12
-iac   0 vctrl dc 0 ac 1
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-ac dec 20 10k 100meg
-let z_real = real(v(vctrl))
-let z_imag = imag(v(vctrl))
-wrdata filter_ac.txt z_real z_imag
-.endc
-.end
-"""
-    spice.run(deck, folder, "filter_ac")
-    wave = waves.read_wrdata(folder / "filter_ac.txt")
-    for column in ("frequency", "z_real", "z_imag"):
-        if column not in wave:
-            raise BenchError(f"filter_ac: no column {column}")
-    r, c1, c2, error = transfer.fit_filter(wave["frequency"], wave["z_real"] + 1j * wave["z_imag"])
-    if error > 0.05:
-        raise BenchError(f"filter_ac: R, C1 and C2 fit the impedance only within {100 * error:.1f}%")
-    return r, c1, c2, error
 
 
 # ----------------------------------------------------------------------------
@@ -279,7 +157,7 @@ echo "{name}_current = $&{name}_current"
 noise v(sense) vhold dec 10 1k 1g
 setplot noise{2 * index + 1}
 wrdata pump_{name}.txt onoise_spectrum""")
-    pins = stimulus.static_pins(("bal4", "bal3", "bal2", "bal1", "bal0"), BAL_CODE)
+    pins = stimulus.static_pins(("bal4", "bal3", "bal2", "bal1", "bal0"), loop_elements.BAL_CODE)
     deck = stimulus.preamble("ilot-clock pump output noise", header, netlist, includes, vdd) + f"""vdrv  vdrive 0 {vdd}
 
 * bias, its ring copy into the ring's input diode
@@ -336,26 +214,18 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     cpu_start = spice.cpu_seconds()
 
-    # band at the trim condition, then the lock voltage and Kvco at the corner
-    code, frequencies = tester.band_search(header, netlist, includes, folder)
-    guess = tester.SEARCH_VCTRL + (band.TARGET_HZ - frequencies[code]) / 1.6e9
-    known = [(tester.SEARCH_VCTRL, frequencies[code])] if (temp, vdd) == (27, 1.2) else []
-    vctrl, f0, kvco, ring_wave = ring_lock(header, netlist, includes, folder, vdd, code, guess, known)
-    slew, level = ring_edges(ring_wave)
+    # band, lock voltage, Kvco, filter and Kpd at the corner
+    elements = loop_elements.measure(header, netlist, includes, folder, vdd, temp)
+    code, vctrl, f0, kvco = (elements[key] for key in ("band_code", "vctrl", "f0", "kvco"))
+    r, c1, c2, fit_error, kpd = (elements[key] for key in ("r", "c1", "c2", "filter_fit", "kpd"))
+    figures = elements["locked"]
+    slew, level = loop_elements.ring_edges(elements["ring_wave"])
 
-    # filter, ring stage and pump as simulated at the corner
-    r, c1, c2, fit_error = filter_values(header, netlist, folder, vctrl)
+    # ring stage and pump noise as simulated at the corner
     current_density, port_c, rppd_ratio = stage_noise(header, netlist, includes, folder, vdd, temp,
                                                        code, vctrl, level, f0)
     pump_frequency, pump_spectra, up_current, down_current = pump_noise(header, netlist, includes,
                                                                         folder, vdd, vctrl)
-
-    # slope of the detector driving the pump
-    shape = lockpoint.ring_shape(ring_wave["time"], ring_wave["v(vck_p)"], ring_wave["v(vck_n)"], tester.SETTLE)
-    figures = lockpoint.locked_point(header, netlist, includes, folder, vdd, BAL_CODE, vctrl, "locked",
-                                     tolerance=LOCK_TOLERANCE, span=SLOPE_SPAN, clock=shape)
-    slope = figures["gain_ratio"] * stimulus.PUMP_CURRENT * UI
-    kpd = transfer.detector_gain(slope, UI)
     cpu = spice.cpu_seconds() - cpu_start
 
     # ring and pump noise
@@ -368,8 +238,7 @@ def main():
 
     # loop at each pin load
     results = {}
-    for name, c_pin in PIN_LOADS.items():
-        loop = transfer.Loop(kpd, kvco, r, c1, c2, c_pin)
+    for name, loop in loop_elements.loops(elements).items():
         total, ring_part, pump_part = noise.generation_ui(loop, GRID, ring_psd, pump_psd)
         results[name] = {
             "peaking_db": transfer.peaking_db(loop),
@@ -391,7 +260,7 @@ def main():
     print(f"lock_in_pct = {100 * min(x['lock_in_mhz'] for x in loaded) * 1e6 / band.TARGET_HZ:.4f}")
     print(f"lock_in_sim_mhz = {min(x['lock_in_sim_mhz'] for x in loaded):.4f}")
     for name, figures_at in results.items():
-        print(f"pin_{name}_pf = {PIN_LOADS[name] * 1e12:.2f}")
+        print(f"pin_{name}_pf = {loop_elements.PIN_LOADS[name] * 1e12:.2f}")
         for key, value in figures_at.items():
             print(f"{key}_{name} = {value:.4f}")
     print(f"band_code = {code}")
@@ -424,6 +293,7 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SpiceError, waves.WaveError, lockpoint.LockPointError, transfer.TransferError,
-            noise.NoiseError, lockin.LockInError, BenchError, ValueError, KeyError) as error:
+            noise.NoiseError, lockin.LockInError, loop_elements.ElementError, BenchError, ValueError,
+            KeyError) as error:
         print(f"jitter bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -568,10 +568,97 @@ lowest and tracks less of the ring's noise.
 
 The lock-in range is the frequency step that the loop takes without a cycle
 slip. It is 0.66% of the data rate at tt, where the loop gain is lowest,
-and 1.3% or more elsewhere. The macro
-has no frequency detector, so after power-up VCTRL must be brought within
-this range of the lock voltage, for example by the tester's preset, before
-data arrives.
+and 1.3% or more elsewhere, against about 1.4% for the nominal loop.
+
+The macro has no frequency detector, and nothing in it presets VCTRL, so
+the loop starts after power-up from a discharged filter at 0 V. The V-to-I
+input device is then off and the ring runs on its band current alone.
+``make lock-in`` (the ``lock_in`` bench) records what follows at each
+corner. It keeps the band code chosen at 27 C and 1.2 V and reads the
+schematic ring at VCTRL 0 V at the corner's supply and temperature and at
+the four ends of the band row's supply and temperature (1.08 and 1.32 V,
+-40 and 85 C), on the corner's process. The loop model then starts from the
+largest frequency error among them, with the filter discharged and no phase
+error, and runs for 1 ms, about 3000 times the zero's time constant. Kpd,
+Kvco, R, C1 and C2 are taken as the ``jitter`` bench takes them, and the
+figures below are the worse of the two pin loads. The loop counts as
+locked when the last 250 us of the run hold no slip.
+
+The table gives the figures of that run at each corner (model fed by ring
+runs of the schematic, with Kpd from the schematic detector driving the
+extracted pump).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Band code
+     - 5
+     - 7
+     - 7
+     - 2
+   * - Ring at VCTRL 0 V over the drift (GHz)
+     - 0.892 to 0.922
+     - 0.917 to 0.932
+     - 0.917 to 0.932
+     - 0.762 to 0.774, at rest at 85 C
+   * - Largest error at (V, C)
+     - 1.32, -40
+     - 1.08, -40
+     - 1.08, -40
+     - 1.32, -40
+   * - Frequency error (MHz)
+     - -358.5
+     - -333.2
+     - -333.2
+     - -488.0
+   * - Frequency error (%)
+     - -28.7
+     - -26.7
+     - -26.7
+     - -39.0
+   * - Cycle slips in 1 ms
+     - 358,505
+     - 333,187
+     - 333,187
+     - 488,029
+   * - Locked
+     - no
+     - no
+     - no
+     - no
+   * - Lock-in range (MHz), formula / model run
+     - 8.2 / 9.7
+     - 16.1 / 16.3
+     - 20.5 / 19.5
+     - 36.7 / 31.8
+   * - Error over the lock-in range
+     - 37
+     - 20
+     - 17
+     - 15
+   * - CPU time of the run (s)
+     - 304
+     - 365
+     - 312
+     - 342
+
+The loop locks from power-up at no corner. The starting error is 15 to 37
+times the lock-in range, and the slips in 1 ms equal the error times the
+run, so the model pulls in by nothing measurable. At the ff process with
+85 C the ring rests at its balanced point with VCTRL at 0 V at both
+supplies, and the loop then has no clock at all when it starts. The model
+run at ff_cold starts from the worst condition in which the ring runs. The
+model holds the pump and the ring linear about the lock point, so it does
+not show what the pump does with VCTRL far below the control range. VCTRL
+must therefore be brought within the lock-in range of the lock voltage by
+the system, for example by a preset, before data arrives. Frequency
+acquisition is planned beyond the specification.
 
 The figure gives the jitter transfer at each corner with 4 pF on the pin,
 recomputed by ``make plots`` from the loop figures of the ``jitter`` bench

@@ -124,10 +124,13 @@ that covers it.
      - product risk
      - None inside the four blocks. The lock-in range is stated in the
        datasheet from the model.
-     - ``jitter`` prints the lock-in range from the model's formula and a
-       cycle-slip simulation of the model, 15.8 MHz (1.26%, ff_cold) to
-       23.3 MHz (ss_cold). The record of cycle slipping from power-up at
-       the band row's worst drift is not built.
+     - ``make lock-in`` (model fed by ring runs of the schematic): from
+       VCTRL 0 V, where the discharged filter starts, the ring is 26.7%
+       (ss_cold, ss_hot) to 39.0% (ff_cold) slow at the worst end of the
+       band row's drift, 15 to 37 times the lock-in range of 9.7 MHz (tt)
+       to 31.8 MHz (ff_cold). The model slips at the full beat for 1 ms and
+       locks at no corner. At the ff process with 85 C the ring rests at
+       VCTRL 0 V.
    * - R9
      - A clock common mode of VDD - 0.35 V crushes the CML tails at
        ss_cold.

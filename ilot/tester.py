@@ -3,6 +3,8 @@
 # ============================================================================
 import math
 
+import numpy as np
+
 from . import band, prbs, spice, stimulus, waves
 
 SEARCH_VCTRL = 0.55
@@ -13,16 +15,49 @@ SETTLE = 5e-9
 SLIP = 0.01
 
 
+def at_condition(header, temp, vdd):
+    """Corner header moved to another temperature and supply, on the same process."""
+    return header + f"\n.temp {temp:g}\n.param vdd={vdd:g}\n"
+
+
 def at_trim_condition(header):
     # The tester works at 27 C and 1.2 V on the corner's own process
-    return header + "\n.temp 27\n.param vdd=1.2\n"
+    return at_condition(header, 27, 1.2)
+
+
+def ring_run(header, netlist, includes, folder, vdd, code, vctrl, name):
+    """Wave of the ring's output pair with VCTRL forced."""
+    deck = stimulus.vco_deck(header, netlist, includes, vdd, code, vctrl, SEARCH_STOP, output=f"{name}.txt")
+    spice.run(deck, folder, name)
+    return waves.read_wrdata(folder / f"{name}.txt")
 
 
 def ring_frequency(header, netlist, includes, folder, vdd, code, vctrl, name):
     """RCLK frequency of the ring with VCTRL forced, from a supply ramp."""
-    deck = stimulus.vco_deck(header, netlist, includes, vdd, code, vctrl, SEARCH_STOP, output=f"{name}.txt")
-    spice.run(deck, folder, name)
-    return stimulus.vco_frequency(waves.read_wrdata(folder / f"{name}.txt"), SETTLE)
+    return stimulus.vco_frequency(ring_run(header, netlist, includes, folder, vdd, code, vctrl, name), SETTLE)
+
+
+def frequency_or_rest(time, difference, start=SETTLE, hysteresis=stimulus.HYSTERESIS):
+    """Frequency of a ring that runs to the end of the wave, or 0 Hz for one at rest.
+
+    A ring at rest swings by less than the hysteresis over the last quarter
+    of the wave after start, however it moved before. A wave that shows
+    neither fails.
+    """
+    time = np.asarray(time, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    if time.shape != difference.shape or time.size < 2 or not time[0] <= start < time[-1]:
+        raise waves.WaveError(f"no wave after {start:g} s")
+    rises = waves.crossings(time, difference, 0.0, "rise", hysteresis)
+    rises = rises[rises >= start]
+    if rises.size >= 3:
+        period = (rises[-1] - rises[0]) / (rises.size - 1)
+        if time[-1] - rises[-1] < 2 * period:
+            return (rises.size - 1) / (rises[-1] - rises[0])
+    last = difference[time >= time[-1] - (time[-1] - start) / 4]
+    if last.max() - last.min() < hysteresis:
+        return 0.0
+    raise waves.WaveError(f"ring neither runs nor rests after {start:g} s ({rises.size} rising crossings)")
 
 
 def band_search(header, netlist, includes, folder):

@@ -51,3 +51,52 @@ def test_cycle_slips_refuses_bad_input(offset, duration, step):
 def test_phase_range_must_be_positive():
     with pytest.raises(lockin.LockInError):
         lockin.lock_in_range_hz(nominal(), phase_range=-math.pi)
+
+
+# ----------------------------------------------------------------------------
+# Power-up runs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_power_up_inside_the_range_moves_vctrl_to_the_offset(sign):
+    loop = nominal()
+    offset = sign * 0.5 * lockin.lock_in_range_hz(loop)
+    record = lockin.power_up(loop, offset, 10e-6)
+    assert record["slips"] == 0
+    assert record["last_slip_s"] is None
+    assert record["locked"]
+    assert record["vctrl_v"] == pytest.approx(offset / 1.6e9, rel=0.01)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_power_up_far_outside_slips_at_the_beat(sign):
+    loop = nominal()
+    offset = sign * 20 * lockin.lock_in_range_hz(loop)
+    record = lockin.power_up(loop, offset, 20e-6)
+    assert record["slips"] == pytest.approx(abs(offset) * 20e-6, rel=0.01)
+    assert not record["locked"]
+    assert record["last_slip_s"] > 19.9e-6
+    assert record["step_s"] == pytest.approx(1 / (lockin.BEAT_STEPS * abs(offset)))
+
+
+def test_power_up_pulls_in_after_a_few_slips():
+    # twice the range: about a hundred slips in the first 4 us, then lock
+    loop = nominal()
+    record = lockin.power_up(loop, 2 * lockin.lock_in_range_hz(loop), 20e-6)
+    assert 50 < record["slips"] < 200
+    assert record["last_slip_s"] < 5e-6
+    assert record["locked"]
+
+
+def test_lock_needs_a_quiet_last_part():
+    # the same run judged over its last 90% has slips in it
+    loop = nominal()
+    record = lockin.power_up(loop, 2 * lockin.lock_in_range_hz(loop), 20e-6, settled_share=0.9)
+    assert not record["locked"]
+
+
+@pytest.mark.parametrize("offset, duration, share", [(1e6, 0.0, 0.25), (float("nan"), 1e-6, 0.25),
+                                                     (1e6, 1e-6, 0.0), (1e6, 1e-6, 1.0), (1e9, 1.0, 0.25)])
+def test_power_up_refuses_bad_input(offset, duration, share):
+    with pytest.raises(lockin.LockInError):
+        lockin.power_up(nominal(), offset, duration, settled_share=share)

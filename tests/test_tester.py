@@ -56,3 +56,50 @@ def test_flat_clock_fails():
     time, current, _ = slipping()
     with pytest.raises(waves.WaveError):
         tester.whole_slips_mean(time, current, np.zeros_like(time), 10e-9)
+
+
+# ----------------------------------------------------------------------------
+# Ring running or at rest
+# ----------------------------------------------------------------------------
+
+def ring(frequency, stop=20e-9, step=2e-12, amplitude=0.3, until=None):
+    time = np.arange(0.0, stop, step)
+    difference = amplitude * np.sin(2 * np.pi * frequency * time + 0.3)
+    if until is not None:
+        difference[time > until] = 0.0
+    return time, difference
+
+
+@pytest.mark.parametrize("frequency", [0.9e9, 0.45e9])
+def test_running_ring_gives_its_frequency(frequency):
+    assert tester.frequency_or_rest(*ring(frequency)) == pytest.approx(frequency, rel=1e-3)
+
+
+def test_ring_that_stopped_rests():
+    assert tester.frequency_or_rest(*ring(0.9e9, until=9e-9)) == 0.0
+    time, _ = ring(0.9e9)
+    assert tester.frequency_or_rest(time, np.full_like(time, 0.02)) == 0.0
+
+
+def test_ring_that_still_moves_without_edges_fails():
+    # crossings stop at 9 ns, then the pair drifts apart by 0.2 V
+    time, difference = ring(0.9e9, until=9e-9)
+    difference[time > 9e-9] = 0.2 * (time[time > 9e-9] - 9e-9) / 11e-9
+    with pytest.raises(waves.WaveError):
+        tester.frequency_or_rest(time, difference)
+
+
+def test_garbled_ring_wave_fails():
+    time, difference = ring(0.9e9)
+    with pytest.raises(waves.WaveError):
+        tester.frequency_or_rest(time, difference[:-5])
+    with pytest.raises(waves.WaveError):
+        tester.frequency_or_rest(time, difference, start=25e-9)
+
+
+def test_condition_moves_supply_and_temperature_only():
+    header = ".lib models mos_ss\n.temp -40\n.param vdd=1.08"
+    moved = tester.at_condition(header, 85, 1.32)
+    assert moved.startswith(header)
+    assert moved.rstrip().splitlines()[-2:] == [".temp 85", ".param vdd=1.32"]
+    assert tester.at_trim_condition(header) == header + "\n.temp 27\n.param vdd=1.2\n"

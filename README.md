@@ -196,6 +196,7 @@ The design-review runs are make targets outside sign-off, recorded in `doc/desig
 | `make tester-check` | `trim` at tt with the whole core read as the tester reads it: VCTRL forced 1% fast through 20 Ohm and PRBS7 for 13 slips at code 16 and at the kept code, the mean current over whole slips beside the model's slip current |
 | `make trim-shift-check` | `trim` at tt with the slip started 0.01 UI later (R2 of the design review) |
 | `make jitter CORNER=...` | `jitter` at one corner |
+| `make lock-in` | `lock_in` at every corner: the ring at VCTRL 0 V, where the discharged filter starts, at the corner and at the supply and temperature ends of the band row, and the loop model's cycle slips over 1 ms from the largest frequency error, with the loop built as `jitter` builds it (`make -j2 lock-in`) |
 | `make cfg-sim`, `make cfg-flow` | the logic benches alone |
 | `make tuning` | `vco_tune` at tt for every band code |
 | `make plots` | the datasheet's curves in `doc/` from the runs of `make tuning`, `make jitter` at each corner and `make trim-sweep` |
@@ -253,11 +254,11 @@ make test     # unit tests of the measurement code, then signoff run on each con
 | `flow/` | the stock OpenROAD flow's settings, constraints and timing script for `ilot_cfg` |
 | `layout/` | Magic script of the drawn pump, its extraction and finger merge, and the layout plot |
 | `benches/` | ngspice decks, the Python command benches and the `ilot_cfg` testbench |
-| `ilot/` | measurement code: crossings, frequency, PRBS7 alignment, phase offset, band search, testbench decks |
+| `ilot/` | measurement code: crossings, frequency, PRBS7 alignment, phase offset, band search, testbench decks, the loop model's elements at a corner |
 | `tests/` | unit tests of the measurement code, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, `ilot_cfg` description, design review record, the design failures met, and the curves with their script |
 
 ## 6 Pending
 
-`signoff/pending` lists every row and design target not met, each with its figure and reason. Every part of the specification is built. The rows that stay open are the trimmed offset at ff_cold and in mismatch samples and the jitter-transfer rows at tt and ff_cold, all of which follow from the pump drive's pattern dependence, together with the design targets of the drive, its bias lines, the lock point, the tester check, the detector's drift, the crossed corners and the CPU budget. The drive's targets could not be met by a drive without memory within the architecture's rules (`doc/failures/ilot_cp.rst`, notes 17 to 19).
+`signoff/pending` lists every row and design target not met, each with its figure and reason. Every part of the specification is built. The rows that stay open are the trimmed offset at ff_cold and in mismatch samples and the jitter-transfer rows at tt and ff_cold, all of which follow from the pump drive's pattern dependence, together with the design targets of the drive, its bias lines, the lock point, the lock-in range, the tester check, the detector's drift, the crossed corners and the CPU budget. The drive's targets could not be met by a drive without memory within the architecture's rules (`doc/failures/ilot_cp.rst`, notes 17 to 19).
