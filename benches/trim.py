@@ -215,9 +215,13 @@ def main():
             print(f"replay_{label}_na = {deck['current'] * 1e9:.2f}")
             print(f"replay_{label}_gap_na = {(reading['current'] - deck['current']) * 1e9:.2f}")
             print(f"replay_{label}_idle_na = {samples['idle'] * 1e9:.2f}")
-            print(f"replay_{label}_model_na = {np.mean(by_slip) * 1e9:.2f}")
-            print(f"replay_{label}_model_sd_na = {np.std(by_slip, ddof=1) * 1e9:.2f}")
-            print(f"replay_{label}_model_first_na = {by_slip[0] * 1e9:.2f}")
+            covered = by_slip[np.isfinite(by_slip)]
+            if covered.size < 3:
+                raise ValueError(f"code {code}: the model gives a figure for {covered.size} of "
+                                 f"{by_slip.size} slips of the replay")
+            print(f"replay_{label}_model_na = {np.mean(covered) * 1e9:.2f}")
+            print(f"replay_{label}_model_sd_na = {np.std(covered, ddof=1) * 1e9:.2f}")
+            print(f"replay_{label}_model_slips = {covered.size}")
     print(f"cpu_s = {cpu:.1f}")
 
 

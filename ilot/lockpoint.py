@@ -345,22 +345,24 @@ def slip_samples(header, netlist, includes, folder, vdd, bal_code, vctrl, name, 
 def replayed_slip(header, netlist, includes, folder, vdd, bal_code, vctrl, slips, core, name, max_step=10e-12):
     """The whole core's tester run replayed on the detector driving the pump.
 
-    The ring's pair from the core run (see tester.core_slip_current), with
-    its mean period and its first rising crossing after the window opens,
+    The ring's pair from the core run (see tester.core_slip_current)
     becomes the clock source, and the data, VCTRL and the window are the
-    core run's. Returns the mean current over the window, the samples of
-    transition_charges and the clock period.
+    core run's. The period and the crossing are fitted to all of the
+    ring's rising crossings in the window. Returns the mean current over
+    the window, the samples of transition_charges and the clock period.
     """
     time, positive, negative = core["ring"]
     start, stop = core["window"]
     shape = ring_shape(time, positive, negative, start)
     rises = waves.crossings(time, positive - negative, 0.0, "rise", stimulus.HYSTERESIS)
     rises = rises[rises >= start]
-    period = (rises[-1] - rises[0]) / (rises.size - 1)
+
+    # the ring jitters by about a ps, so its first crossing alone is no anchor
+    period, zero = np.polyfit(np.arange(rises.size), rises, 1)
     data, end = tester.slip_pattern(vdd, slips)
     deck = pump_deck(header, netlist, includes, vdd, bal_code, vctrl, None, None, period, end, max_step=max_step,
                      output=f"{name}.txt", title=f"ilot-clock detector driving the pump, {name}", data=data,
-                     clock=shape, clock_zero=float(rises[0]))
+                     clock=shape, clock_zero=float(zero))
     spice.run(deck, folder, name, timeout=3 * 3600)
     time, data_wave, latch_clock, current = latch_waves(waves.read_wrdata(folder / f"{name}.txt"), name)
     samples = transition_charges(time, data_wave, latch_clock, current, period, start=tester.SLIP_LEAD_IN)

@@ -117,12 +117,16 @@ def slip_by_slip(theta, charge, before, edges, wrap, idle, start, stop, slips):
 
     The window from start to stop holds slips whole slips of equal length,
     and each transition falls in the slip that holds its edge. The spread
-    of these figures is the error of a trim made from one slip.
+    of these figures is the error of a trim made from one slip. A slip
+    whose transitions of one class leave too much of the UI uncovered for
+    slip_current gives NaN.
     """
     if not (isinstance(slips, int) and slips >= 1):
         raise TrimError(f"{slips!r} slips")
     if not (math.isfinite(start) and math.isfinite(stop) and stop > start):
         raise TrimError(f"window {start!r} to {stop!r} s")
+    if not (math.isfinite(wrap) and math.isfinite(idle)):
+        raise TrimError(f"wrap {wrap!r} and idle current {idle!r}")
     edges = np.asarray(edges, dtype=float)
     theta, charge = slip.samples(theta, charge)
     before = np.asarray(before)
@@ -132,5 +136,8 @@ def slip_by_slip(theta, charge, before, edges, wrap, idle, start, stop, slips):
     currents = []
     for first, last in zip(bounds[:-1], bounds[1:]):
         inside = (edges >= first) & (edges < last)
-        currents.append(slip.slip_current(theta[inside], charge[inside], wrap, idle, before=before[inside]))
+        try:
+            currents.append(slip.slip_current(theta[inside], charge[inside], wrap, idle, before=before[inside]))
+        except slip.SlipError:
+            currents.append(math.nan)
     return np.array(currents)

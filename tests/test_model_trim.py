@@ -194,6 +194,15 @@ def test_slip_by_slip_known_answers_in_order():
     assert currents[0] > currents[2] > currents[1]
 
 
+def test_slip_by_slip_gives_nan_for_a_slip_it_cannot_cover():
+    theta, charge, before, edges = three_slips((0.45, 0.55, 0.5))
+    thin = (edges >= 80e-9) & (edges < 160e-9) & (np.arange(edges.size) % 4 != 0)
+    keep = ~thin
+    currents = trim.slip_by_slip(theta[keep], charge[keep], before[keep], edges[keep], 0.98, 0.0, 0.0, 240e-9, 3)
+    assert np.isnan(currents[1])
+    assert currents[0] > currents[2]
+
+
 def test_slip_by_slip_window_sets_the_slips():
     theta, charge, before, edges = three_slips((0.55, 0.45, 0.5))
     first_two = trim.slip_by_slip(theta, charge, before, edges, 0.98, 0.0, 0.0, 160e-9, 2)
@@ -202,6 +211,7 @@ def test_slip_by_slip_window_sets_the_slips():
 
 @pytest.mark.parametrize("change", [
     {"slips": 0}, {"slips": 1.5}, {"start": 1e-7, "stop": 0.0}, {"stop": float("nan")}, {"edges": [0.0]},
+    {"wrap": float("nan")}, {"idle": float("inf")},
 ])
 def test_slip_by_slip_garbled_input_fails(change):
     theta, charge, before, edges = three_slips((0.5, 0.5, 0.5))
