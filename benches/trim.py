@@ -94,9 +94,11 @@ def main():
                                       phases, full["delays"], f"wrap{decide.runs}", max_step=MAX_STEP,
                                       clock=shape_trim)
         decide.runs += 1
+        decide.edges += len(phases)
         return seen
 
     decide.runs = 0
+    decide.edges = 0
     wrap, _, brackets = slip.locate_wrap(decide, low, high)
     spent("wrap")
 
@@ -177,6 +179,7 @@ def main():
     print(f"wrap_split_ui = {np.mean(split[0]) - np.mean(split[1]):.4f}")
     print(f"wrap_gap_ui = {high - low:.4f}")
     print(f"wrap_runs = {decide.runs}")
+    print(f"wrap_edges = {decide.edges}")
     print(f"wrap_band_ui = {max(b - a for a, b in brackets.values()):.4f}")
     print(f"slip_middle_na = {currents[trim.MIDDLE_CODE] * 1e9:.2f}")
     print(f"slip_kept_na = {currents[bal_code] * 1e9:.2f}")

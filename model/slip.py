@@ -15,6 +15,16 @@ ONE_BIT_SHARE = 32 / 64
 # widest band, 8 ps, over which a latch may decide either way
 MAX_BAND = 0.01
 
+# Wrap search. In the recorded sweep the latch's decision point lay within
+# 0.045 UI of the slip's largest fall, or 0.077 UI and more from it where
+# that fall was a pattern step, and rising and falling edges decided up to
+# 0.03 UI apart.
+MARGIN = 0.045
+REACH = 0.15
+MAX_REACH = 0.25
+MAX_SPLIT = 0.04
+MAX_EDGES = 6
+
 
 class SlipError(ValueError):
     pass
@@ -174,86 +184,156 @@ def wrap_bracket(theta, charge):
 
 
 def locate_wrap(decide, low, high, resolution=RESOLUTION, per_run=None, runs=5, kinds=("rise", "fall"),
-                max_band=MAX_BAND):
+                max_band=MAX_BAND, margin=MARGIN, reach=REACH, max_reach=MAX_REACH, max_split=MAX_SPLIT):
     """Decision point of the retiming latch, searched from between low and high.
 
     decide(phases) places one data edge at each of phases, of each of kinds
     in turn, with the clock at exactly one UI, and returns (phase, kind,
-    top) for every edge seen: the phase it really had, and whether it was
-    captured on the top of the ramp (the clock edge after it) or after the
-    wrap. Each kind keeps its own bracket, and every run spreads per_run
-    edges of each kind over that kind's bracket, moved by the median
-    placement error of the run before. The first run also tries each end
-    once. A kind whose edges all fell on one side has its bracket moved on
-    past them by the first bracket's width, because a pattern step in q
-    can look like the wrap. By default per_run leaves room for placement
-    errors and two runs. The search ends when each kind has been seen on
-    both sides within twice the resolution. The wrap is the mean of the
-    kinds' midpoints, since a PRBS brings as many rising edges as falling
-    ones.
+    top) for every edge in the same order: the phase it really had, and
+    whether it was captured on the top of the ramp (the clock edge after
+    it) or after the wrap. Each kind keeps its own bracket. The first run
+    spreads each kind's edges from margin below low to margin above high,
+    both ends included, and later runs spread them inside that kind's
+    bracket.
+
+    Edges are placed by the phase asked for, not the phase measured. Near
+    the clock edge the measured phase moves by up to 0.002 UI with the
+    asked one, in steps that differ for rising and falling edges, while
+    the decision follows the asked phase in order. A bracket is closed when
+    its measured ends lie within twice the resolution, or when the asked
+    phases across it lie closer than a quarter of the spacing, since no
+    further edge can then narrow it. Where the measured bracket is wider
+    than the asked one, its edges are asked for closer together by as much.
+
+    A kind seen on one side only has its decision point beyond its last
+    edge, since the slip's largest fall can be a pattern step. Its next
+    edges go out to reach UI past that edge, or to max_split past a kind
+    already bracketed, as rising and falling edges decide within max_split
+    of each other. A decision point more than max_reach from low to high
+    fails.
 
     In a mismatch sample the latch can decide either way over a band of a
     few ps, where the bits before an edge tip it. An edge captured on the
     top of the ramp later than another was captured after the wrap marks
-    that band, and the kind's bracket becomes the band itself, from its
-    first edge after the wrap to its last on the top. A band wider than
-    max_band is no latch's and fails. When the runs are
-    spent with every kind seen on both sides, the midpoints of the brackets
-    still give the wrap, and their widths say how well.
+    that band, and the kind's bracket becomes the band itself. A band
+    wider than max_band is no latch's and fails. When the runs are spent
+    with every kind seen on both sides, the midpoints of the brackets still
+    give the wrap, and their widths say how well. The wrap is the mean of
+    the kinds' midpoints, since a PRBS brings as many rising edges as
+    falling ones.
+
+    per_run fixes the edges of each kind in every run (two more in the
+    first, at its ends). By default a run takes as many as bring the
+    widest open search down to the spacing in the fewest runs of at most
+    MAX_EDGES a kind, spread evenly over those runs.
 
     Returns (wrap, runs made, brackets by kind).
     """
     if not (math.isfinite(low) and math.isfinite(high) and low < high <= low + 0.5):
         raise SlipError(f"wrap bracket {low!r} to {high!r}")
-    width = high - low
-    if per_run is None:
-        per_run = max(2, math.ceil(math.sqrt(1.5 * width / (2 * resolution))) - 1)
+    if not kinds or len(set(kinds)) != len(kinds):
+        raise SlipError(f"edge kinds {kinds!r}")
+    if runs < 1 or (per_run is not None and per_run < 1):
+        raise SlipError(f"{runs!r} runs of {per_run!r} edges a kind")
+    spacing = 2 * resolution / 1.5
+    seen = {kind: [] for kind in kinds}
+    searches = {kind: (low - margin, high + margin, "ends", spacing) for kind in kinds}
     brackets = {kind: (low, high) for kind in kinds}
-    tops = {kind: [] for kind in kinds}
-    bottoms = {kind: [] for kind in kinds}
-    shift = 0.0
-    banded = set()
+    done = set()
     for run in range(runs):
-        fractions = np.arange(1, per_run + 1) / (per_run + 1)
-        spread = [a + (b - a) * fractions for a, b in (brackets[kind] for kind in kinds)]
-        wanted = np.ravel(np.column_stack(spread))
-        if run == 0:
-            wanted = np.concatenate(([low], wanted, [high]))
-        asked = wanted - shift
-        seen = decide(asked)
-        if not seen:
-            raise SlipError("no decision seen")
-        errors = []
-        for phase, kind, top in seen:
+        open_searches = [searches[kind] for kind in kinds if kind not in done]
+        if per_run is not None:
+            count = per_run + 2 if run == 0 else per_run
+        else:
+            count = max(_edges_for(search) for search in open_searches)
+        asked = np.ravel(np.column_stack([_spread(searches[kind], count) for kind in kinds]))
+        answers = decide(asked)
+        if not isinstance(answers, (list, tuple)) or len(answers) != asked.size:
+            raise SlipError(f"{len(answers) if isinstance(answers, (list, tuple)) else 'no'} decisions "
+                            f"for {asked.size} edges")
+        for index, answer in enumerate(answers):
+            try:
+                phase, kind, top = answer
+            except (TypeError, ValueError):
+                raise SlipError(f"decision {answer!r}") from None
             if not (isinstance(phase, (int, float)) and math.isfinite(phase)) or not isinstance(top, bool):
                 raise SlipError(f"decision {phase!r}, {top!r}")
-            if kind not in brackets:
-                raise SlipError(f"edge of kind {kind!r}")
-            errors.append(phase - asked[np.argmin(np.abs(asked - phase))])
-            (tops if top else bottoms)[kind].append(phase)
-        shift = float(np.median(errors))
+            if kind != kinds[index % len(kinds)]:
+                raise SlipError(f"edge {index} of kind {kind!r}, {kinds[index % len(kinds)]!r} placed")
+            seen[kind].append((float(asked[index]), float(phase), top))
+
+        # brackets of the kinds seen on both sides first, since the others lean on them
+        sided = {}
+        for kind in kinds:
+            tops = [(a, m) for a, m, top in seen[kind] if top]
+            bottoms = [(a, m) for a, m, top in seen[kind] if not top]
+            if not (tops and bottoms):
+                continue
+            top_asked, top_seen = max(a for a, _ in tops), max(m for _, m in tops)
+            bottom_asked, bottom_seen = min(a for a, _ in bottoms), min(m for _, m in bottoms)
+            sided[kind] = (top_asked, bottom_asked)
+            if top_asked >= bottom_asked or top_seen >= bottom_seen:
+                if top_seen - bottom_seen > max_band or bottom_asked - top_asked > max_band:
+                    raise SlipError(f"{kind} edges fall on both sides over more than {max_band} UI: top at "
+                                    f"{top_seen:.4f} UI, after the wrap at {bottom_seen:.4f} UI")
+                brackets[kind] = tuple(sorted((bottom_seen, top_seen)))
+                searches[kind] = tuple(sorted((top_asked, bottom_asked))) + ("inside", spacing)
+                done.add(kind)
+                continue
+            # a step in the measured phase across the bracket needs closer edges
+            brackets[kind] = (top_seen, bottom_seen)
+            step = (bottom_seen - top_seen) - (bottom_asked - top_asked)
+            closer = max(spacing / 4, min(spacing, (2 * resolution - step) / 1.5))
+            searches[kind] = (top_asked, bottom_asked, "inside", closer)
+            if bottom_seen - top_seen <= 2 * resolution or bottom_asked - top_asked < spacing / 4:
+                done.add(kind)
 
         for kind in kinds:
-            if tops[kind] and bottoms[kind] and max(tops[kind]) >= min(bottoms[kind]):
-                if max(tops[kind]) - min(bottoms[kind]) > max_band:
-                    raise SlipError(f"{kind} edges fall on both sides over more than {max_band} UI: top at "
-                                    f"{max(tops[kind]):.4f} UI, after the wrap at {min(bottoms[kind]):.4f} UI")
-                banded.add(kind)
-                brackets[kind] = (min(bottoms[kind]), max(tops[kind]))
+            if kind in sided:
                 continue
-            if tops[kind] and bottoms[kind]:
-                brackets[kind] = (max(tops[kind]), min(bottoms[kind]))
-            elif tops[kind]:
-                brackets[kind] = (max(tops[kind]), max(tops[kind]) + width)
-            elif bottoms[kind]:
-                brackets[kind] = (min(bottoms[kind]) - width, min(bottoms[kind]))
-        if all(kind in banded or (tops[kind] and bottoms[kind] and b - a <= 2 * resolution)
-               for kind, (a, b) in brackets.items()):
+            later = any(top for _, _, top in seen[kind])
+            edge = (max if later else min)(a for a, _, _ in seen[kind])
+            sign = 1 if later else -1
+            limit = edge + sign * reach
+            near = [bottom if later else top for top, bottom in sided.values()]
+            if near:
+                guess = (max(near) + max_split) if later else (min(near) - max_split)
+                if sign * (guess - edge) > spacing:
+                    limit = (min if later else max)(limit, guess)
+            limit = min(limit, high + max_reach) if later else max(limit, low - max_reach)
+            if sign * (limit - edge) <= spacing:
+                raise SlipError(f"{kind} edges fall on one side only out to {edge:.4f} UI, more than "
+                                f"{max_reach} UI past the slip's wrap at {low:.4f} to {high:.4f} UI")
+            searches[kind] = (edge, limit, "beyond", spacing)
+            brackets[kind] = tuple(sorted((edge, limit)))
+
+        if all(kind in done for kind in kinds):
             break
-    if not all(tops[kind] and bottoms[kind] for kind in kinds):
+    if not all(kind in done or any(t for _, _, t in seen[kind]) and not all(t for _, _, t in seen[kind])
+               for kind in kinds):
         raise SlipError(f"wrap not seen from both sides after {runs} runs: {brackets}")
     wrap = float(np.mean([(a + b) / 2 for a, b in brackets.values()]))
     return float(np.mod(wrap, 1.0)), run + 1, brackets
+
+
+def _spread(search, count):
+    """Asked phases of one kind over its search: both ends, inside a bracket, or out past an edge."""
+    start, stop, how, _ = search
+    if how == "ends":
+        return start + (stop - start) * np.arange(count) / max(count - 1, 1)
+    if how == "inside":
+        return start + (stop - start) * np.arange(1, count + 1) / (count + 1)
+    return start + (stop - start) * np.arange(1, count + 1) / count
+
+
+def _edges_for(search):
+    """Edges of one kind for its next run: the fewest runs down to its spacing that MAX_EDGES allow."""
+    start, stop, how, spacing = search
+    ratio = max(abs(stop - start) / spacing, 1.0)
+    pieces = {"ends": MAX_EDGES - 1, "inside": MAX_EDGES + 1, "beyond": MAX_EDGES}[how]
+    runs = max(1, math.ceil(math.log(ratio) / math.log(pieces) - 1e-9))
+    steps = math.ceil(ratio ** (1 / runs) - 1e-9)
+    return max(1, min(MAX_EDGES, steps + {"ends": 1, "inside": -1, "beyond": 0}[how]))
 
 
 # ----------------------------------------------------------------------------

@@ -255,6 +255,81 @@ def test_wrap_search_moves_off_a_pattern_step(wrap, low, high):
     assert runs <= 5
 
 
+class SteppedOracle(Oracle):
+    """Latch whose measured phase steps near the clock edge, the other way for each kind.
+
+    Rising edges are measured late by before until step UI from their
+    wrap and by after from there on, falling edges early by the same.
+    """
+
+    def __init__(self, wraps, before, after, step):
+        super().__init__(wraps)
+        self.before, self.after, self.step = before, after, step
+
+    def __call__(self, phases):
+        seen = super().__call__(phases)
+        out = []
+        for asked, (phase, kind, below) in zip(phases, seen):
+            sign = 1 if kind == "rise" else -1
+            error = self.before if asked < self.wraps[kind] + self.step else self.after
+            out.append((float(asked + sign * error), kind, below))
+        return out
+
+
+@pytest.mark.parametrize("step", [-0.001, 0.0, 0.003])
+def test_wrap_search_closes_across_a_step_in_the_measured_phase(step):
+    # a shift taken from both kinds together leaves each 0.002 UI off
+    oracle = SteppedOracle({"rise": 0.9930, "fall": 1.0070}, 0.0005, 0.0020, step)
+    wrap, runs, brackets = slip.locate_wrap(oracle, 0.95, 0.98)
+    for kind in ("rise", "fall"):
+        low, high = brackets[kind]
+        assert high - low <= 2 * slip.RESOLUTION
+    assert brackets["rise"][1] < brackets["fall"][0]
+    assert abs(slip.centred(wrap - 1.0)) <= 0.0015
+    assert runs <= 4
+
+
+@pytest.mark.parametrize("rise, fall", [(0.0300, 0.0450), (0.0450, 0.0300), (0.8400, 0.8250), (0.8250, 0.8400)])
+def test_wrap_search_reaches_past_a_pattern_step(rise, fall):
+    # decision points 0.08 to 0.11 UI from the slip's largest fall, either side
+    oracle = Oracle({"rise": rise, "fall": fall})
+    wrap, runs, brackets = slip.locate_wrap(oracle, 0.935, 0.96)
+    for kind, point in (("rise", rise), ("fall", fall)):
+        low, high = brackets[kind]
+        point += np.round(low - point)
+        assert low < point <= high
+    assert abs(slip.centred(wrap - (rise + fall) / 2)) <= slip.RESOLUTION
+    assert runs <= 4
+
+
+@pytest.mark.parametrize("rise, fall", [(0.9800, 1.0150), (1.0150, 0.9800)])
+def test_wrap_search_finds_a_kind_past_the_other(rise, fall):
+    # one kind inside the first run, the other 0.02 UI past its end
+    wrap, runs, brackets = slip.locate_wrap(Oracle({"rise": rise, "fall": fall}), 0.925, 0.95)
+    assert brackets["rise"][0] < rise <= brackets["rise"][1]
+    assert brackets["fall"][0] < fall <= brackets["fall"][1]
+    assert wrap == pytest.approx(0.9975, abs=slip.RESOLUTION)
+    assert runs <= 3
+
+
+@pytest.mark.parametrize("wrap", [0.6200, 0.2800])
+def test_wrap_search_fails_past_its_reach(wrap):
+    with pytest.raises(slip.SlipError):
+        slip.locate_wrap(Oracle({"rise": wrap, "fall": wrap}), 0.93, 0.96)
+
+
+def test_wrap_search_fails_on_misplaced_answers():
+    oracle = Oracle({"rise": 0.98, "fall": 0.98})
+    with pytest.raises(slip.SlipError):
+        slip.locate_wrap(lambda phases: oracle(phases)[:-1], 0.95, 1.01)
+    with pytest.raises(slip.SlipError):
+        slip.locate_wrap(lambda phases: oracle(phases)[::-1], 0.95, 1.01)
+    with pytest.raises(slip.SlipError):
+        slip.locate_wrap(lambda phases: [(p, k) for p, k, _ in oracle(phases)], 0.95, 1.01)
+    with pytest.raises(slip.SlipError):
+        slip.locate_wrap(oracle, 0.95, 1.01, runs=0)
+
+
 def test_wrap_search_rejects_a_wrong_bracket():
     with pytest.raises(slip.SlipError):
         slip.locate_wrap(Oracle({"rise": 0.60}), 0.95, 1.01)
