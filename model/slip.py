@@ -16,7 +16,7 @@ ONE_BIT_SHARE = 32 / 64
 MAX_BAND = 0.01
 
 # Wrap search. In the recorded sweep the latch's decision point lay within
-# 0.045 UI of the slip's largest fall, or 0.077 UI and more from it where
+# 0.045 UI of the slip's largest fall, or 0.08 UI and more from it where
 # that fall was a pattern step, and rising and falling edges decided up to
 # 0.03 UI apart.
 MARGIN = 0.045
@@ -197,13 +197,13 @@ def locate_wrap(decide, low, high, resolution=RESOLUTION, per_run=None, runs=5, 
     bracket.
 
     Edges are placed by the phase asked for, not the phase measured. Near
-    the clock edge the measured phase moves by up to 0.002 UI with the
-    asked one, in steps that differ for rising and falling edges, while
-    the decision follows the asked phase in order. A bracket is closed when
-    its measured ends lie within twice the resolution, or when the asked
-    phases across it lie closer than a quarter of the spacing, since no
-    further edge can then narrow it. Where the measured bracket is wider
-    than the asked one, its edges are asked for closer together by as much.
+    the clock edge the measured phase leaves the asked one by up to
+    0.003 UI, in steps that differ for rising and falling edges, while the
+    decision follows the asked phase in order. A bracket is closed when its
+    measured ends lie within twice the resolution, or when the asked phases
+    across it lie closer than a quarter of the spacing, since no further
+    edge can then narrow it. Where the measured bracket is wider than the
+    asked one, its edges are asked for closer together by as much.
 
     A kind seen on one side only has its decision point beyond its last
     edge, since the slip's largest fall can be a pattern step. Its next

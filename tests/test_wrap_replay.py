@@ -136,10 +136,19 @@ def test_a_point_against_the_record_fails():
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("rise", [0.019, 0.022, 0.0255])
-@pytest.mark.parametrize("fall", [0.008, -0.004, -0.016])
+@pytest.mark.parametrize("fall", [0.008, 0.005, -0.004, -0.016])
 def test_sweep_stop_ss_sample_4(rise, fall):
     # rising edges bracketed by the record, falling ones after the wrap only
     check_located(RecordedLatch("ss_sample_4", {"rise": rise, "fall": fall}), "ss_sample_4", 4)
+
+
+def test_sweep_stop_ss_sample_4_as_rerun():
+    # the rerun at ss_cold bracketed the asked phases at 0.0185 to 0.0195 UI
+    # (rising) and 0.0045 to 0.0055 UI (falling) and printed wrap_ui 0.0101
+    latch = RecordedLatch("ss_sample_4", {"rise": 0.019, "fall": 0.005})
+    wrap, runs, _ = slip.locate_wrap(latch, *BRACKETS["ss_sample_4"])
+    assert wrap == pytest.approx(0.0101, abs=slip.RESOLUTION)
+    assert runs == 4
 
 
 @pytest.mark.parametrize("rise, fall", [(0.017, 0.027), (0.0, 0.01), (-0.02, 0.0), (0.01, -0.02)])
@@ -147,9 +156,18 @@ def test_sweep_stop_ss_sample_8(rise, fall):
     check_located(RecordedLatch("ss_sample_8", {"rise": rise, "fall": fall}), "ss_sample_8", 4)
 
 
-@pytest.mark.parametrize("rise, fall", [(0.92, 0.927), (0.95, 0.96), (0.98, 0.99), (1.0, 0.97)])
+@pytest.mark.parametrize("rise, fall", [(0.92, 0.927), (0.95, 0.96), (0.98, 0.99), (1.0, 0.97), (0.9895, 0.9635)])
 def test_sweep_stop_ff_cold_sample_9(rise, fall):
     check_located(RecordedLatch("ff_cold_sample_9", {"rise": rise, "fall": fall}), "ff_cold_sample_9", 4)
+
+
+def test_sweep_stop_ff_cold_sample_9_as_rerun():
+    # the rerun bracketed the asked phases at 0.9889 to 0.9899 UI (rising)
+    # and 0.9629 to 0.9639 UI (falling) and printed wrap_ui 0.9773
+    latch = RecordedLatch("ff_cold_sample_9", {"rise": 0.9895, "fall": 0.9635})
+    wrap, runs, _ = slip.locate_wrap(latch, *BRACKETS["ff_cold_sample_9"])
+    assert wrap == pytest.approx(0.9773, abs=slip.RESOLUTION)
+    assert runs == 4
 
 
 @pytest.mark.parametrize("case", ["ss_sample_10", "tt_sample_1", "tt_sample_6", "tt_shifted"])
@@ -165,8 +183,8 @@ def test_recorded_brackets_closed(case, fraction):
 
 
 def test_recorded_search_cost():
-    # edges over every recorded latch, against 42 to 44 edges in five runs
-    # for the recorded search of the same cases
+    # the recorded search spent 32 to 42 edges in five runs on these cases
+    # and stopped in three of them
     placed = []
     for case, points in [("ss_sample_4", {"rise": 0.022, "fall": -0.004}),
                          ("ss_sample_8", {"rise": 0.0, "fall": 0.01}),

@@ -53,18 +53,94 @@ sample was not rerun outside CI.
 5 Wrap search and partial slip failed in the recorded sweep
 ===========================================================
 
-``make trim-sweep`` stopped in 5 of the 10 mismatch samples at ss_cold and
-in the same 5 at ss_hot, which share their trim condition. In samples 1, 6,
-8 and 9 the wrap search saw one kind of edge on one side of the decision
-point only, after its five short runs, so no wrap was found. The brackets
-of the two kinds lay up to 0.03 UI apart, wider than at tt, where the CI run
-found the wrap in every sample. In sample 5 the partial slip at the corner
-held the lock point of the kept code, but the code-16 lock point that the
-bench derives from the same samples, with the DAC step undone, fell
-0.0002 UI outside them, so the untrimmed offset could not be printed.
-Neither is mended. The search needs more decision runs where a kind's
-bracket has not closed, and the partial slip must reach far enough to hold
-both lock points.
+``make trim-sweep`` first stopped in 5 of the 10 mismatch samples at ss_cold
+and in the same 5 at ss_hot, which share their trim condition. In samples
+1, 6, 8 and 9 the wrap search saw one kind of edge on one side of the
+decision point only, after its five short runs. In sample 5 the partial
+slip at the corner did not hold the code-16 lock point, a step that the
+bench no longer takes, since its lock points come from runs at exactly one
+UI (note 6). The sweeps of notes 10 and 13 stopped in the same search, the
+last one in samples 4 and 8 at ss_cold and at ss_hot and in sample 9 at
+ff_cold.
+
+The decisions read back from the recorded decision runs show two causes.
+In all three samples the largest fall of the slip's q(theta) was a pattern
+step and not the wrap. It lay 0.08 UI and more after the latch's decision
+points at ss and 0.10 to 0.13 UI before them at ff_cold, while in every
+other recorded run the decision points lay within 0.045 UI of that fall. The
+search moved a one-sided bracket by its own width (0.02 to 0.03 UI) in each
+run, so five runs did not reach the decision point. The second cause is
+the measured phase of an edge near the clock edge. It leaves the asked
+phase by up to 0.003 UI, by a different amount for rising and falling
+edges, and can step by up to 0.004 UI within a few thousandths of a UI. In
+sample 1 at tt, for example, rising edges came out 0.0018 UI late and
+falling ones 0.0022 UI early. The search moved every edge by the median
+error of both kinds together, so the edges of one kind often landed outside
+its bracket. Of the 39 runs of note 13 that found a wrap, 13 used all five
+runs, and 8 ended with a bracket of 0.0022 to 0.0033 UI, wider than the
+0.002 UI that the resolution needs. The decisions themselves followed the
+asked phase in order in every recorded run.
+
+The search now places the edges of each kind by asked phase and judges
+each bracket by measured phase. Its first run covers 0.045 UI beyond each
+end of the slip's largest fall. A kind seen on one side only is searched
+out to 0.15 UI further, or to 0.04 UI past the other kind where that one is
+bracketed, and a decision point more than 0.25 UI from the slip's fall
+fails. Each run takes as many edges of each kind as close the widest open
+bracket in the fewest runs of at most six edges a kind, and a bracket that
+is wider in measured than in asked phase is given closer edges.
+
+The recorded decisions are replayed by a unit test, in which the measured
+phase of each new edge is moved from the asked one as that of the nearest
+recorded edge of the same kind and decision was. The search closes every
+bracket to 0.002 UI in four runs in the three stopped samples, wherever
+their unseen decision points lie within the range tried, and in three or
+four runs in four samples that had finished. Over latches built the same
+way from all 34 recorded searches, with three placements of each decision
+point, the old search stopped in 9 of 99 cases and averaged 3.9 runs and 32
+edges, and the new one finished every case in 3.1 runs and 28 edges on
+average (4 runs and 42 edges at most). An edge costs about 1.8 CPU s and
+the lead-in and tail of a run about 3.4 CPU s, so the search takes 62 CPU s
+on average and 89 CPU s at most, against 71 and 111 CPU s for the old
+search.
+
+The table gives reruns of ``trim`` with the new search, on the model with
+the extracted pump. Samples 1 to 4 at ss_cold and 1 to 9 at ff_cold were
+run, with the corner's run without mismatch.
+
+======================  ========  ====  =====  ========  ==============
+Run                     wrap_ui   runs  edges  bal_code  spo_trimmed_ui
+======================  ========  ====  =====  ========  ==============
+ss_cold, no mismatch    0.0061    3     26     1         +0.0170
+ss_cold, sample 1       0.0097    3     26     0         +0.0281
+ss_cold, sample 2       0.0067    3     28     14        +0.0282
+ss_cold, sample 3       0.0056    3     26     0         -0.0602
+ss_cold, sample 4       0.0101    4     40     0         +0.0235
+ff_cold, no mismatch    0.9825    3     26     7         -0.0508
+ff_cold, sample 9       0.9773    4     40     0         -0.0490
+tt, no mismatch         0.9980    3     28     13        -0.0121
+tt, slip 0.01 UI late   0.9984    3     26     5         +0.0636
+======================  ========  ====  =====  ========  ==============
+
+Sample 4 at ss_cold and sample 9 at ff_cold, which had stopped, took four
+runs and 40 edges each, 72 and 90 CPU s, against 51 to 55 CPU s for three
+runs at ff_cold and tt. In asked phase their decision points lay at 0.0185
+to 0.0195 UI (rising) and 0.0045 to 0.0055 UI (falling) at ss_cold and at
+0.9889 to 0.9899 UI and 0.9629 to 0.9639 UI at ff_cold, and the replay test
+carries them. Samples 1 to 8 at ff_cold took three runs and 26 to 30 edges
+each. Every run that the recorded sweep had finished kept its code and
+trimmed offset, with the wrap moved by at most 0.0007 UI, and took three
+runs where the recorded search had taken three to five.
+
+With the slip started 0.01 UI later (``make trim-shift-check``, R2 of the
+design review) the search found the same wrap within 0.0004 UI, but the
+kept code moved from 13 to 5 and the trimmed offset by 0.076 UI, against
+the 0.002 UI of R2. The slip's own q(theta) changed across the wrap. The
+transitions at 0.962 to 0.973 UI carried +3.5 to +3.7 fC in the later
+slip, while those at 0.973 and 0.983 UI carried -3.7 and -3.5 fC in the
+first one. The model's slip current at code 16 moved from -1673 to
+-1491 nA, with an idle current of 47.9 against 10.0 nA. That move has not
+been traced.
 
 6 Slip samples put the lock point 0.08 UI from the loop
 =======================================================
