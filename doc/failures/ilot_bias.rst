@@ -40,3 +40,39 @@ now comes from its own rppd to the other rail into its narrow diode, so
 both are up as soon as the supply is, and the PMOS mirror and cascodes are
 drawn at 0.5 um channel length to keep the gate load on pg and vbp small.
 The copies settle 6.4 to 10.5 ns after the ramp.
+
+3 Copies 2.4% high at ff, 85 C and 1.32 V
+=========================================
+
+At ff, 1.08 V and 85 C with the passives at bcs (``ff_hot_low`` of
+``make crossed``) the copies rise from 0.86% at 1.08 V to 2.38% at 1.32 V,
+all three together, so the error sits in the shared reference side. Both
+cascode levels follow the supply through their rppd legs (vbn from 0.588 to
+0.658 V, vbp from 0.224 to 0.328 V), and the reference cascodes, whose
+drains sit one Vgs from a rail, go into triode: xnc0 by 72 and 124 mV and
+xpc0 by 78 and 180 mV at 1.08 and 1.32 V. The copies then see more Vds
+than the references, and the mirrors' output conductance turns that into
+current.
+
+vbp drawn by ``xnp``, a copy of IREF half the width of ``xmn0``, into a
+1.5u/1.5u diode ``xpb`` held it a fixed distance below the supply and left
+1.55% at ``ff_hot_low``. It was not kept, because the ``bias_op`` deck at
+ff_cold then found every copy at zero at the operating point of 1.08 V, a
+state that the present cell does not have there. With vbn also fed from
+IREF the error fell to 1.07%, but the copies took 25 ns to settle and
+the operating point at ff, -40 C, wcs and 1.08 V again had every copy at
+zero. Weak rppd legs beside both copies for start-up brought the error back
+to 2.0 to 2.3%. At ff and 85 C the reference stack does not fit inside one
+Vgs of ``xmn0`` (its Vgs less both Vdsat is -11 mV at 1.08 V), so no level
+holds xmn0 and xnc0 both saturated there. The row stays open in
+``signoff/pending`` (``crossed_bias_copies``).
+
+4 Operating point of ``bias_op`` at ff, -40 C, wcs and 1.2 V
+============================================================
+
+The whole-circuit ``.op`` at 1.2 V did not converge at ``ff_passive_wcs``
+with an earlier pump, whose cascode-level resistors the solver diverged in.
+The points at 1.19 and 1.21 V converged and DC sweeps of the supply both
+ways gave the same currents, so the circuit had one state there. With the
+present pump the deck converges at every point: the worst copy over 1.08
+to 1.32 V is 0.77% (``bias_op`` at ``ff_passive_wcs``, schematic).

@@ -101,10 +101,37 @@ The following are not fixed in this cut.
   0.35 V, where it carries its largest share.
 - The band mirrors are scaled by width from a 4u diode, so their steps
   carry the narrow-width error of the sg13_lv devices.
-- At ss, 1.08 V and 85 C with the passives at bcs (``make crossed``,
-  schematic) the ring does not start from the supply ramp at VCTRL
-  0.35 V. It rests at its balanced point with under 1 nV of difference,
-  while it starts in 20.5 ns at 0.75 V. The rppd loads are lowest there
-  and the tail current is smallest, so the small-signal gain round the
-  ring falls below what four stages need. The locked ss corners use wcs
-  passives and start in 17 to 28 ns.
+- At ss, 1.08 V and 85 C with the passives at bcs the ring does not start
+  at VCTRL 0.35 V (note 9).
+
+9. A start at ss, 85 C with bcs loads moved the tuning
+=======================================================
+
+At ss, 1.08 V and 85 C with the passives at bcs (``ss_passive_bcs`` of
+``make crossed``) the ring shows under 1 nV of difference 30 ns after the
+supply ramp at VCTRL 0.35 V. The ``.op`` of the balanced point at band 4
+gave each input device 121 uA and 1.56 mS, loads of 674 Ohm (1.48 mS),
+0.51 mS of negative conductance from the hysteresis pair and 0.12 mS of
+output conductance, so a stage's gain was 1.43 against the 1.41 that four
+stages need. The difference grew by only about 0.35 per ns, and only after
+the tail line ``ntail`` had charged for about 12 ns at 14 uA of control
+current.
+
+Each change that raises that gain also moves the tuning. A 4u hysteresis
+pair started the ring in 26.7 ns but slowed it by 4.4% at ss, 85 C, band 7
+and VCTRL 0.75 V, more than the ss_cold band margin of 9.7% can take. A
+floor of about 10 uA started it in 25.6 ns. A 3u/0.3u hysteresis pair with
+a 1.6u/1u floor device (about 7 uA) started it at every control voltage
+(24.8 ns at 0.35 V, 16.9 ns at 0.75 V, ``vco_start``, schematic) and kept
+the band margin (13.0% at tt, 9.3% at ss_cold, 15.4% at ff_cold, ``band``).
+
+That version was not kept. The floor adds to every band, so the band search
+keeps codes about two lower (3 at tt, 6 at ss_cold and 0, the lowest, at
+ff_cold), and the loop then sits where the ring's slope is steeper. The
+``jitter`` bench with it gave Kvco of 2.40 GHz/V at ff_cold, peaking of
+1.04 dB and a bandwidth of 18.1 MHz there, against 0.77 dB and 16.0 MHz in
+the last CI run, so jtran_peaking would fail at a second corner. At tt it
+gave 1.01 dB and 3.79 MHz, against 1.14 dB and 3.23 MHz. The start at
+``ss_passive_bcs`` stays open in ``signoff/pending`` (``crossed_vco_start``).
+A fix that keeps the band codes, such as a start-up current that turns off
+once the ring runs, is the next step.

@@ -212,9 +212,9 @@ The locked corners tie slow devices to cold or hot at the low supply and fast de
 | tt_passive_wcs | tt, 1.2 V, 27 C, wcs | retiming errors only with the data edge on the sampling edge, lock -0.015 UI | 0.78% | 76.8 deg | 14.1 ns | 0.62% |
 | tt_passive_bcs | tt, 1.2 V, 27 C, bcs | no retiming error, lock -0.003 UI | 0.65% | 74.7 deg | 17.1 ns | 0.69% |
 | ss_passive_bcs | ss, 1.08 V, 85 C, bcs | no retiming error, lock +0.055 UI | 1.63% | 77.0 deg | no start at VCTRL 0.35 V | 0.59% |
-| ff_passive_wcs | ff, 1.32 V, -40 C, wcs | retiming errors only with the data edge on the sampling edge, lock -0.013 UI | 0.97% | 75.2 deg | 9.2 ns | deck failed at 1.2 V |
+| ff_passive_wcs | ff, 1.32 V, -40 C, wcs | retiming errors only with the data edge on the sampling edge, lock -0.013 UI | 0.97% | 75.2 deg | 9.2 ns | 0.77% (present pump) |
 
-Two blocks failed. At ss_passive_bcs the ring rests at its balanced point after the supply ramp at VCTRL 0.35 V, so vco_startup is missed there. At ff_hot_low the bias copies drift to 2.38% at 1.32 V. The bias deck's whole-circuit operating point at 1.2 V did not converge at ff_passive_wcs. These stand in `signoff/pending` (`crossed_vco_start`, `crossed_bias_copies`, `crossed_bias_op`), and are not mended yet.
+Two blocks fail. At ss_passive_bcs the ring rests at its balanced point after the supply ramp at VCTRL 0.35 V, so vco_startup is missed there; a wider hysteresis pair with a larger floor current started it but moved the band codes and the loop's Kvco, and was not kept (`doc/failures/ilot_vco.rst`, note 9). At ff_hot_low the bias copies drift to 2.38% at 1.32 V, because both cascode levels follow the supply (`doc/failures/ilot_bias.rst`, note 3). These stand in `signoff/pending` (`crossed_vco_start`, `crossed_bias_copies`). The bias deck's operating point at ff_passive_wcs, which failed with an earlier pump, converges with the present one (note 4).
 
 ## 4 Ports
 
@@ -261,4 +261,4 @@ make test     # unit tests of the measurement code, then signoff run on each con
 
 ## 6 Pending
 
-`signoff/pending` lists every row and design target not met, each with its figure and reason. Every part of the specification is built. The rows that stay open are the trimmed offset at ff_cold and in mismatch samples and the jitter-transfer rows at tt and ff_cold, all of which follow from the pump drive's pattern dependence, together with the design targets of the drive, its bias lines, the lock point, the lock-in range, the tester check, the detector's drift, the crossed corners and the CPU budget. The drive's targets could not be met by a drive without memory within the architecture's rules (`doc/failures/ilot_cp.rst`, notes 17 to 19).
+`signoff/pending` lists every row and design target not met, each with its figure and reason. Every part of the specification is built. The rows that stay open are the trimmed offset at ff_cold and in mismatch samples and the jitter-transfer rows at tt and ff_cold, all of which follow from the pump drive's pattern dependence, together with the design targets of the drive, its bias lines, the lock point, the lock-in range, the tester check, the detector's drift, two crossed corners and the CPU budget. The drive's targets could not be met by a drive without memory within the architecture's rules (`doc/failures/ilot_cp.rst`, notes 17 to 19).
