@@ -143,9 +143,11 @@ because the charge per transition of the drawn pump lies well below a
 straight ramp over the first half of the UI after the wrap. The model
 weighs every transition of its slip once, as the tester's long mean does.
 The whole core, read as a tester reads it over 15 slips at tt
-(``make tester-check``), gave -1918 nA at code 16 and -2085 nA at code 10,
-about ten codes below the model, so the target is not yet one that a test
-program can use.
+(``make tester-check``, extracted pump), gave -1925 nA at code 16 and
+-1988 nA at code 13. The model's deck replaying the same runs read within
+22 nA of it, but the model's figure from one slip scatters by about
+170 nA, seven codes, because the pump's charge per transition depends on
+the pattern, so the target is not yet one that a test program can use.
 
 The table gives the trim figures that a test program needs.
 

@@ -329,6 +329,8 @@ that covers it.
        class of the run that each transition ends
        (``doc/failures/trim.rst``, note 12). ``make tester-check`` runs the
        whole core as the tester does for 13 slips and compares.
-     - ``make tester-check`` at tt: see ``doc/failures/trim.rst``, note 12,
-       and ``signoff/pending`` (``tester_check``). Open while the drive
-       has memory.
+     - ``make tester-check`` at tt, with the core's runs replayed on the
+       model's deck: the deck reads within 22 nA of the core on the same
+       transitions, and the model's figure from one slip scatters by 169 to
+       178 nA, about seven codes (``doc/failures/trim.rst``, notes 12 and
+       14). Open while the drive has memory (pending ``tester_check``).

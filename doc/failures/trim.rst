@@ -275,3 +275,45 @@ and the four runs without mismatch trim to -0.012 (tt), +0.017 (ss_cold),
 +0.028 (ss_hot) and -0.051 UI (ff_cold). ``make loop-trimmed`` put the
 locked transistors at tt at code 13 at -0.020 UI, 0.008 UI from the
 model's figure at that code.
+
+14 The tester check's gap is the spread of one slip
+===================================================
+
+``make tester-check`` now replays each whole-core run on the model's own
+deck. The decks of the detector driving the pump instantiate
+``ilot_front``, the core's bias, detector, pump, buffers and wire loads,
+rather than a typed copy of them, and the replay clocks that deck with the
+ring's output pair from the core run, fitted to all its rising crossings,
+with the same data, VCTRL and window. The table gives the record at tt
+(whole core over 15 slips, RCLK at 1.2653 GHz, extracted pump).
+
+======================================  ==========  ==========
+Figure                                  Code 16     Code 13
+======================================  ==========  ==========
+Whole core, mean over 15 slips          -1925.1 nA  -1987.5 nA
+Model's deck replaying it, same window  -1902.9 nA  -1971.1 nA
+Model's figure, mean of 14 slips        -1836.7 nA  -1917.6 nA
+Model's figure, spread of one slip      169 nA      178 nA
+Model's figure from the trim's slip     -1672.9 nA  -1745.0 nA
+======================================  ==========  ==========
+
+On the same transitions the model's deck reads within 22 nA of the whole
+core, under one code, so the deck is the core. The model's figure taken
+from each slip of the replay on its own scatters by 169 to 178 nA (one
+sigma), about seven codes, because this pump's charge per transition hangs
+on the bits before it and bends near the wrap, and one slip meets each
+phase with one pattern only. The trim's single slip at code 16 lies one
+such sigma above the mean of the fourteen. The whole core's own reading
+over 15 slips is not the tester's 20 us mean either, since single slips of
+the raw current scatter by about 400 nA. The shift check of note 5 shows
+the same spread from the other side: a slip started 0.01 UI later moved
+the model's figure at code 16 by 182 nA and the kept code from 13 to 5.
+
+A model that reproduces the tester's reading to one code (24 nA) would
+need about 50 slips a code at the trim condition, some 70 CPU minutes, far
+beyond the trim bench's 3 minutes. With a charge per transition that
+follows a straight ramp, as the architecture's drive without memory is
+meant to give, one slip integrates it almost exactly. The target stays the
+bench's centred current at tt, and the kept code carries the one-slip
+spread until the drive of ``pump_drive`` is mended (pending
+``tester_check``).

@@ -146,7 +146,7 @@ The detector's own lock point is measured by `make detector-drift` against its t
 
 `make lock-point-mismatch` at tt on the extracted pump with the bias leg puts 6 of its 10 samples outside the DAC's reach of +-0.035 UI: -0.022, +0.018, -0.098, -0.019, -0.064, -0.014, +0.081, -0.069, -0.044 and -0.079 UI (mean -0.031 UI, sigma 0.053 UI, against a mean within 0.005 UI of the DAC's centre and a sigma of 0.010 UI in the architecture, section 6), with gain_ratio from 0.42 to 4.95. The mismatch of the drive moves its UP and DN delays apart.
 
-`make tester-check` runs the `trim` bench at tt and then the whole core as a tester reads it, with VCTRL forced 1% fast through 20 Ohm and PRBS7, averaging the current into VCTRL over whole slips. On the extracted pump with the bias leg it read -1918 nA at code 16 and -2085 nA at the kept code 10 over 15 slips, against the model's -1671 and -1816 nA, 10.2 and 11.2 codes apart where one code is allowed. The model now weighs each transition as the tester does, which moved it by about 200 nA, and the rest of the gap is not traced (`doc/failures/trim.rst`, note 12).
+`make tester-check` runs the `trim` bench at tt and then the whole core as a tester reads it, with VCTRL forced 1% fast through 20 Ohm and PRBS7, averaging the current into VCTRL over whole slips. It then replays each core run on the model's deck, clocked by the ring's output pair from that run, with the same data and window, and takes the model's figure from each slip of the replay on its own. On the extracted pump the core read -1925 nA at code 16 and -1988 nA at the kept code 13 over 15 slips, and the replays -1903 and -1971 nA, within 22 nA of the core on the same transitions. The model's figure from single slips scatters by 169 to 178 nA (one sigma, about seven codes), and the trim's one slip gave -1673 and -1745 nA, so the gap of about ten codes is the spread of a one-slip estimate of a charge that depends on the pattern, not a difference between the model's deck and the core (`doc/failures/trim.rst`, note 14).
 
 `make loop-trimmed` runs the `loop` bench at tt at code 13, the code that the trim keeps there in the CI run. The locked transistors sit at -0.0202 UI with no bit error, against -0.0121 UI from the trim's model and -0.0121 UI from the loop's own model at that code, 0.0081 UI apart, within the specification's 0.01 UI.
 
@@ -193,7 +193,7 @@ The design-review runs are make targets outside sign-off, recorded in `doc/desig
 | `make loop-trimmed` | `loop` at tt at the balance code that the trim keeps there (`TRIM_CODE`, 13) |
 | `make trim CORNER=...` | `trim` at one corner without mismatch |
 | `make trim-sweep` | `trim` at every corner with its 10 mismatch samples, 40 runs (`make -j4 trim-sweep` runs the corners side by side) |
-| `make tester-check` | `trim` at tt with the whole core read as the tester reads it: VCTRL forced 1% fast through 20 Ohm and PRBS7 for 13 slips at code 16 and at the kept code, the mean current over whole slips beside the model's slip current |
+| `make tester-check` | `trim` at tt with the whole core read as the tester reads it: VCTRL forced 1% fast through 20 Ohm and PRBS7 for 13 slips at code 16 and at the kept code, the mean current over whole slips beside the model's deck replaying the same runs and the model's figure slip by slip |
 | `make trim-shift-check` | `trim` at tt with the slip started 0.01 UI later (R2 of the design review) |
 | `make jitter CORNER=...` | `jitter` at one corner |
 | `make lock-in` | `lock_in` at every corner: the ring at VCTRL 0 V, where the discharged filter starts, at the corner and at the supply and temperature ends of the band row, and the loop model's cycle slips over 1 ms from the largest frequency error, with the loop built as `jitter` builds it (`make -j2 lock-in`) |
