@@ -328,7 +328,9 @@ that covers it.
      - The model weighs the slip's transitions as the tester does, by
        class of the run that each transition ends
        (``doc/failures/trim.rst``, note 12). ``make tester-check`` runs the
-       whole core as the tester does for 13 slips and compares.
+       whole core as the tester does for 13 slips and compares. The decks
+       of the detector driving the pump instantiate ``ilot_front``, the
+       core's own bias, detector, pump, buffers and wire loads.
      - ``make tester-check`` at tt, with the core's runs replayed on the
        model's deck: the deck reads within 22 nA of the core on the same
        transitions, and the model's figure from one slip scatters by 169 to
