@@ -28,6 +28,7 @@ LOCKED_STEP = 10e-12
 LOCKED_RUNS = 4
 LOCKED_TOLERANCE = 0.003
 LOCKED_MAX_STEP = 0.06
+LOCKED_MIN_STEP = 0.005
 
 # Near its lock point the drawn pump gives about half the nominal slope
 FIRST_SLOPE = 0.6
@@ -510,6 +511,21 @@ def past_a_bump(points, max_step=LOCKED_MAX_STEP):
     return max(x for x, _ in points) + max_step
 
 
+def first_step(charge, max_step=LOCKED_MAX_STEP, min_step=LOCKED_MIN_STEP):
+    """Offset step from the first run at one UI to the second, from its charge per transition.
+
+    The step assumes FIRST_SLOPE times the nominal slope, within max_step,
+    and is at least min_step, so that a first run that happens to sit on
+    the lock point still leaves the secant two runs apart.
+    """
+    if not math.isfinite(charge):
+        raise LockPointError(f"charge per transition {charge!r}")
+    step = float(np.clip(-charge / (FIRST_SLOPE * PUMP_CURRENT * UI), -max_step, max_step))
+    if abs(step) < min_step:
+        step = min_step if step > 0 else -min_step
+    return step
+
+
 def locked_point(header, netlist, includes, folder, vdd, bal_code, vctrl, name, guess=0.0,
                  delays=NOMINAL_DELAYS, max_step=LOCKED_STEP, runs=LOCKED_RUNS, tolerance=LOCKED_TOLERANCE,
                  window=LOCKED_WINDOW, clock=None, span=None):
@@ -534,8 +550,7 @@ def locked_point(header, netlist, includes, folder, vdd, bal_code, vctrl, name, 
         spice.note(f"{name}{index}: offset {run['offset_ui']:+.4f} UI, "
                    f"{run['charge'] * 1e15:+.3f} fC per transition")
         if len(points) == 1:
-            step = -run["charge"] / (FIRST_SLOPE * PUMP_CURRENT * UI)
-            target = run["offset_ui"] + float(np.clip(step, -LOCKED_MAX_STEP, LOCKED_MAX_STEP))
+            target = run["offset_ui"] + first_step(run["charge"])
             continue
         try:
             lock, slope = secant_lock(points)

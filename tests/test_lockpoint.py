@@ -418,3 +418,19 @@ def test_past_a_bump_steps_towards_the_sign_change():
         lockpoint.past_a_bump([(0.0, 1e-15), (0.05, -1e-15)])
     with pytest.raises(lockpoint.LockPointError):
         lockpoint.past_a_bump([])
+
+
+# ----------------------------------------------------------------------------
+# First step of the secant
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("charge_fc, step", [
+    (-0.48, 0.05), (0.48, -0.05), (-2.0, 0.06), (2.0, -0.06), (0.0, -0.005), (-1e-6, 0.005), (1e-6, -0.005),
+])
+def test_first_step_known_answers(charge_fc, step):
+    assert lockpoint.first_step(charge_fc * 1e-15) == pytest.approx(step, rel=1e-9, abs=1e-12)
+
+
+def test_first_step_garbled_charge_fails():
+    with pytest.raises(lockpoint.LockPointError):
+        lockpoint.first_step(float("nan"))
