@@ -750,8 +750,11 @@ and reason.
        near the lock point and moves with the corner.
    * - Tester check
      - The whole core read as a tester reads it lies about ten codes from
-       the model's slip current at tt, so the slip-current target is not
-       yet one that a test program can use.
+       the model's one-slip figure at tt. The model's deck reproduces the
+       core within one code on the same transitions, but a one-slip figure
+       scatters by about seven codes with the slip's alignment to PRBS7,
+       so the slip-current target is not yet one that a test program can
+       use.
    * - CPU time of CI
      - The loop, trim and jitter benches run over their budgets (section
        2.1 of the README).
