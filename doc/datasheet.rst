@@ -195,7 +195,7 @@ come from the loop model fed by the same simulations at the same corner.
      - missed
    * - spo_trimmed_mismatch
      - +-0.03 UI, 10 samples at tt
-     - -0.074 to +0.101 UI, 7 of 10 outside
+     - -0.077 to +0.069 UI, 6 of 10 outside
      - model
      - missed
    * - spo_untrimmed
@@ -356,10 +356,10 @@ and temperature, where the lock point is found from runs at one UI.
      - 3
      - 3
    * - CPU time of the run (s)
-     - 319
-     - 433
-     - 388
-     - 357
+     - 286
+     - 394
+     - 339
+     - 328
 
 The target centres the nominal part at tt within the codes' step. The slow
 corners keep code 1, next to the end of the DAC. At ff_cold the lock point
@@ -372,7 +372,10 @@ UI moves the charge by less than a code really does, so it lies short of
 the code-16 lock point of the ``loop`` bench's model (-0.037 UI at tt).
 
 The table gives the model's ten fixed-seed mismatch samples at tt from the
-same CI run. Seven lie outside +-0.03 UI after trim, and five end at code 0.
+same CI run. Six lie outside +-0.03 UI after trim, and five end at code 0.
+The kept code also carries the spread of the trim's one-slip figure, about
+seven codes at one sigma (``make tester-check``), so a sample's code moves
+when its slip meets the pattern differently.
 
 .. list-table::
    :header-rows: 1
@@ -383,45 +386,45 @@ same CI run. Seven lie outside +-0.03 UI after trim, and five end at code 0.
      - Code kept
      - Offset after trim (UI)
    * - 1
-     - -0.014
-     - 13
-     - +0.001
-   * - 2
-     - -0.009
-     - 25
-     - -0.039
-   * - 3
-     - -0.087
+     - -0.073
      - 0
-     - -0.074
-   * - 4
-     - +0.014
-     - 3
-     - +0.087
-   * - 5
+     - -0.066
+   * - 2
+     - -0.015
+     - 18
+     - -0.017
+   * - 3
      - -0.086
      - 0
+     - -0.077
+   * - 4
      - -0.003
+     - 8
+     - +0.039
+   * - 5
+     - -0.075
+     - 0
+     - +0.014
    * - 6
-     - +0.011
-     - 6
-     - +0.069
+     - -0.074
+     - 0
+     - -0.042
    * - 7
-     - +0.047
-     - 27
-     - -0.007
+     - +0.005
+     - 28
+     - -0.034
    * - 8
-     - -0.040
+     - -0.051
      - 0
-     - +0.067
+     - +0.030
    * - 9
-     - +0.006
-     - 0
-     - +0.101
+     - +0.030
+     - 9
+     - +0.069
    * - 10
-     - -0.039
-     - 0
-     - +0.054
+     - +0.015
+     - 19
+     - +0.001
 
 The figure shows every corner with its ten mismatch samples from
 ``make trim-sweep``, the 40 runs of the recorded sweep, before and after
@@ -706,10 +709,10 @@ end, and the steering pairs are interdigitated. The figure is made by
 ======================
 
 Every figure in sections 5 to 7 comes from one ``.ci/run`` on a clean clone
-on 8 cores, which ran ``signoff run`` on both configurations (53.8 minutes
-of wall time and 220.4 CPU minutes, user and system, with the recorded trim
-sweep running on the same cores). Later revisions change only the documents
-and the wording of the pending list. The curves come from the make targets
+of revision 95884d2 on 8 cores, which ran ``signoff run`` on both
+configurations (38.7 minutes of wall time and 208.8 CPU minutes, user and
+system). Later revisions change only the documents and the pending list.
+The curves come from the make targets
 named with each figure, run on the same circuits and benches outside CI.
 Transistor figures are from the schematic of every block with the pump
 extracted from its drawn layout, and model figures from the loop model fed
@@ -730,7 +733,7 @@ and reason.
    * - spo_trimmed, spo_trimmed_mismatch
      - Met at tt, ss_cold and ss_hot, missed at ff_cold (-0.051 UI), where
        the lock point of the detector driving the pump moves by about
-       -0.04 UI between the trim condition and the corner. Seven of ten
+       -0.04 UI between the trim condition and the corner. Six of ten
        mismatch samples at tt lie outside +-0.03 UI, and five end at
        code 0.
    * - jtran_peaking, jtran_bandwidth

@@ -312,8 +312,8 @@ that covers it.
      - Loop at a 10 ps step. The cuts that a memoryless pump would allow
        (fewer runs at one UI in ``trim`` and ``jitter``) are not taken,
        because the present pump's charge depends on the pattern.
-     - CI run timed, each bench's CPU time printed: 218.1 CPU minutes in
-       all, loop 945 to 1051 s, trim 294 to 446 s, jitter 215 to 288 s a
+     - CI run timed, each bench's CPU time printed: 208.8 CPU minutes in
+       all, loop 893 to 984 s, trim 286 to 396 s, jitter 195 to 264 s a
        run. Open (pending ``bench_budgets``).
    * - R22
      - The untrimmed spread leaves about 2 sigma to the DAC.

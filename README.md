@@ -65,7 +65,7 @@ xcore vdd vss din_p din_n rdata_p rdata_n rclk_p rclk_n iref vctrl
 
 The datasheet, `doc/datasheet.rst`, gives every row of the specification with its figure, the trim and loop figures per corner and sample, and the main curves. This section keeps the figures of the CI run and the design records.
 
-The figures were made by `signoff run` on `signoff/ilot_clock.toml` and `signoff/ilot_cp.toml` in one `.ci/run` on a clean clone on 8 cores, before the last changes to the documents and the wording of `signoff/pending` (53.8 minutes of wall time and 220.4 CPU minutes, user and system, with the recorded trim sweep running beside it on the same cores). Every bench that holds `ilot_cp` simulates the drawn pump as extracted, and every other block is a schematic. `ilot_clock` ended in SIGNOFF OPEN with 13 of 17 spec items passed and every open item on the pending list, and `ilot_cp` in SIGNOFF PASS. Mismatch rows ran 10 fixed-seed samples.
+The figures were made by `signoff run` on `signoff/ilot_clock.toml` and `signoff/ilot_cp.toml` in one `.ci/run` on a clean clone of revision 95884d2 on 8 cores, with an empty HOME and nothing else on the machine (38.7 minutes of wall time and 208.8 CPU minutes, user and system). Later revisions change only the documents and `signoff/pending`. Every bench that holds `ilot_cp` simulates the drawn pump as extracted, and every other block is a schematic. `ilot_clock` ended in SIGNOFF OPEN with 13 of 17 spec items passed and every open item on the pending list, and `ilot_cp` in SIGNOFF PASS. Mismatch rows ran 10 fixed-seed samples.
 
 | Row | Limit | Figure | Bench | Source |
 |---|---|---|---|---|
@@ -73,7 +73,7 @@ The figures were made by `signoff run` on `signoff/ilot_clock.toml` and `signoff
 | power | at most 12 mW at tt | 7.91 mW | `loop` | schematic with the pump extracted |
 | spo_agreement | at most 0.01 UI | 0.0032 (tt), 0.0054 (ss_cold), 0.0005 (ss_hot), 0.0001 UI (ff_cold) | `loop` | model and transistors |
 | spo_trimmed | within 0.03 UI | -0.012 (tt), +0.017 (ss_cold), +0.028 (ss_hot), -0.051 UI (ff_cold), missed | `trim` | model |
-| spo_trimmed_mismatch | within 0.03 UI | -0.074 to +0.101 UI, 7 of 10 samples outside, missed | `trim` | model |
+| spo_trimmed_mismatch | within 0.03 UI | -0.077 to +0.069 UI, 6 of 10 samples outside, missed | `trim` | model |
 | spo_untrimmed | printed | -0.027 (tt), +0.005 (ss_cold), +0.010 (ss_hot), -0.061 UI (ff_cold), derived from the kept code | `trim` | model |
 | cp_mismatch_span, cp_mismatch_span_drawn | at most 3% | 0.73% (tt), 0.47% (ss_cold), 1.48% (ss_hot), 0.78% (ff_cold), worst sample | `cp_match` | extracted |
 | band_margin | at least 8% | 14.8% (tt), 9.7% (ss_cold), 17.3% (ff_cold) | `band` | schematic |
@@ -90,15 +90,15 @@ Three planted faults are caught in the same run: `fault_vco_latch` by vco_startu
 
 ### 2.1 CPU time
 
-Each command bench prints its CPU time. The table gives it from a last `.ci/run` on a clean clone of the final commit with nothing else on the machine, which gave the same figures as the run above in 39.8 minutes of wall time and 218.1 CPU minutes, user and system. Both are over the architecture's 150 CPU minutes and the 30-minute aim, and stand in `signoff/pending` (`bench_budgets`). The cuts that a pump without memory would allow, fewer runs at one UI in `trim` and `jitter`, are not taken, because the present pump's charge per transition depends on the pattern.
+Each command bench prints its CPU time. The table gives it from the same CI run. The 208.8 CPU minutes and 38.7 minutes of wall time are over the architecture's 150 CPU minutes and the 30-minute aim, and stand in `signoff/pending` (`bench_budgets`). The cuts that a pump without memory would allow, fewer runs at one UI in `trim` and `jitter`, are not taken, because the present pump's charge per transition depends on the pattern.
 
 | Bench | Runs | CPU a run | Budget a run |
 |---|---|---|---|
-| `loop` | 4 | 945 to 1051 s | 900 s |
-| `trim` | 14 | 294 to 446 s | 180 s |
-| `jitter` | 4, and 4 for its fault | 215 to 288 s | 120 s |
-| `band` | 18 | 46 to 56 s | 50 s (15 minutes in all) |
-| `cfg_sim`, `cfg_flow` | 1 each | 8.2 s, 104 s | within 15 minutes with the rest |
+| `loop` | 4 | 893 to 984 s | 900 s |
+| `trim` | 14 | 286 to 396 s | 180 s |
+| `jitter` | 4, and 4 for its fault | 195 to 264 s | 120 s |
+| `band` | 18 | 38 to 53 s | 50 s (15 minutes in all) |
+| `cfg_sim`, `cfg_flow` | 1 each | 6.5 s, 99 s | within 15 minutes with the rest |
 
 ### 2.2 Static phase offset of the locked loop
 
