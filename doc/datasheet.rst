@@ -427,14 +427,15 @@ when its slip meets the pattern differently.
      - +0.001
 
 The figure shows every corner with its ten mismatch samples from
-``make trim-sweep``, the 40 runs of the recorded sweep, before and after
-trim, on the pump with the drives' own bias leg. The offsets at code 16 are
-derived from the kept code's runs, as in the table above. Of the 40
-mismatch runs, 35 ran to the end and 5 stopped in the wrap search, which
-saw one kind of edge on one side of the latch's decision point only:
-samples 4 and 8 at ss_cold and at ss_hot, which share their trim condition,
-and sample 9 at ff_cold. Of the 35 that ran, the trimmed offset lies within
-+-0.03 UI in 3 at tt, 3 at ss_cold, 3 at ss_hot and 3 at ff_cold.
+``make trim-sweep``, the 40 runs of the recorded sweep on revision
+09903de, before and after trim. The offsets at code 16 are derived from the
+kept code's runs, as in the table above. Of the 40 mismatch runs, 36 ran
+to the end. Sample 1 at ss_cold and at ss_hot stopped because the slip's
+own q(theta) fell over the middle of the UI, so the bench's diagnostic
+lock point at the trim condition had no zero crossing, and samples 4 and
+10 at ff_cold stopped because the operating point of the first run at one
+UI did not converge. Of the 36 that ran, the trimmed offset lies within
++-0.03 UI in 4 at tt, 2 at ss_cold, 3 at ss_hot and none at ff_cold.
 
 .. image:: spo_trim.png
 

@@ -317,3 +317,26 @@ meant to give, one slip integrates it almost exactly. The target stays the
 bench's centred current at tt, and the kept code carries the one-slip
 spread until the drive of ``pump_drive`` is mended (pending
 ``tester_check``).
+
+15 Recorded sweep with the mended wrap search
+=============================================
+
+``make trim-sweep`` on revision 09903de found the wrap in every one of its
+40 mismatch runs, and 36 ran to the end. Of those, the trimmed offset lies
+within +-0.03 UI in 4 of 10 at tt, 2 of 9 at ss_cold, 3 of 9 at ss_hot and
+none of 8 at ff_cold. The tt samples repeat the CI run exactly. Four runs
+stopped after the wrap search, and neither failure is mended:
+
+- Sample 1 at ss_cold and at ss_hot, which share their trim condition,
+  stopped in the bench's diagnostic lock point from the slip's own samples
+  (``lock_trim_ui``), because q(theta) falls over the middle of the UI
+  after the wrap (slope -1.1 fC/UI). The figure is printed only for the
+  record, but the bench stops on it.
+- Samples 4 and 10 at ff_cold stopped in the operating point of the first
+  run at one UI at the corner: gmin and source stepping failed in sample 4,
+  and in sample 10 the transient operating point failed after a singular
+  matrix at the pump's node ``xmid``.
+
+The codes kept differ from the sweep of note 13 in most samples, because
+the wrap moved by up to a few thousandths of a UI and the trim's one-slip
+figure scatters by about seven codes (note 14).
