@@ -119,12 +119,6 @@ def whole_slips(time, clock, start, ui=stimulus.UI):
     return start + count / beat, count, 1 / period
 
 
-def whole_slips_mean(time, current, clock, start, ui=stimulus.UI):
-    """Mean of current over the whole slips after start, and the slips counted."""
-    stop, count, frequency = whole_slips(time, clock, start, ui)
-    return waves.window_mean(time, current, start, stop), count, frequency
-
-
 def core_slip_current(header, netlist, includes, folder, band_code, bal_code, vctrl, slips, name,
                       max_step=10e-12):
     """Tester's reading on the whole core at the trim condition: mean current into VCTRL.

@@ -19,9 +19,14 @@ def slipping(rate=0.01, stop=400e-9, level=-1.5e-6, swing=2e-6, step=2e-12):
     return time, current, clock
 
 
+def whole_slips_mean(time, current, clock, start):
+    stop, count, frequency = tester.whole_slips(time, clock, start)
+    return waves.window_mean(time, current, start, stop), count, frequency
+
+
 def test_mean_over_whole_slips():
     time, current, clock = slipping()
-    mean, count, frequency = tester.whole_slips_mean(time, current, clock, 10e-9)
+    mean, count, frequency = whole_slips_mean(time, current, clock, 10e-9)
     assert count == 4
     assert frequency == pytest.approx(1.2625e9, rel=1e-4)
     assert mean == pytest.approx(-1.5e-6, abs=5e-9)
@@ -29,13 +34,13 @@ def test_mean_over_whole_slips():
 
 def test_mean_follows_the_sign():
     time, current, clock = slipping(level=+0.8e-6)
-    mean, _, _ = tester.whole_slips_mean(time, current, clock, 10e-9)
+    mean, _, _ = whole_slips_mean(time, current, clock, 10e-9)
     assert mean == pytest.approx(0.8e-6, abs=5e-9)
 
 
 def test_two_percent_slip_counts_twice_the_slips():
     time, current, clock = slipping(rate=0.02)
-    mean, count, _ = tester.whole_slips_mean(time, current, clock, 10e-9)
+    mean, count, _ = whole_slips_mean(time, current, clock, 10e-9)
     assert count == 9
     assert mean == pytest.approx(-1.5e-6, abs=5e-9)
 
@@ -43,19 +48,19 @@ def test_two_percent_slip_counts_twice_the_slips():
 def test_slow_clock_fails():
     time, current, clock = slipping(rate=-0.01)
     with pytest.raises(waves.WaveError):
-        tester.whole_slips_mean(time, current, clock, 10e-9)
+        whole_slips_mean(time, current, clock, 10e-9)
 
 
 def test_run_shorter_than_a_slip_fails():
     time, current, clock = slipping(stop=60e-9)
     with pytest.raises(waves.WaveError):
-        tester.whole_slips_mean(time, current, clock, 10e-9)
+        whole_slips_mean(time, current, clock, 10e-9)
 
 
 def test_flat_clock_fails():
     time, current, _ = slipping()
     with pytest.raises(waves.WaveError):
-        tester.whole_slips_mean(time, current, np.zeros_like(time), 10e-9)
+        whole_slips_mean(time, current, np.zeros_like(time), 10e-9)
 
 
 # ----------------------------------------------------------------------------

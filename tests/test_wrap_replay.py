@@ -142,15 +142,6 @@ def test_sweep_stop_ss_sample_4(rise, fall):
     check_located(RecordedLatch("ss_sample_4", {"rise": rise, "fall": fall}), "ss_sample_4", 4)
 
 
-def test_sweep_stop_ss_sample_4_as_rerun():
-    # the rerun at ss_cold bracketed the asked phases at 0.0185 to 0.0195 UI
-    # (rising) and 0.0045 to 0.0055 UI (falling) and printed wrap_ui 0.0101
-    latch = RecordedLatch("ss_sample_4", {"rise": 0.019, "fall": 0.005})
-    wrap, runs, _ = slip.locate_wrap(latch, *BRACKETS["ss_sample_4"])
-    assert wrap == pytest.approx(0.0101, abs=slip.RESOLUTION)
-    assert runs == 4
-
-
 @pytest.mark.parametrize("rise, fall", [(0.017, 0.027), (0.0, 0.01), (-0.02, 0.0), (0.01, -0.02)])
 def test_sweep_stop_ss_sample_8(rise, fall):
     check_located(RecordedLatch("ss_sample_8", {"rise": rise, "fall": fall}), "ss_sample_8", 4)
@@ -161,12 +152,17 @@ def test_sweep_stop_ff_cold_sample_9(rise, fall):
     check_located(RecordedLatch("ff_cold_sample_9", {"rise": rise, "fall": fall}), "ff_cold_sample_9", 4)
 
 
-def test_sweep_stop_ff_cold_sample_9_as_rerun():
-    # the rerun bracketed the asked phases at 0.9889 to 0.9899 UI (rising)
-    # and 0.9629 to 0.9639 UI (falling) and printed wrap_ui 0.9773
-    latch = RecordedLatch("ff_cold_sample_9", {"rise": 0.9895, "fall": 0.9635})
-    wrap, runs, _ = slip.locate_wrap(latch, *BRACKETS["ff_cold_sample_9"])
-    assert wrap == pytest.approx(0.9773, abs=slip.RESOLUTION)
+@pytest.mark.parametrize("case, rise, fall, wrap", [
+    # the reruns bracketed the asked phases at 0.0185 to 0.0195 UI (rising)
+    # and 0.0045 to 0.0055 UI (falling) at ss_cold, and at 0.9889 to 0.9899
+    # and 0.9629 to 0.9639 UI at ff_cold, and printed these wraps
+    ("ss_sample_4", 0.019, 0.005, 0.0101),
+    ("ff_cold_sample_9", 0.9895, 0.9635, 0.9773),
+])
+def test_sweep_stops_as_rerun(case, rise, fall, wrap):
+    latch = RecordedLatch(case, {"rise": rise, "fall": fall})
+    found, runs, _ = slip.locate_wrap(latch, *BRACKETS[case])
+    assert found == pytest.approx(wrap, abs=slip.RESOLUTION)
     assert runs == 4
 
 
