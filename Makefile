@@ -110,7 +110,7 @@ loop-trimmed:
 # ----------------------------------------------------------------------------
 # Bias copies and the lock point of the detector driving the pump
 # ----------------------------------------------------------------------------
-.PHONY: bias lock-point lock-point-mismatch
+.PHONY: bias lock-point lock-point-mismatch preset-hold
 
 bias: layout
 	@set -e; for corner in tt ss_cold ss_hot ff_cold; do \
@@ -122,6 +122,18 @@ lock-point: layout
 
 lock-point-mismatch: layout
 	signoff sim $(RECORDS) lock_point --corner tt --samples 10 -j 2 --out build/signoff/lock_point_mismatch
+
+# pump bias lines and filter after a supply ramp, VCTRL preset at each
+# corner's lock voltage from the loop bench (make -j4 preset-hold)
+PRESET_tt      := 0.541
+PRESET_ss_cold := 0.597
+PRESET_ss_hot  := 0.617
+PRESET_ff_cold := 0.544
+
+preset-hold: $(addprefix preset-hold-,$(CORNERS))
+
+preset-hold-%: layout
+	signoff sim $(RECORDS) preset_hold --corner $* --at vctrl=$(PRESET_$*) --out build/signoff/preset_hold_$*
 
 # ----------------------------------------------------------------------------
 # Balance trim on the model

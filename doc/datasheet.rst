@@ -62,11 +62,13 @@ through 1 kOhm.
      - Data from the limiting amplifier
    * - RDATA_P, RDATA_N
      - output
-     - CML, same levels
+     - CML, common mode VDD - 0.15 V, 300 mV single-ended swing at tt and
+       less at 85 C
      - Retimed data, Q of FF1
    * - RCLK_P, RCLK_N
      - output
-     - CML, same levels
+     - CML, common mode VDD - 0.15 V, 300 mV single-ended swing at tt and
+       less at 85 C
      - Recovered clock
    * - IREF
      - input
@@ -288,6 +290,10 @@ come from the loop model fed by the same simulations at the same corner.
      - clean, matched
      - layout
      - met
+
+At tt the spo_trimmed figure holds for the model's code, 13. A tester
+following section 4 keeps a code about ten higher, where the locked offset
+fails +-0.03 UI.
 
 6 Static phase offset
 =====================
@@ -666,6 +672,79 @@ must therefore be brought within the lock-in range of the lock voltage by
 the system, for example by a preset, before data arrives. Frequency
 acquisition is planned beyond the specification.
 
+The preset must be held for at least 3 us after VDD and IREF are valid,
+through a line of at most 20 Ohm. Until then the filter's C1 charges from
+the pin through the 2.2 kOhm zero resistor, and the pump's cascode gates
+vcn and vcp charge 7.6 and 3.8 pF of decoupling from legs of about 10 uA,
+with pbias and the dummy reservoir following them. Released earlier,
+VCTRL falls towards the voltage on C1 while the pump's currents are still
+moving, and once the loop has slipped out of its lock-in range it does not
+come back.
+
+The table gives the time from the end of a 1 ns ramp of VDD and IREF until
+each line stays within 1 mV of the operating point from which the ``loop``
+bench starts, from ``make preset-hold`` (the ``preset_hold`` bench,
+extracted pump, every other block schematic). VCTRL is preset at the
+corner's lock voltage through 20 Ohm, BAL is 16, the data is idle and the
+clock is held at the ring's levels, with the ring's input diode in place
+of the ring. 1 mV on C1 moves the ring by 1.55 MHz at tt, a fifth of the
+lock-in range there, and by a smaller share of it at the other corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Line (us to 1 mV)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Preset VCTRL (V)
+     - 0.541
+     - 0.597
+     - 0.617
+     - 0.544
+   * - ibias (pump bias input)
+     - 0.56
+     - 0.11
+     - 0.15
+     - 0.45
+   * - pbias
+     - 1.02
+     - 1.24
+     - 1.32
+     - 0.81
+   * - vcp
+     - 1.22
+     - 1.52
+     - 1.53
+     - 0.97
+   * - vcn
+     - 1.68
+     - 1.97
+     - 2.04
+     - 1.33
+   * - nbdrv (drive bias)
+     - 0.65
+     - 0.26
+     - 0.81
+     - 0.51
+   * - vdum (dummy reservoir)
+     - 0.99
+     - 1.26
+     - 1.33
+     - 0.78
+   * - C1 (filter node nz)
+     - 2.10
+     - 2.55
+     - 2.61
+     - 1.69
+
+C1 sets the hold at every corner, and vcn is the slowest of the pump's
+lines. The 3 us hold leaves 0.39 us over the slowest corner, ss_hot.
+Mismatch samples and the crossed corners were not run, and no whole-core
+run has been released at 3 us.
+
 The figure gives the jitter transfer at each corner with 4 pF on the pin,
 recomputed by ``make plots`` from the loop figures of the ``jitter`` bench
 of the CI run at each corner (model).
@@ -712,9 +791,11 @@ end, and the steering pairs are interdigitated. The figure is made by
 Every figure in sections 5 to 7 comes from one ``.ci/run`` on a clean clone
 of revision 95884d2 on 8 cores, which ran ``signoff run`` on both
 configurations (38.7 minutes of wall time and 208.8 CPU minutes, user and
-system). Later revisions change only the documents and the pending list.
-The curves come from the make targets
-named with each figure, run on the same circuits and benches outside CI.
+system), except the lock-in and preset records of section 7. These and the
+curves come from the make targets named with them, run on the same
+circuits and benches outside CI. Later revisions add the ``preset_hold``
+record and change the documents and the pending list, and none of them
+changes a bench that sign-off runs.
 Transistor figures are from the schematic of every block with the pump
 extracted from its drawn layout, and model figures from the loop model fed
 by the same blocks.
@@ -734,7 +815,10 @@ and reason.
    * - spo_trimmed, spo_trimmed_mismatch
      - Met at tt, ss_cold and ss_hot, missed at ff_cold (-0.051 UI), where
        the lock point of the detector driving the pump moves by about
-       -0.04 UI between the trim condition and the corner. Six of ten
+       -0.04 UI between the trim condition and the corner. At tt the
+       figure holds for the model's code. A tester following section 4
+       keeps a code about ten higher, where the locked offset fails
+       +-0.03 UI. Six of ten
        mismatch samples at tt lie outside +-0.03 UI, and five end at
        code 0.
    * - jtran_peaking, jtran_bandwidth

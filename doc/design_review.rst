@@ -9,8 +9,8 @@ The plan of the macro was read against its specification by readers who
 had no part in it. Each finding below is a failing case they could show,
 with its fix and the run that covers it. Findings R1 to R12 came from the
 first reading of the plan, S1 to S3 from a second reading, R13 to R17
-from the reading of the pump-drive change, and R18 to R23 from the reading
-of the memoryless-drive change. Results are
+from the reading of the pump-drive change, R18 to R23 from the reading
+of the memoryless-drive change, and R24 from a reading of the datasheet. Results are
 schematic figures from the runs named, at the typical corner unless a
 corner is given.
 
@@ -336,3 +336,9 @@ that covers it.
        transitions, and the model's figure from one slip scatters by 169 to
        178 nA, about seven codes (``doc/failures/trim.rst``, notes 12 and
        14). Open while the drive has memory (pending ``tester_check``).
+   * - R24
+     - VCTRL preset released 100 ns after power-up at tt: vcn is near 0 V,
+       and the loop slips out of lock.
+     - blocks lock from power-up
+     - The datasheet, section 7, requires a 3 us hold.
+     - ``make preset-hold``: every line within 1 mV by 2.61 us (ss_hot).

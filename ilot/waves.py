@@ -92,6 +92,32 @@ def window_mean(time, value, start, stop):
     return float(np.trapezoid(v, t) / (stop - start))
 
 
+def settle_time(time, value, tolerance, final=0.0):
+    """Time after which value stays within tolerance of final, interpolated at its last exit.
+
+    A wave that ends outside the band has not settled and fails.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or time.size < 2:
+        raise WaveError("time and value must be equal arrays of two samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise WaveError("non-finite sample")
+    if np.any(np.diff(time) <= 0):
+        raise WaveError("time must rise")
+    if not tolerance > 0:
+        raise WaveError("tolerance must be positive")
+    distance = np.abs(value - final) - tolerance
+    if distance[-1] > 0:
+        raise WaveError(f"still {distance[-1] + tolerance:.3g} from its final value at {time[-1]:g} s")
+    outside = np.nonzero(distance > 0)[0]
+    if outside.size == 0:
+        return float(time[0])
+    last = outside[-1]
+    fraction = distance[last] / (distance[last] - distance[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]))
+
+
 def finite(x, name):
     if x is None or not math.isfinite(x):
         raise WaveError(f"{name} is not a finite number")

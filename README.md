@@ -65,14 +65,14 @@ xcore vdd vss din_p din_n rdata_p rdata_n rclk_p rclk_n iref vctrl
 
 The datasheet, `doc/datasheet.rst`, gives every row of the specification with its figure, the trim and loop figures per corner and sample, and the main curves. This section keeps the figures of the CI run and the design records.
 
-The figures were made by `signoff run` on `signoff/ilot_clock.toml` and `signoff/ilot_cp.toml` in one `.ci/run` on a clean clone of revision 95884d2 on 8 cores, with an empty HOME and nothing else on the machine (38.7 minutes of wall time and 208.8 CPU minutes, user and system). Later revisions change only the documents and `signoff/pending`. Every bench that holds `ilot_cp` simulates the drawn pump as extracted, and every other block is a schematic. `ilot_clock` ended in SIGNOFF OPEN with 13 of 17 spec items passed and every open item on the pending list, and `ilot_cp` in SIGNOFF PASS. Mismatch rows ran 10 fixed-seed samples.
+The figures were made by `signoff run` on `signoff/ilot_clock.toml` and `signoff/ilot_cp.toml` in one `.ci/run` on a clean clone of revision 95884d2 on 8 cores, with an empty HOME and nothing else on the machine (38.7 minutes of wall time and 208.8 CPU minutes, user and system). Later revisions add the `preset_hold` record (`make preset-hold`) and change the documents and `signoff/pending`, and none of them changes a bench that sign-off runs. Every bench that holds `ilot_cp` simulates the drawn pump as extracted, and every other block is a schematic. `ilot_clock` ended in SIGNOFF OPEN with 13 of 17 spec items passed and every open item on the pending list, and `ilot_cp` in SIGNOFF PASS. Mismatch rows ran 10 fixed-seed samples.
 
 | Row | Limit | Figure | Bench | Source |
 |---|---|---|---|---|
 | lock_typical, lock | 0 bit errors | 0 at every corner | `loop` | schematic with the pump extracted |
 | power | at most 12 mW at tt | 7.91 mW | `loop` | schematic with the pump extracted |
 | spo_agreement | at most 0.01 UI | 0.0032 (tt), 0.0054 (ss_cold), 0.0005 (ss_hot), 0.0001 UI (ff_cold) | `loop` | model and transistors |
-| spo_trimmed | within 0.03 UI | -0.012 (tt), +0.017 (ss_cold), +0.028 (ss_hot), -0.051 UI (ff_cold), missed | `trim` | model |
+| spo_trimmed | within 0.03 UI | -0.012 (tt), +0.017 (ss_cold), +0.028 (ss_hot), -0.051 UI (ff_cold), missed. At tt the figure holds for the model's code. A tester following the datasheet's section 4 keeps a code about ten higher, where the locked offset fails +-0.03 UI | `trim` | model |
 | spo_trimmed_mismatch | within 0.03 UI | -0.077 to +0.069 UI, 6 of 10 samples outside, missed | `trim` | model |
 | spo_untrimmed | printed | -0.027 (tt), +0.005 (ss_cold), +0.010 (ss_hot), -0.061 UI (ff_cold), derived from the kept code | `trim` | model |
 | cp_mismatch_span, cp_mismatch_span_drawn | at most 3% | 0.73% (tt), 0.47% (ss_cold), 1.48% (ss_hot), 0.78% (ff_cold), worst sample | `cp_match` | extracted |
@@ -196,6 +196,7 @@ The design-review runs are make targets outside sign-off, recorded in `doc/desig
 | `make tester-check` | `trim` at tt with the whole core read as the tester reads it: VCTRL forced 1% fast through 20 Ohm and PRBS7 for 13 slips at code 16 and at the kept code, the mean current over whole slips beside the model's deck replaying the same runs and the model's figure slip by slip |
 | `make trim-shift-check` | `trim` at tt with the slip started 0.01 UI later (R2 of the design review) |
 | `make jitter CORNER=...` | `jitter` at one corner |
+| `make preset-hold` | `preset_hold` at every corner: `ilot_front` with the filter from a 1 ns ramp of VDD and IREF, VCTRL preset at the corner's lock voltage through 20 Ohm, idle data and a held clock, printing the time after which each pump bias line and the filter's C1 node stays within 1 mV of the operating point (`make -j4 preset-hold`) |
 | `make lock-in` | `lock_in` at every corner: the ring at VCTRL 0 V, where the discharged filter starts, at the corner and at the supply and temperature ends of the band row, and the loop model's cycle slips over 1 ms from the largest frequency error, with the loop built as `jitter` builds it (`make -j2 lock-in`) |
 | `make cfg-sim`, `make cfg-flow` | the logic benches alone |
 | `make tuning` | `vco_tune` at tt for every band code |
@@ -224,8 +225,8 @@ The macro has the following ports. BAL and BAND are static pins of `ilot_core`, 
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | Only supply |
 | DIN_P, DIN_N | input | CML, 300 mV single-ended swing, CM VDD - 0.15 V | Data from the limiting amplifier |
-| RDATA_P, RDATA_N | output | CML, same levels | Retimed data, Q of FF1 |
-| RCLK_P, RCLK_N | output | CML, same levels | Recovered clock |
+| RDATA_P, RDATA_N | output | CML, common mode VDD - 0.15 V, 300 mV single-ended swing at tt and less at 85 C | Retimed data, Q of FF1 |
+| RCLK_P, RCLK_N | output | CML, common mode VDD - 0.15 V, 300 mV single-ended swing at tt and less at 85 C | Recovered clock |
 | IREF | input | 20 uA sunk by the macro | Bias from the chip's reference |
 | VCTRL | analog | 0.35 to 0.75 V, 0.5 to 4 pF of pin load | Filter node, forced and measured by the tester |
 | RST_N, CFG_SCK, CFG_SDI, CFG_LE | input | CMOS | Reset and serial load of `ilot_cfg` |
@@ -244,6 +245,8 @@ make test     # unit tests of the measurement code, then signoff run on each con
 
 `make` prints the loop's figures at tt, and `signoff sim` exits with status 1 if a row of the bench is missed. `make test` passes, because `signoff run` ends in SIGNOFF OPEN with every missed row on the pending list.
 
+The macro has no frequency detector, so VCTRL must be preset near the lock voltage after power-up, through a line of at most 20 Ohm. The preset must be held for at least 3 us after VDD and IREF are valid, because the filter's C1 and the pump's bias lines take up to 2.61 us to settle within 1 mV (ss_hot, `make preset-hold`, extracted pump and schematic bias, detector and filter). The datasheet, section 7, gives the figures of every corner.
+
 `.ci/run` installs the packages it uses (`make` from Debian, `numpy`, `pytest` and `matplotlib` from PyPI), checks the machine's tools (ngspice, Magic, Netgen, KLayout, Icarus, Yosys, OpenROAD and the flow in `$FLOW_HOME`), prints `signoff/pending` and calls `make test`. `make plots` needs `matplotlib`, which the same requirements file installs.
 
 | Folder | Contents |
@@ -254,7 +257,7 @@ make test     # unit tests of the measurement code, then signoff run on each con
 | `flow/` | the stock OpenROAD flow's settings, constraints and timing script for `ilot_cfg` |
 | `layout/` | Magic script of the drawn pump, its extraction and finger merge, and the layout plot |
 | `benches/` | ngspice decks, the Python command benches and the `ilot_cfg` testbench |
-| `ilot/` | measurement code: crossings, frequency, PRBS7 alignment, phase offset, band search, testbench decks, the loop model's elements at a corner |
+| `ilot/` | measurement code: crossings, frequency, settling time, PRBS7 alignment, phase offset, band search, testbench decks, the loop model's elements at a corner |
 | `tests/` | unit tests of the measurement code, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, `ilot_cfg` description, design review record, the design failures met, and the curves with their script |
