@@ -35,11 +35,10 @@ def settle_times(wave, tolerance=TOLERANCE, start=RAMP_END, lines=LINES):
 
 
 def slowest(times):
-    """Name and time of the line that settles last."""
+    """Settling time of the line that settles last."""
     if not times:
         raise waves.WaveError("no settling time")
-    name = max(times, key=times.get)
-    return name, times[name]
+    return max(times.values())
 
 
 def main():
@@ -48,8 +47,7 @@ def main():
     times = settle_times(wave)
     for name, value in times.items():
         print(f"settle_{name}_ns = {value * NS:.1f}")
-    _, value = slowest(times)
-    print(f"preset_hold_ns = {value * NS:.1f}")
+    print(f"preset_hold_ns = {slowest(times) * NS:.1f}")
 
 
 if __name__ == "__main__":

@@ -91,7 +91,7 @@ set op_nz    = "$&op_nz"
 * ----------------------------------------------------------------------------
 * Each line is written as its distance from the operating point, for
 * preset_hold.py.
-save xfront.ib_cp xfront.xcp.pbias xfront.xcp.vcp xfront.xcp.vcn xfront.xcp.nbdrv xfront.xcp.vdum xlf.nz vctrl
+save xfront.ib_cp xfront.xcp.pbias xfront.xcp.vcp xfront.xcp.vcn xfront.xcp.nbdrv xfront.xcp.vdum xlf.nz
 tran 1n 12u 0 2n
 let ibias = v(xfront.ib_cp) - $op_ibias
 let pbias = v(xfront.xcp.pbias) - $op_pbias

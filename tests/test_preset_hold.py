@@ -92,7 +92,7 @@ def test_settle_times_start_at_the_ramp_end():
 def test_slowest_line_in_either_order(order):
     times = {"vcn": 1.7e-6, "nz": 2.1e-6}
     times = {name: times[name] for name in order}
-    assert preset_hold.slowest(times) == ("nz", 2.1e-6)
+    assert preset_hold.slowest(times) == 2.1e-6
 
 
 def test_missing_line_fails():
